@@ -1,0 +1,22 @@
+* bench fixture: supplies, reference, holds and the row load
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt idac_supplies VDD VDDD VSS IREF DUMP TEST
+VA VDD VSS {vdd}
+VD VDDD VSS {vddd}
+* 4 uA bench reference, 1 GOhm output resistance
+II IREF VSS 4u
+RI IREF VSS 1G
+* DUMP and TEST holders, 10 Ohm source resistance
+VHD HD VSS {vhold}
+RHD HD DUMP 10
+VHT HT VSS {vhold}
+RHT HT TEST 10
+.ends
+
+* row input stage: 2.5 kOhm rppd with 1 pF cmim
+.subckt idac_row_load OUT VSS
+XR OUT VSS VSS rppd w=1u l=9.46u b=0
+XC OUT VSS cap_cmim w=25.8u l=25.8u
+.ends

@@ -1,0 +1,512 @@
+# Unit selection, rank stream and linearity for keiselect-idac
+
+package require Tcl 8.6
+package provide idac::tester 1.0
+
+namespace eval ::idac {
+    namespace export read_measurement select alternating_order transfer \
+        linearity rank_bits unused_rank reset_ranks stream compare_readback
+}
+
+# error helpers
+
+proc ::idac::fail {path line message} {
+    return -code error -errorcode [list IDAC MEASUREMENT $path $line] \
+        "$path:$line: $message"
+}
+
+proc ::idac::is_reading {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc ::idac::require_number {value what} {
+    if {![string is double -strict $value] || $value != $value
+            || abs($value) == Inf} {
+        return -code error -errorcode {IDAC VALUE} \
+            "$what: expected a finite number, got \"$value\""
+    }
+}
+
+proc ::idac::require_count {value what minimum} {
+    if {![string is entier -strict $value] || $value < $minimum} {
+        return -code error -errorcode {IDAC VALUE} \
+            "$what: expected an integer of at least $minimum, got \"$value\""
+    }
+}
+
+# measurement file
+
+proc ::idac::read_measurement {path {units 18} {bits 4}} {
+    require_count $units "unit count" 1
+    require_count $bits "bit count" 0
+
+    if {[catch {open $path r} channel options]} {
+        set reason $channel
+        if {[lindex [dict get $options -errorcode] 0] eq "POSIX"} {
+            set reason [lindex [dict get $options -errorcode] 2]
+        }
+        return -code error -errorcode [list IDAC MEASUREMENT $path 0] \
+            "$path: cannot open: $reason"
+    }
+    set text [read $channel]
+    close $channel
+
+    if {[string index $text end] eq "\n"} {
+        set text [string range $text 0 end-1]
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set content [string trim [lindex [split $line #] 0]]
+        if {$content eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $content]
+        if {[llength $fields] != 2} {
+            fail $path $number "expected NAME VALUE, got \"$content\""
+        }
+        lassign $fields name value
+
+        if {$name eq "none"} {
+            set limit 0
+        } elseif {[regexp {^([ub])(0|[1-9][0-9]*)$} $name -> kind index]} {
+            set limit [expr {$kind eq "u" ? $units : $bits}]
+            if {$index >= $limit} {
+                fail $path $number "$name is out of range (${kind}0 to\
+                    $kind[expr {$limit - 1}])"
+            }
+        } else {
+            fail $path $number "unknown branch \"$name\""
+        }
+        if {![is_reading $value]} {
+            fail $path $number "reading of $name is not a number: \"$value\""
+        }
+        if {$value < 0} {
+            fail $path $number "reading of $name is negative: $value"
+        }
+        if {[info exists first($name)]} {
+            fail $path $number "second reading of $name\
+                (first on line $first($name))"
+        }
+        set first($name) $number
+        set reading($name) [expr {double($value)}]
+    }
+
+    # missing branches
+    set names {none}
+    for {set index 0} {$index < $units} {incr index} {
+        lappend names u$index
+    }
+    for {set index 0} {$index < $bits} {incr index} {
+        lappend names b$index
+    }
+    foreach name $names {
+        if {![info exists reading($name)]} {
+            fail $path $number "end of file without a reading of $name"
+        }
+    }
+
+    # Each TEST reading carries the leakage of every dumped branch, so the
+    # none reading is taken off every branch.
+    set none $reading(none)
+    set unitCurrents {}
+    for {set index 0} {$index < $units} {incr index} {
+        lappend unitCurrents [expr {$reading(u$index) - $none}]
+    }
+    set bitCurrents {}
+    for {set index 0} {$index < $bits} {incr index} {
+        lappend bitCurrents [expr {$reading(b$index) - $none}]
+    }
+    return [dict create units $unitCurrents bits $bitCurrents none $none]
+}
+
+# rank coding
+
+proc ::idac::rank_bits {count} {
+    set width 1
+    while {(1 << $width) - 1 < $count} {
+        incr width
+    }
+    return $width
+}
+
+proc ::idac::unused_rank {count} {
+    expr {(1 << [rank_bits $count]) - 1}
+}
+
+proc ::idac::reset_ranks {units count} {
+    set unused [unused_rank $count]
+    set ranks {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend ranks [expr {$unit < $count ? $unit : $unused}]
+    }
+    return $ranks
+}
+
+proc ::idac::ranks_of {order units count} {
+    set ranks [lrepeat $units [unused_rank $count]]
+    set rank 0
+    foreach unit $order {
+        lset ranks $unit $rank
+        incr rank
+    }
+    return $ranks
+}
+
+# alternating sorted-error rule
+
+# The errors against the subset mean sort exactly as the currents do, so the
+# currents are sorted directly and no rounding can reorder equal readings.
+proc ::idac::sorted_units {currents} {
+    set units {}
+    set index 0
+    foreach current $currents {
+        lappend units [list $index $current]
+        incr index
+    }
+    set byIndex [lsort -integer -index 0 $units]
+    set descending {}
+    foreach pair [lsort -real -decreasing -index 1 $byIndex] {
+        lappend descending [lindex $pair 0]
+    }
+    set ascending {}
+    foreach pair [lsort -real -increasing -index 1 $byIndex] {
+        lappend ascending [lindex $pair 0]
+    }
+    return [list $descending $ascending]
+}
+
+# Largest and smallest are taken in turn, each tie going to the lower index.
+proc ::idac::interleave {descending ascending} {
+    set count [llength $descending]
+    set order {}
+    set top 0
+    set bottom 0
+    while {[llength $order] < $count} {
+        while {[info exists taken([lindex $descending $top])]} {
+            incr top
+        }
+        set unit [lindex $descending $top]
+        set taken($unit) 1
+        lappend order $unit
+        if {[llength $order] == $count} {
+            break
+        }
+        while {[info exists taken([lindex $ascending $bottom])]} {
+            incr bottom
+        }
+        set unit [lindex $ascending $bottom]
+        set taken($unit) 1
+        lappend order $unit
+    }
+    return $order
+}
+
+proc ::idac::alternating_order {currents subset} {
+    lassign [sorted_units $currents] descending ascending
+    set member [lrepeat [llength $currents] 0]
+    foreach unit $subset {
+        lset member $unit 1
+    }
+    set descending [lmap unit $descending {
+        if {![lindex $member $unit]} continue
+        set unit
+    }]
+    set ascending [lmap unit $ascending {
+        if {![lindex $member $unit]} continue
+        set unit
+    }]
+    return [interleave $descending $ascending]
+}
+
+# transfer curve
+
+proc ::idac::binary_levels {bitCurrents} {
+    set levels {0.0}
+    foreach current $bitCurrents {
+        set levels [concat $levels [lmap level $levels {
+            expr {$level + $current}
+        }]]
+    }
+    return $levels
+}
+
+proc ::idac::transfer {unitCurrents ranks bitCurrents {count 15}} {
+    set units [llength $unitCurrents]
+    require_count $count "used unit count" 1
+    if {[llength $ranks] != $units} {
+        return -code error -errorcode {IDAC VALUE} \
+            "expected $units ranks, got [llength $ranks]"
+    }
+    foreach current [concat $unitCurrents $bitCurrents] {
+        require_number $current "branch current"
+    }
+
+    # unit of each rank
+    set unit 0
+    foreach rank $ranks {
+        require_count $rank "rank of unit $unit" 0
+        if {$rank < $count} {
+            if {[info exists owner($rank)]} {
+                return -code error -errorcode {IDAC VALUE} \
+                    "rank $rank is held by units $owner($rank) and $unit"
+            }
+            set owner($rank) $unit
+        }
+        incr unit
+    }
+    for {set rank 0} {$rank < $count} {incr rank} {
+        if {![info exists owner($rank)]} {
+            return -code error -errorcode {IDAC VALUE} \
+                "no unit holds rank $rank"
+        }
+    }
+
+    set binary [binary_levels $bitCurrents]
+    set sum 0.0
+    set currents {}
+    for {set rank 0} {$rank <= $count} {incr rank} {
+        foreach level $binary {
+            lappend currents [expr {$sum + $level}]
+        }
+        if {$rank < $count} {
+            set sum [expr {$sum + [lindex $unitCurrents $owner($rank)]}]
+        }
+    }
+    return $currents
+}
+
+# endpoint-fit INL and DNL
+
+proc ::idac::linearity {currents} {
+    set codes [llength $currents]
+    if {$codes < 3} {
+        return -code error -errorcode {IDAC VALUE} \
+            "linearity needs at least 3 codes, got $codes"
+    }
+    set code 0
+    foreach current $currents {
+        require_number $current "current of code $code"
+        incr code
+    }
+    set first [lindex $currents 0]
+    set span [expr {[lindex $currents end] - $first}]
+    if {$span <= 0} {
+        return -code error -errorcode {IDAC VALUE} \
+            "transfer span is not positive: $span"
+    }
+    set lsb [expr {$span / ($codes - 1)}]
+
+    set inlList {}
+    set dnlList {}
+    set inlPeak 0.0
+    set dnlPeak 0.0
+    set inlCode 0
+    set dnlCode 1
+    set previous $first
+    set code 0
+    foreach current $currents {
+        set inl [expr {($current - $first) / $lsb - $code}]
+        lappend inlList $inl
+        if {abs($inl) > $inlPeak} {
+            set inlPeak [expr {abs($inl)}]
+            set inlCode $code
+        }
+        if {$code > 0} {
+            set dnl [expr {($current - $previous) / $lsb - 1.0}]
+            lappend dnlList $dnl
+            if {abs($dnl) > $dnlPeak} {
+                set dnlPeak [expr {abs($dnl)}]
+                set dnlCode $code
+            }
+        }
+        set previous $current
+        incr code
+    }
+    return [dict create inl $inlPeak inl_code $inlCode dnl $dnlPeak \
+        dnl_code $dnlCode lsb $lsb inl_list $inlList dnl_list $dnlList]
+}
+
+# subset search
+
+# Every code is a unit level plus a binary level, so the peak INL comes from
+# the extremes of the two sets of deviations alone.
+proc ::idac::peak_inl {rankCurrents binary lastCode} {
+    set sum 0.0
+    set partial {}
+    foreach current $rankCurrents {
+        lappend partial [set sum [expr {$sum + $current}]]
+    }
+    set lsb [expr {($sum + [lindex $binary end]) / $lastCode}]
+    if {$lsb <= 0} {
+        return Inf
+    }
+    set step [expr {$lsb * [llength $binary]}]
+
+    # unit levels
+    set unitHigh 0.0
+    set unitLow 0.0
+    set level 0
+    foreach value $partial {
+        set deviation [expr {$value - [incr level] * $step}]
+        if {$deviation > $unitHigh} {
+            set unitHigh $deviation
+        } elseif {$deviation < $unitLow} {
+            set unitLow $deviation
+        }
+    }
+
+    # binary levels
+    set binaryHigh 0.0
+    set binaryLow 0.0
+    set level 0
+    foreach value $binary {
+        set deviation [expr {$value - $level * $lsb}]
+        incr level
+        if {$deviation > $binaryHigh} {
+            set binaryHigh $deviation
+        } elseif {$deviation < $binaryLow} {
+            set binaryLow $deviation
+        }
+    }
+    return [expr {max($unitHigh + $binaryHigh, -$unitLow - $binaryLow) / $lsb}]
+}
+
+proc ::idac::lexically_lower {first second} {
+    foreach a $first b $second {
+        if {$a != $b} {
+            return [expr {$a < $b}]
+        }
+    }
+    return 0
+}
+
+proc ::idac::select {measurement {count 15}} {
+    set unitCurrents [dict get $measurement units]
+    set bitCurrents [dict get $measurement bits]
+    set units [llength $unitCurrents]
+    require_count $count "used unit count" 1
+    if {$count > $units} {
+        return -code error -errorcode {IDAC VALUE} \
+            "cannot use $count of $units units"
+    }
+    foreach current [concat $unitCurrents $bitCurrents] {
+        require_number $current "branch current"
+    }
+
+    set binary [binary_levels $bitCurrents]
+    set lastCode [expr {[llength $binary] * ($count + 1) - 1}]
+    set descending [lindex [sorted_units $unitCurrents] 0]
+    set sorted [lmap unit $descending {lindex $unitCurrents $unit}]
+
+    # The search runs over places in the sorted list, where the rule is a
+    # fixed interleave of places. Units of equal current can then land on
+    # each other's ranks with the same transfer, so the chosen subset is
+    # ordered by the rule again at the end.
+    set interleave {}
+    for {set top 0; set bottom [expr {$count - 1}]} {$top <= $bottom} \
+            {incr top; incr bottom -1} {
+        lappend interleave $top
+        if {$top != $bottom} {
+            lappend interleave $bottom
+        }
+    }
+
+    # every combination of places
+    set places {}
+    for {set place 0} {$place < $count} {incr place} {
+        lappend places $place
+    }
+    set bestInl Inf
+    set evaluated 0
+    while 1 {
+        set inl [peak_inl [lmap slot $interleave {
+            lindex $sorted [lindex $places $slot]
+        }] $binary $lastCode]
+        incr evaluated
+        if {$inl <= $bestInl} {
+            set subset [lsort -integer [lmap place $places {
+                lindex $descending $place
+            }]]
+            if {$inl < $bestInl || [lexically_lower $subset $best]} {
+                set bestInl $inl
+                set best $subset
+            }
+        }
+
+        # next combination
+        set slot [expr {$count - 1}]
+        while {$slot >= 0
+                && [lindex $places $slot] == $units - $count + $slot} {
+            incr slot -1
+        }
+        if {$slot < 0} {
+            break
+        }
+        set next [lindex $places $slot]
+        set places [lrange $places 0 [expr {$slot - 1}]]
+        for {} {$slot < $count} {incr slot} {
+            lappend places [incr next]
+        }
+    }
+    if {$bestInl == Inf} {
+        return -code error -errorcode {IDAC VALUE} \
+            "no subset gives a positive span"
+    }
+
+    set order [alternating_order $unitCurrents $best]
+    set ranks [ranks_of $order $units $count]
+    set currents [transfer $unitCurrents $ranks $bitCurrents $count]
+    set result [linearity $currents]
+    return [dict create subset $best order $order ranks $ranks \
+        rank_bits [rank_bits $count] inl [dict get $result inl] \
+        dnl [dict get $result dnl] transfer $currents subsets $evaluated]
+}
+
+# rank stream
+
+proc ::idac::stream {ranks {width 4}} {
+    require_count $width "rank width" 1
+    set limit [expr {1 << $width}]
+    set bits {}
+    for {set unit [expr {[llength $ranks] - 1}]} {$unit >= 0} {incr unit -1} {
+        set rank [lindex $ranks $unit]
+        if {![string is entier -strict $rank] || $rank < 0 || $rank >= $limit} {
+            return -code error -errorcode {IDAC VALUE} \
+                "rank of unit $unit does not fit $width bits: \"$rank\""
+        }
+        append bits [format %0*b $width $rank]
+    }
+    return $bits
+}
+
+# Bits come back from SDO in the order they were sent. A load that slipped
+# still holds a valid order in some parts, so only this comparison catches it.
+proc ::idac::compare_readback {sent readback {width 4}} {
+    foreach {what bits} [list sent $sent "read-back" $readback] {
+        if {![regexp {^[01]*$} $bits]} {
+            return -code error -errorcode {IDAC VALUE} \
+                "$what stream holds characters other than 0 and 1"
+        }
+    }
+    if {$sent eq $readback} {
+        return {}
+    }
+    set length [string length $sent]
+    set units [expr {$length / $width}]
+    set position 0
+    while {$position < $length
+            && [string index $sent $position]
+                eq [string index $readback $position]} {
+        incr position
+    }
+    if {$position == $length} {
+        return [dict create bit $position unit {} rank_bit {} sent {} \
+            read [string index $readback $position]]
+    }
+    return [dict create bit $position \
+        unit [expr {$units - 1 - $position / $width}] \
+        rank_bit [expr {$width - 1 - $position % $width}] \
+        sent [string index $sent $position] \
+        read [string index $readback $position]]
+}

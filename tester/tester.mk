@@ -1,0 +1,14 @@
+# Tester procedure: tests and synthetic study
+
+TESTER_DIRECTORY := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+TESTER_TOP := $(patsubst %/,%,$(dir $(TESTER_DIRECTORY)))
+TCLSH ?= tclsh
+
+.PHONY: tester-test synthetic
+
+tester-test:
+	$(TCLSH) $(TESTER_TOP)/tests/tester/all.tcl
+
+# Not part of CI: 2,000 selections take about a minute.
+synthetic:
+	$(TCLSH) $(TESTER_DIRECTORY)/synthetic.tcl $(TESTER_TOP)/doc/synthetic_selection.md

@@ -1,0 +1,82 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# readings less none
+test measurement-1.1 {branch currents are readings less the none reading} -body {
+    set measurement [::idac::read_measurement [case six_of_eight_b.meas] 8 2]
+    list [near_lists [dict get $measurement units] {
+            9.8978e-07 9.8487e-07 9.9980e-07 9.8285e-07
+            9.6113e-07 9.9546e-07 1.0314e-06 1.0151e-06} 1e-18] \
+        [near_lists [dict get $measurement bits] {2.4642e-07 4.9848e-07} 1e-18] \
+        [dict get $measurement none]
+} -result {1 1 6e-10}
+
+test measurement-1.2 {comments, blank lines and line order are ignored} -body {
+    set measurement [::idac::read_measurement [case six_of_eight_a.meas] 8 2]
+    list [llength [dict get $measurement units]] \
+        [near [lindex [dict get $measurement bits] 1] [expr {4.9645e-07 - 1.36e-09}] 1e-18]
+} -result {8 1}
+
+test measurement-1.3 {full-size part} -body {
+    set measurement [::idac::read_measurement [case part_typical.meas]]
+    list [llength [dict get $measurement units]] [llength [dict get $measurement bits]]
+} -result {18 4}
+
+# bad files
+test measurement-2.1 {missing file} -body {
+    ::idac::read_measurement [case absent.meas] 8 2
+} -returnCodes error -match glob -result {*absent.meas: cannot open: no such file*}
+
+test measurement-2.2 {non-numeric value} -body {
+    ::idac::read_measurement [case garbled_value.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_value.meas:4: reading of u3 is not a number*}
+
+test measurement-2.3 {line with a name only} -body {
+    ::idac::read_measurement [case garbled_short.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_short.meas:6: expected NAME VALUE*}
+
+test measurement-2.4 {line with an extra field} -body {
+    ::idac::read_measurement [case garbled_extra.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_extra.meas:3: expected NAME VALUE*}
+
+test measurement-2.5 {negative reading} -body {
+    ::idac::read_measurement [case garbled_negative.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_negative.meas:10: reading of b1 is negative*}
+
+test measurement-2.6 {duplicated branch} -body {
+    ::idac::read_measurement [case garbled_duplicate.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_duplicate.meas:10: second reading of u2 (first on line 3)}
+
+test measurement-2.7 {missing unit} -body {
+    ::idac::read_measurement [case garbled_missing_unit.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_missing_unit.meas:10: end of file without a reading of u6}
+
+test measurement-2.8 {missing none reading} -body {
+    ::idac::read_measurement [case garbled_missing_none.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_missing_none.meas:10: end of file without a reading of none}
+
+test measurement-2.9 {unknown name} -body {
+    ::idac::read_measurement [case garbled_unknown.meas] 8 2
+} -returnCodes error -match glob -result {*garbled_unknown.meas:5: unknown branch "unit4"}
+
+test measurement-2.10 {unit beyond the array} -body {
+    ::idac::read_measurement [case six_of_eight_b.meas] 6 2
+} -returnCodes error -match glob -result {*six_of_eight_b.meas:7: u6 is out of range (u0 to u5)}
+
+test measurement-2.11 {bit beyond the binary section} -body {
+    ::idac::read_measurement [case six_of_eight_c.meas] 8 2
+} -returnCodes error -match glob -result {*six_of_eight_c.meas:11: b2 is out of range (b0 to b1)}
+
+test measurement-2.12 {error code names file and line} -body {
+    catch {::idac::read_measurement [case garbled_short.meas] 8 2} message options
+    lrange [dict get $options -errorcode] 0 1
+} -result {IDAC MEASUREMENT}
+
+test measurement-2.13 {not-a-number reading} -setup {
+    set path [makeFile "u0 1e-6\nb0 2.5e-7\nnone NaN" nan.meas]
+} -body {
+    ::idac::read_measurement $path 1 1
+} -cleanup {
+    removeFile nan.meas
+} -returnCodes error -match glob -result {*nan.meas:3: reading of none is not a number*}
+
+cleanupTests

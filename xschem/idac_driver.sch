@@ -1,0 +1,279 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {local clock} -20 -230 0 0 0.4 0.4 {}
+T {minimum logic} 180 -130 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 180 10 0 0 0.25 0.25 {layer=4}
+T {latch, transparent while CLK is low} -20 130 0 0 0.4 0.4 {}
+T {input gate, open while CLK is low} 180 230 0 0 0.25 0.25 {layer=4}
+T {input gate, open while CLK is low} 180 370 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 180 510 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 180 650 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 880 230 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 880 370 0 0 0.25 0.25 {layer=4}
+T {weak feedback gate, closed while CLK is high} 880 510 0 0 0.25 0.25 {layer=4}
+T {weak feedback gate, closed while CLK is high} 880 650 0 0 0.25 0.25 {layer=4}
+T {low-crossing gate drivers: strong pull-down, weak pull-up} 1380 -230 0 0 0.4 0.4 {}
+T {strong pull-down, weak pull-up: both switches
+briefly on (low crossing)} 1580 -130 0 0 0.25 0.25 {layer=4}
+T {strong pull-down, weak pull-up: both switches
+briefly on (low crossing)} 1580 10 0 0 0.25 0.25 {layer=4}
+T {strong pull-down, weak pull-up: both switches
+briefly on (low crossing)} 1580 150 0 0 0.25 0.25 {layer=4}
+T {strong pull-down, weak pull-up: both switches
+briefly on (low crossing)} 1580 290 0 0 0.25 0.25 {layer=4}
+T {switch pair} 1380 410 0 0 0.4 0.4 {}
+T {switch pair, about 0.6 V source with gate at 0
+at slow} 1580 510 0 0 0.25 0.25 {layer=4}
+T {switch pair, about 0.6 V source with gate at 0
+at slow} 1580 650 0 0 0.25 0.25 {layer=4}
+N 20 -130 20 -150 {lab=CKB}
+N 20 -70 20 -50 {lab=VSS}
+N 20 -100 110 -100 {lab=VSS}
+N 20 10 20 -10 {lab=VDDD}
+N 20 70 20 90 {lab=CKB}
+N 20 40 110 40 {lab=VDDD}
+N 20 230 20 210 {lab=D}
+N 20 290 20 310 {lab=N1}
+N 20 260 110 260 {lab=VSS}
+N 20 370 20 350 {lab=N1}
+N 20 430 20 450 {lab=D}
+N 20 400 110 400 {lab=VDDD}
+N 20 510 20 490 {lab=QB}
+N 20 570 20 590 {lab=VSS}
+N 20 540 110 540 {lab=VSS}
+N 20 650 20 630 {lab=VDDD}
+N 20 710 20 730 {lab=QB}
+N 20 680 110 680 {lab=VDDD}
+N 720 230 720 210 {lab=Q}
+N 720 290 720 310 {lab=VSS}
+N 720 260 810 260 {lab=VSS}
+N 720 370 720 350 {lab=VDDD}
+N 720 430 720 450 {lab=Q}
+N 720 400 810 400 {lab=VDDD}
+N 720 510 720 490 {lab=Q}
+N 720 570 720 590 {lab=N1}
+N 720 540 810 540 {lab=VSS}
+N 720 650 720 630 {lab=N1}
+N 720 710 720 730 {lab=Q}
+N 720 680 810 680 {lab=VDDD}
+N 1420 -130 1420 -150 {lab=GON}
+N 1420 -70 1420 -50 {lab=VSS}
+N 1420 -100 1510 -100 {lab=VSS}
+N 1420 10 1420 -10 {lab=VDDD}
+N 1420 70 1420 90 {lab=GON}
+N 1420 40 1510 40 {lab=VDDD}
+N 1420 150 1420 130 {lab=GDM}
+N 1420 210 1420 230 {lab=VSS}
+N 1420 180 1510 180 {lab=VSS}
+N 1420 290 1420 270 {lab=VDDD}
+N 1420 350 1420 370 {lab=GDM}
+N 1420 320 1510 320 {lab=VDDD}
+N 1420 510 1420 490 {lab=C}
+N 1420 570 1420 590 {lab=OUT}
+N 1420 540 1510 540 {lab=VDDD}
+N 1420 650 1420 630 {lab=C}
+N 1420 710 1420 730 {lab=DMP}
+N 1420 680 1510 680 {lab=VDDD}
+C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=C}
+C {devices/ipin.sym} -300 -60 0 0 {name=p2 lab=CLK}
+C {devices/ipin.sym} -300 -20 0 0 {name=p3 lab=D}
+C {devices/opin.sym} -300 20 0 0 {name=p4 lab=DMP}
+C {devices/opin.sym} -300 60 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -300 100 0 0 {name=p6 lab=VDDD}
+C {devices/iopin.sym} -300 140 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=CKN
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 110 -100 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=CKP
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 40 0 0 {name=l5 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l6 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 110 40 0 1 {name=l8 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=T1N
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l9 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l10 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l11 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 110 260 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=T1P
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l13 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l14 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l15 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 110 400 0 1 {name=l16 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=I1N
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 540 0 0 {name=l17 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l18 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 110 540 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=I1P
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 680 0 0 {name=l21 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l22 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l23 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 110 680 0 1 {name=l24 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=I2N
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 260 0 0 {name=l25 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 720 210 0 1 {name=l26 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 720 310 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 810 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=I2P
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l29 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l30 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 720 450 0 1 {name=l31 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 810 400 0 1 {name=l32 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=T2N
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 540 0 0 {name=l33 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 720 490 0 1 {name=l34 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 720 590 0 1 {name=l35 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 810 540 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 680 0 0 {name=T2P
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 680 0 0 {name=l37 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l38 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 720 730 0 1 {name=l39 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 810 680 0 1 {name=l40 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -100 0 0 {name=GON
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l41 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l42 sig_type=std_logic lab=GON}
+C {devices/lab_pin.sym} 1420 -50 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1510 -100 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 40 0 0 {name=GOP
+w=0.3u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 40 0 0 {name=l45 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1420 -10 0 1 {name=l46 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l47 sig_type=std_logic lab=GON}
+C {devices/lab_pin.sym} 1510 40 0 1 {name=l48 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 180 0 0 {name=GDN
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 180 0 0 {name=l49 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l50 sig_type=std_logic lab=GDM}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1510 180 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=GDP
+w=0.3u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 320 0 0 {name=l53 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=l54 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l55 sig_type=std_logic lab=GDM}
+C {devices/lab_pin.sym} 1510 320 0 1 {name=l56 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 540 0 0 {name=SO
+w=2u
+l=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 540 0 0 {name=l57 sig_type=std_logic lab=GON}
+C {devices/lab_pin.sym} 1420 490 0 1 {name=l58 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l59 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1510 540 0 1 {name=l60 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 680 0 0 {name=SD
+w=2u
+l=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 680 0 0 {name=l61 sig_type=std_logic lab=GDM}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l62 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l63 sig_type=std_logic lab=DMP}
+C {devices/lab_pin.sym} 1510 680 0 1 {name=l64 sig_type=std_logic lab=VDDD}
