@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all test signoff clean
 
-all: xschem rtl
+all: xschem rtl stimulus
 
 include xschem/xschem.mk
 include rtl/rtl.mk
@@ -17,6 +17,19 @@ test: all tester-test
 
 signoff: all
 	signoff run signoff/idac.toml
+
+# whole-DAC stimuli: the ramp loads the order that the selection writes for a committed part
+STIMULUS := build/ramp/stimulus.sp build/power/stimulus.sp
+TESTER_SOURCES := tester/idac_tester.tcl benches/stimulus.tcl
+
+.PHONY: stimulus
+stimulus: $(STIMULUS)
+
+build/ramp/stimulus.sp: tests/cases/tester/part_outliers.meas $(TESTER_SOURCES)
+	tclsh benches/stimulus.tcl ramp $< $(@D)
+
+build/power/stimulus.sp: tests/cases/power_codes.txt $(TESTER_SOURCES)
+	tclsh benches/stimulus.tcl codes $< $(@D)
 
 clean:
 	rm -rf build

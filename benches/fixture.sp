@@ -1,12 +1,10 @@
 * bench fixture: supplies, reference, holds and the row load
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .subckt idac_supplies VDD VDDD VSS IREF DUMP TEST
 VA VDD VSS {vdd}
 VD VDDD VSS {vddd}
-* 4 uA bench reference, 1 GOhm output resistance
-II IREF VSS 4u
+* 4 uA bench reference, 1 GOhm output resistance, no pull below VSS
+BI IREF VSS I = 4u * min(1, max(v(IREF, VSS), 0) / 0.05)
 RI IREF VSS 1G
 * DUMP and TEST holders, 10 Ohm source resistance
 VHD HD VSS {vhold}

@@ -1,5 +1,5 @@
 * idac_array: eighteen units and the binary split section
-.subckt idac_array C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 CB0 CB1 CB2 CB3 DUMP VBP VBC VDD
+.subckt idac_array C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 CB0 CB1 CB2 CB3 DUMP VBP VBC VDD VSS
 XU0 C0 VBP VBC VDD idac_unit
 XU1 C1 VBP VBC VDD idac_unit
 XU2 C2 VBP VBC VDD idac_unit
@@ -18,7 +18,7 @@ XU14 C14 VBP VBC VDD idac_unit
 XU15 C15 VBP VBC VDD idac_unit
 XU16 C16 VBP VBC VDD idac_unit
 XU17 C17 VBP VBC VDD idac_unit
-XSPLIT CB3 CB2 CB1 CB0 DUMP VBP VBC VDD idac_split
+XSPLIT CB3 CB2 CB1 CB0 DUMP VBP VBC VDD VSS idac_split
 
 * bias lines across the array
 CWVBP VBP VDD 60f

@@ -53,7 +53,7 @@ N 720 290 720 270 {lab=S}
 N 720 350 720 370 {lab=C0}
 N 720 320 810 320 {lab=VDD}
 N 720 430 720 410 {lab=S}
-N 720 490 720 510 {lab=DUMP}
+N 720 490 720 510 {lab=DS}
 N 720 460 810 460 {lab=VDD}
 N 0 430 0 410 {lab=S}
 N 0 490 0 510 {lab=VDD}
@@ -65,6 +65,7 @@ C {devices/opin.sym} -300 60 0 0 {name=p5 lab=DUMP}
 C {devices/ipin.sym} -300 100 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} -300 140 0 0 {name=p7 lab=VBC}
 C {devices/iopin.sym} -300 180 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -300 220 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MS0
 w=5u
 l=2u
@@ -171,10 +172,27 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 460 0 0 {name=l33 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l34 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 720 510 0 1 {name=l35 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} 720 510 0 1 {name=l35 sig_type=std_logic lab=DS}
 C {devices/lab_pin.sym} 810 460 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/capa.sym} 0 460 0 0 {name=CW
 m=1
 value=20f}
 C {devices/lab_pin.sym} 0 410 0 1 {name=l37 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=VDD}
+N 720 570 720 550 {lab=DS}
+N 720 630 720 650 {lab=DUMP}
+N 720 600 810 600 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MLD
+w=16u
+l=0.3u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 550 0 1 {name=l41 sig_type=std_logic lab=DS}
+C {devices/lab_pin.sym} 720 650 0 1 {name=l42 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} 810 600 0 1 {name=l43 sig_type=std_logic lab=VDD}
+T {always on: holds the 49 dumped branches near the switched
+branches' drain voltage, so the split stays even} 860 580 0 0 0.25 0.25 {layer=4}

@@ -26,6 +26,8 @@ B 5 137.5 -12.5 142.5 -7.5 {name=DUMP dir=out sim_pinnumber=5}
 B 5 -142.5 -12.5 -137.5 -7.5 {name=VBP dir=in sim_pinnumber=6}
 B 5 -142.5 7.5 -137.5 12.5 {name=VBC dir=in sim_pinnumber=7}
 B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout sim_pinnumber=8}
+L 4 100 30 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout sim_pinnumber=9}
 T {VBP} -115 -16 0 0 0.2 0.2 {}
 T {VBC} -115 4 0 0 0.2 0.2 {}
 T {DUMP} 115 -16 0 1 0.2 0.2 {}
@@ -34,3 +36,4 @@ T {C3} -64 25 3 0 0.2 0.2 {}
 T {C2} -24 25 3 0 0.2 0.2 {}
 T {C1} 16 25 3 0 0.2 0.2 {}
 T {C0} 56 25 3 0 0.2 0.2 {}
+T {VSS} 96 25 3 0 0.2 0.2 {}

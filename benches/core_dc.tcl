@@ -1,0 +1,197 @@
+# idac core at DC in one ngspice session: deck, pipe, sweeps
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tester idac_tester.tcl]
+
+proc fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+set iref 4e-6
+
+# deck
+set lines [list "* idac core at dc" \
+    ".include $::env(SIGNOFF_HEADER)" \
+    ".include $::env(SIGNOFF_NETLIST)" \
+    ".include $root/benches/fixture.sp" \
+    ".include $root/spice/idac_array.sp" \
+    ".include $root/spice/idac_core.sp" \
+    "" \
+    "VA VDD 0 \{vdd\}" \
+    "VD VDDD 0 \{vddd\}" \
+    "BI IREF 0 I = $iref * min(1, max(v(IREF), 0) / 0.05)" \
+    "RI IREF 0 1G" \
+    "VHD HD 0 \{vhold\}" \
+    "RHD HD DUMP 10" \
+    "VHT HT 0 \{vhold\}" \
+    "RHT HT TEST 10" \
+    "VOM OUT OUTL 0" \
+    "XLOAD OUTL 0 idac_row_load" \
+    "" \
+    "* bench controls: code, test select, test mode, ranks" \
+    "VMSB MSB 0 0" \
+    "VLSB LSB 0 0" \
+    "VTSEL TSEL 0 22" \
+    "VMODE MODE 0 0"]
+# Ranks come from VR sources, or with unit_ranks set from the unit swept by VUNIT: that unit
+# gets rank 7 and the others fill ranks 0 to 6 and 8 to 14 in index order.
+lappend lines "VUNIT UNIT 0 0"
+for {set unit 0} {$unit < 18} {incr unit} {
+    if {[info exists unit_ranks]} {
+        set place "($unit - (v(UNIT) < $unit - 0.5))"
+        lappend lines "BR$unit R$unit 0 V = abs(v(UNIT) - $unit) < 0.5 ? 7 : ($place < 6.5 ? $place : ($place < 13.5 ? $place + 1 : 15))"
+    } else {
+        lappend lines "VR$unit R$unit 0 [expr {$unit < 15 ? $unit : 15}]"
+    }
+}
+
+# Hold CLK low through every sweep, so each driver latch is transparent.
+lappend lines "" "XBCK CLK CKLO VDDD 0 sg13g2_buf_4" "VCKLO CKLO 0 0" ""
+
+# Two sweeps: the thermometer codes (MSB) with the bits off, and the binary codes (LSB) in
+# Gray order with every unit off, so one line changes a step and the DC sweep converges
+# without gmin stepping at most points.
+for {set bit 0} {$bit < 4} {incr bit} {
+    set this "(floor(v(LSB) / [expr {1 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {2 << $bit}] + 0.001))"
+    set next "(floor(v(LSB) / [expr {2 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {4 << $bit}] + 0.001))"
+    lappend lines "BG$bit G$bit 0 V = $this + $next - 2 * $this * $next"
+}
+
+# line drive: level from the controls, 50 Ohm, kit buffer
+for {set unit 0} {$unit < 18} {incr unit} {
+    lappend lines "BU$unit US$unit 0 V = \{vddd\} * (1 - v(MODE)) * (v(MSB) > v(R$unit) + 0.5)"
+    lappend lines "RU$unit US$unit UI$unit 50"
+    lappend lines "XBU$unit U$unit UI$unit VDDD 0 sg13g2_buf_1"
+}
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend lines "BB$bit BS$bit 0 V = \{vddd\} * (1 - v(MODE)) * (v(G$bit) > 0.5)"
+    lappend lines "RB$bit BS$bit BI$bit 50"
+    lappend lines "XBB$bit B$bit BI$bit VDDD 0 sg13g2_buf_1"
+}
+for {set branch 0} {$branch < 22} {incr branch} {
+    lappend lines "BT$branch TS$branch 0 V = \{vddd\} * v(MODE) * (abs(v(TSEL) - $branch) < 0.5)"
+    lappend lines "RT$branch TS$branch TI$branch 50"
+    lappend lines "XBT$branch T$branch TI$branch VDDD 0 sg13g2_buf_1"
+}
+
+set ports "VDD VDDD 0 IREF OUT DUMP TEST CLK"
+for {set unit 17} {$unit >= 0} {incr unit -1} { append ports " U$unit" }
+for {set bit 3} {$bit >= 0} {incr bit -1} { append ports " B$bit" }
+for {set branch 21} {$branch >= 0} {incr branch -1} { append ports " T$branch" }
+lappend lines "" "XDUT $ports idac_core" "" ".end"
+
+set deck [file join $dir core_dc.sp]
+set handle [open $deck w]
+puts $handle [join $lines \n]
+close $handle
+
+# ngspice session
+set spice [open "|ngspice -p $deck 2>@1" r+]
+fconfigure $spice -buffering line
+set log [open [file join $dir core_dc.log] w]
+
+proc spice {commands} {
+    global spice log
+    foreach command [split $commands \n] {
+        set command [string trim $command]
+        if {$command ne ""} { puts $spice $command }
+    }
+    puts $spice "echo @@done"
+    set output {}
+    while {[gets $spice line] >= 0} {
+        puts $log $line
+        if {[string match *@@done* $line] && ![string match *echo* $line]} {
+            break
+        }
+        lappend output $line
+    }
+    if {[eof $spice]} { fail "ngspice ended early; see core_dc.log" }
+    foreach line $output {
+        if {[regexp {^\s*(Error|ERROR)\b} $line] || [regexp -nocase {aborted|timestep too small} $line]} {
+            fail "ngspice: [string trim $line]"
+        }
+    }
+    return $output
+}
+
+proc finish {} {
+    global spice log
+    puts $spice quit
+    catch {close $spice}
+    close $log
+}
+
+proc read_columns {path count} {
+    if {![file exists $path]} { fail "no data in $path" }
+    set handle [open $path]
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        lappend rows [lrange [regexp -all -inline {\S+} $line] 1 end]
+    }
+    close $handle
+    if {[llength $rows] != $count} { fail "$path holds [llength $rows] points, not $count" }
+    return $rows
+}
+
+# Check the gates of the switches to OUT, so a sweep that settled in another latch state fails.
+proc check_states {rows ranks codes} {
+    foreach row $rows code $codes {
+        set gates [lrange $row 1 end]
+        for {set branch 0} {$branch < 22} {incr branch} {
+            set on [expr {[lindex $gates $branch] < 0.3 * $::env(SIGNOFF_VDDD)}]
+            if {$branch < 18} {
+                set meant [expr {[lindex $ranks $branch] < ($code >> 4)}]
+            } else {
+                set meant [expr {($code >> ($branch - 18)) & 1}]
+            }
+            if {$on != $meant} { fail "code $code: branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise" }
+        }
+    }
+}
+
+proc sweep {name source ranks codes} {
+    global dir
+    set commands {}
+    for {set unit 0} {$unit < 18} {incr unit} {
+        append commands "alter vr$unit dc=[lindex $ranks $unit]\n"
+    }
+    append commands "dc $source 0 15 1\n"
+    set gates {}
+    for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xdrv$branch.gon)" }
+    append commands "wrdata [file join $dir $name.txt] i(vom) $gates\n"
+    spice $commands
+    set rows [read_columns [file join $dir $name.txt] 16]
+    check_states $rows $ranks $codes
+    set currents {}
+    foreach row $rows { lappend currents [lindex $row 0] }
+    return $currents
+}
+
+# Each code's current is its thermometer part plus its binary part less the zero code.
+proc transfer {thermometer binary} {
+    set zero [lindex $thermometer 0]
+    set currents {}
+    foreach high $thermometer {
+        foreach low $binary { lappend currents [expr {$high + $low - $zero}] }
+    }
+    return $currents
+}
+
+# Test-mode readings: TEST current with each branch selected, then with none (code 22).
+proc test_readings {} {
+    global dir
+    spice "alter vmode dc=1\ndc vtsel 0 22 1\nwrdata [file join $dir test.txt] i(vht)\nalter vmode dc=0"
+    set readings {}
+    foreach row [read_columns [file join $dir test.txt] 23] { lappend readings [lindex $row 0] }
+    return $readings
+}
+
+spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit"

@@ -1,0 +1,110 @@
+# ramp checks and INL, after each run of the ramp deck
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tester idac_tester.tcl]
+
+proc fail {message} {
+    puts stderr "ramp_post: $message"
+    exit 1
+}
+
+set dir $::env(SIGNOFF_DIR)
+set plan_path [file join $root build ramp plan.txt]
+set data_path [file join $dir ramp.txt]
+foreach path [list $plan_path $data_path] {
+    if {![file exists $path]} { fail "missing $path" }
+}
+
+set handle [open $plan_path]
+while {[gets $handle line] >= 0} {
+    dict set plan [lindex $line 0] [lrange $line 1 end]
+}
+close $handle
+set ranks [dict get $plan ranks]
+set period [dict get $plan period]
+set vddd $::env(SIGNOFF_VDDD)
+
+# waveform table on a 1 ns grid
+set handle [open $data_path]
+set names [regexp -all -inline {\S+} [gets $handle]]
+set rows {}
+while {[gets $handle line] >= 0} {
+    if {[string trim $line] ne ""} { lappend rows [regexp -all -inline {\S+} $line] }
+}
+close $handle
+set step [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
+if {[llength $rows] < 1000 || $step <= 0} { fail "ramp.txt holds too few points" }
+
+proc column {pattern} {
+    set index [lsearch -glob $::names $pattern]
+    if {$index < 0} { fail "no column $pattern in ramp.txt" }
+    return $index
+}
+proc sample {time index} {
+    set row [expr {int(round(($time - [lindex $::rows 0 0]) / $::step))}]
+    if {$row >= [llength $::rows]} { fail "sample at $time s lies past the run" }
+    return [lindex $::rows $row $index]
+}
+set out_column [column {i(vom)}]
+set test_column [column {i(v.xsup.vht)}]
+set order_ok_column [column {v(order_ok)}]
+for {set branch 0} {$branch < 22} {incr branch} {
+    lappend gate_columns [column "v(xdut.xdrv$branch.gon)"]
+    lappend select_columns [column "v(xdut.xmux$branch.tselb)"]
+}
+
+# Test mode: each code selects its own mux channel at the core, and 22 selects none.
+set select_misses 0
+set test_first [dict get $plan test_first]
+for {set code 0} {$code <= 22} {incr code} {
+    set time [expr {($test_first + $code) * $period + 35e-9}]
+    for {set branch 0} {$branch < 22} {incr branch} {
+        set selected [expr {[sample $time [lindex $select_columns $branch]] < 0.5 * $vddd}]
+        if {$selected != ($branch == $code)} {
+            puts stderr "ramp_post: test code $code, mux channel $branch [expr {$selected ? {selected} : {not selected}}]"
+            incr select_misses
+        }
+    }
+    dict set test_readings $code [sample $time $test_column]
+}
+
+# order load
+set ramp_first [dict get $plan ramp_first]
+set order_ok [expr {[sample [expr {$ramp_first * $period}] $order_ok_column] > 0.5 * $vddd}]
+
+# Ramp: every unit and bit in the state that the loaded order gives, parked units never on.
+set state_misses 0
+set currents {}
+for {set code 0} {$code < 256} {incr code} {
+    set time [expr {($ramp_first + $code) * $period + 58e-9}]
+    for {set branch 0} {$branch < 22} {incr branch} {
+        set on [expr {[sample $time [lindex $gate_columns $branch]] < 0.5 * $vddd}]
+        if {$branch < 18} {
+            set meant [expr {[lindex $ranks $branch] < ($code >> 4)}]
+        } else {
+            set meant [expr {($code >> ($branch - 18)) & 1}]
+        }
+        if {$on != $meant} {
+            if {$state_misses < 10} {
+                puts stderr "ramp_post: code $code, branch $branch [expr {$on ? {on} : {off}}]"
+            }
+            incr state_misses
+        }
+    }
+    lappend currents [sample $time $out_column]
+}
+
+puts "test_select_misses = $select_misses"
+puts "state_misses = $state_misses"
+puts "order_ok = $order_ok"
+puts "test_none_na = [format %.4f [expr {1e9 * [dict get $test_readings 22]}]]"
+
+# A miss voids the INL measure: the DAC did not convert with the loaded order.
+if {$select_misses == 0 && $state_misses == 0 && $order_ok} {
+    set result [::idac::linearity $currents]
+    puts "inl_lsb = [format %.4f [dict get $result inl]]"
+    puts "dnl_lsb = [format %.4f [dict get $result dnl]]"
+    puts "full_scale_ua = [format %.4f [expr {1e6 * ([lindex $currents 255] - [lindex $currents 0])}]]"
+} else {
+    puts stderr "ramp_post: inl_lsb not measured, the loaded order did not hold"
+}

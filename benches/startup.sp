@@ -1,0 +1,39 @@
+* idac startup: both supplies ramp from 0 V with IREF flowing, code 255 held
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/idac_array.sp
+.include $ROOT/spice/idac_core.sp
+
+VA VDD 0 PWL(0 0 1u {vdd})
+VD VDDD 0 PWL(0 0 1u {vddd})
+BI IREF 0 I = 4u * min(1, max(v(IREF), 0) / 0.05)
+RI IREF 0 1G
+VHD HD 0 {vhold}
+RHD HD DUMP 10
+VHT HT 0 {vhold}
+RHT HT TEST 10
+
+XDUT VDD VDDD 0 IREF OUT DUMP TEST CLK ULO ULO ULO DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO idac_core
+VOM OUT OUTL 0
+XLOAD OUTL 0 idac_row_load
+
+* Code 255 in the reset order; the clock runs four cycles after the ramp, then stops low.
+VCK CKS 0 PULSE(0 {vddd} 1.2u 0.1n 0.1n 19.9n 40n 4)
+RCK CKS CKI 50
+XBCK CLK CKI VDDD 0 sg13g2_buf_4
+RDH VDDD DHS 50
+XBDH DHI DHS VDDD 0 sg13g2_buf_4
+XBLO ULO 0 VDDD 0 sg13g2_buf_1
+XBT TLO 0 VDDD 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save i(vom) i(va) i(vd) v(iref) v(xdut.vbc)
+tran 5n 6u
+meas tran i_full find i(vom) at=6u
+meas tran v_iref find v(iref) at=6u
+meas tran v_bc find v(xdut.vbc) at=6u
+let fs_error = (i_full / (16 * 4u * min(1, v_iref / 0.05)) - 1) * 100
+echo "fs_error_pct = $&fs_error"
+echo "vbc_v = $&v_bc"
+.endc
+.end
