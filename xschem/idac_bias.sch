@@ -57,8 +57,8 @@ C {devices/opin.sym} -300 -60 0 0 {name=p2 lab=VBC}
 C {devices/iopin.sym} -300 -20 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -300 20 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MR1
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 110 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=MR2
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -81,8 +81,8 @@ C {devices/lab_pin.sym} 20 -10 0 1 {name=l6 sig_type=std_logic lab=R1}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 110 40 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MR3
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=R3}
 C {devices/lab_pin.sym} 110 180 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MR4
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l18 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l19 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 110 460 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MF
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -67,8 +67,8 @@ C {devices/ipin.sym} -300 140 0 0 {name=p7 lab=VBC}
 C {devices/iopin.sym} -300 180 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -300 220 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MS0
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -79,8 +79,8 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=MS1
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 20 -10 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 40 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MS2
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -103,8 +103,8 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 180 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MS3
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -183,9 +183,9 @@ N 720 570 720 550 {lab=DS}
 N 720 630 720 650 {lab=DUMP}
 N 720 600 810 600 {lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MLD
-w=16u
+w=64u
 l=0.3u
-ng=4
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {10 um2 for 0.6% sigma at 25 C; W/L 2.5 keeps
+T {14 um2 for 0.6% sigma at 25 C; W/L 2.5 keeps
 Vdsat near 0.19 V at slow} 180 -130 0 0 0.25 0.25 {layer=4}
 T {wide and short, low Vdsat for switch headroom
 at slow} 180 30 0 0 0.25 0.25 {layer=4}
@@ -22,8 +22,8 @@ C {devices/ipin.sym} -300 -60 0 0 {name=p2 lab=VBP}
 C {devices/ipin.sym} -300 -20 0 0 {name=p3 lab=VBC}
 C {devices/iopin.sym} -300 20 0 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MS
-w=5u
-l=2u
+w=6u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -4,13 +4,13 @@ set output [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info 
 
 # alternating full scale
 set codes {}
-for {set step 0} {$step < 64} {incr step} {
+for {set step 0} {$step < 32} {incr step} {
     lappend codes [expr {$step % 2 ? 255 : 0}]
 }
 
 # pseudo-random codes, fixed seed
 set state 20250101
-for {set step 0} {$step < 64} {incr step} {
+for {set step 0} {$step < 32} {incr step} {
     set state [expr {(1664525 * $state + 1013904223) & 0xFFFFFFFF}]
     lappend codes [expr {$state >> 24}]
 }

@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while building the DAC: what failed, why, and what we changed. Figures name the run that gave them.
+
+## No VBC window at the fast corner
+
+The first unit stack (source device 4/2.5 um, cascode 4/0.5 um) left no value of VBC that kept the source device, the unit cascode and the reference cascode all 50 mV into saturation at ff, 1.32 V, 125 C. The reference cascode's drain sits at the IREF pin, so its room is the source device's Vsg less both saturation voltages, and the PSP saturation voltage of a W/L = 8 cascode at 4 uA and 125 C is about 0.2 V. We widened the cascode to 10/0.4 um (two fingers) and moved the source device to 5/2 um, which keeps 10 um2 of gate for the unit sigma. At fast the reference cascode still reads about 30 mV below the model's saturation voltage, but the unit current then differs from IREF by only -0.5 % (hand sweep of VBC on the unit stack at each corner), which the full-scale row covers.
+
+VBC comes from a 1/2 um PMOS diode carrying 4 uA from the IREF mirror. The bias bench (make margins, doc/bias_margins.md) gives 0.29 V at slow, 0.42 V at tt and 0.57 V at fast. At fast the reference cascode is 0.10 V short of the model's saturation voltage while the unit source devices keep 0.17 V, so VBC should rise about 0.1 V more toward fast. A diode alone does not give that slope, because its Vsg would have to fall faster with temperature than a strongly inverted device does. This is left open; the full-scale row at fast shows what it costs.
+
+## Binary section 1 % low against the units
+
+The first test-mode readings (linearity bench at tt, no mismatch) gave a binary total 1 % below 15/16 of a unit, which is 0.15 LSB of DNL at every 16-code carry that selection cannot remove. The 49 always-dumped split branches had their drains on DUMP (80 mV) while the switched ones sat behind a switch at about 0.5 V, so channel-length modulation of the 0.25 uA split cascodes steered current toward the dumped ones. An always-on PMOS (MLD in idac_split) now holds the dumped branches at about the switched branches' drain voltage.
+
+## Code sweeps too slow for CI
+
+A 256-code DC sweep of idac_core needed gmin stepping at most codes and took about 10 minutes at tt (first linearity bench). PSP in OSDI has no voltage limiting, so Newton fails when a code change flips several lines at once. The linearity bench now sweeps the 16 thermometer codes and the 16 binary codes in Gray order, one line changing a step, and builds each code as its thermometer part plus its binary part less code 0. From the full 256-code reset sweep of that first run, the superposition differs from the simulated codes by at most 0.0017 LSB, with an INL of 0.042 LSB. That comparison was made once at tt on the nominal devices; it was not repeated at the other corners.
+
+## Settling deck took 15 minutes
+
+The first settling deck stepped at 20 ps for 1.2 us with the clock running. It now lets ngspice choose its steps over 440 ns, with one step up and one down, and takes 75 s at tt.
+
+## Bench errors met while building
+
+- The first settling run turned on all 18 units at code 255 and gave 75.5 uA. Code 255 turns on 15 units in any order, so the bench holds units 15 to 17 on the dump side.
+- The linearity bench first failed on every run, because it took ngspice's "gmin stepping failed" warning for an error. It now stops on error lines and aborted analyses, and it checks the state of every switch at every swept code.
+- The decoder's OpenSTA power first annotated only the top-level ports. The VCD must cover the leaf cells (dumpvars depth 2), and the script stops unless every pin is annotated.
+
+## Tool traps
+
+- ngspice lowers the case of an XSPICE string parameter and expands no environment variable in it. The d_cosim model names `$ROOT/build/rtl/idac_decoder.vvp`, which signoff replaces with the project's path.
+- The adc_bridge delays default to 1 ns. The decoder wrapper sets 10 ps.
+- xschem in batch mode needs a HOME with a .xschem folder and `set undo_type memory` when several runs start together, and `set top_is_subckt 1` to write a leaf as a subcircuit. The make rule gives it a HOME under build/.
+- The machine's environment sets PDK to another kit, so the Makefile exports PDK=ihp-sg13g2.
+- OpenSTA adds a pin's unconditioned internal_power group on top of its conditioned ones, so the decoder's figure from the kit's Liberty (0.036 mW at typ) is about 25 % above the conditioned sum (0.028 mW by hand). The power bench keeps the higher figure.
