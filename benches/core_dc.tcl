@@ -65,20 +65,18 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 # line drive: level from the controls, 50 Ohm, kit buffer
+proc drive {line level} {
+    lappend ::lines "B$line ${line}S 0 V = \{vddd\} * $level" "R$line ${line}S ${line}I 50" \
+        "X$line $line ${line}I VDDD 0 sg13g2_buf_1"
+}
 for {set unit 0} {$unit < 18} {incr unit} {
-    lappend lines "BU$unit US$unit 0 V = \{vddd\} * (1 - v(MODE)) * (v(MSB) > v(R$unit) + 0.5)"
-    lappend lines "RU$unit US$unit UI$unit 50"
-    lappend lines "XBU$unit U$unit UI$unit VDDD 0 sg13g2_buf_1"
+    drive U$unit "(1 - v(MODE)) * (v(MSB) > v(R$unit) + 0.5)"
 }
 for {set bit 0} {$bit < 4} {incr bit} {
-    lappend lines "BB$bit BS$bit 0 V = \{vddd\} * (1 - v(MODE)) * (v(G$bit) > 0.5)"
-    lappend lines "RB$bit BS$bit BI$bit 50"
-    lappend lines "XBB$bit B$bit BI$bit VDDD 0 sg13g2_buf_1"
+    drive B$bit "(1 - v(MODE)) * (v(G$bit) > 0.5)"
 }
 for {set branch 0} {$branch < 22} {incr branch} {
-    lappend lines "BT$branch TS$branch 0 V = \{vddd\} * v(MODE) * (abs(v(TSEL) - $branch) < 0.5)"
-    lappend lines "RT$branch TS$branch TI$branch 50"
-    lappend lines "XBT$branch T$branch TI$branch VDDD 0 sg13g2_buf_1"
+    drive T$branch "v(MODE) * (abs(v(TSEL) - $branch) < 0.5)"
 }
 
 set ports "VDD VDDD 0 IREF OUT DUMP TEST CLK"
@@ -97,7 +95,8 @@ set spice [open "|ngspice -p $deck 2>@1" r+]
 fconfigure $spice -buffering line
 set log [open [file join $dir core_dc.log] w]
 
-proc spice {commands} {
+# Sends commands and waits for them; returns 0 when ngspice reported an error or an aborted analysis.
+proc spice_ok {commands} {
     global spice log
     foreach command [split $commands \n] {
         set command [string trim $command]
@@ -115,10 +114,43 @@ proc spice {commands} {
     if {[eof $spice]} { fail "ngspice ended early; see core_dc.log" }
     foreach line $output {
         if {[regexp {^\s*(Error|ERROR)\b} $line] || [regexp -nocase {aborted|timestep too small} $line]} {
-            fail "ngspice: [string trim $line]"
+            return 0
         }
     }
-    return $output
+    return 1
+}
+
+proc spice {commands} {
+    if {![spice_ok $commands]} { fail "ngspice reported an error; see core_dc.log" }
+}
+
+# A DC sweep that fails to converge at some point is run again from the other end, because the
+# trouble is with the starting solution; the rows come back in rising order either way.
+proc dc_sweep {source first last path vectors {inner {}}} {
+    set count [expr {$last - $first + 1}]
+    set block 1
+    if {$inner ne ""} {
+        set block [expr {[lindex $inner 2] - [lindex $inner 1] + 1}]
+    }
+    foreach range [list "$first $last 1" "$last $first -1"] {
+        if {$inner eq ""} {
+            set sweep "dc $source $range"
+        } else {
+            set sweep "dc [lindex $inner 0] [lindex $inner 1] [lindex $inner 2] 1 $source $range"
+        }
+        if {[spice_ok "$sweep\nwrdata $path $vectors"]} {
+            set rows [read_columns $path [expr {$count * $block}]]
+            if {[lindex $range 2] < 0} {
+                set reordered {}
+                for {set start [expr {($count - 1) * $block}]} {$start >= 0} {incr start -$block} {
+                    lappend reordered {*}[lrange $rows $start [expr {$start + $block - 1}]]
+                }
+                set rows $reordered
+            }
+            return $rows
+        }
+    }
+    fail "the DC sweep of $source failed from both ends; see core_dc.log"
 }
 
 proc finish {} {
@@ -163,12 +195,10 @@ proc sweep {name source ranks codes} {
     for {set unit 0} {$unit < 18} {incr unit} {
         append commands "alter vr$unit dc=[lindex $ranks $unit]\n"
     }
-    append commands "dc $source 0 15 1\n"
+    spice $commands
     set gates {}
     for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xdrv$branch.gon)" }
-    append commands "wrdata [file join $dir $name.txt] i(vom) $gates\n"
-    spice $commands
-    set rows [read_columns [file join $dir $name.txt] 16]
+    set rows [dc_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates"]
     check_states $rows $ranks $codes
     set currents {}
     foreach row $rows { lappend currents [lindex $row 0] }
@@ -188,9 +218,10 @@ proc transfer {thermometer binary} {
 # Test-mode readings: TEST current with each branch selected, then with none (code 22).
 proc test_readings {} {
     global dir
-    spice "alter vmode dc=1\ndc vtsel 0 22 1\nwrdata [file join $dir test.txt] i(vht)\nalter vmode dc=0"
+    spice "alter vmode dc=1"
     set readings {}
-    foreach row [read_columns [file join $dir test.txt] 23] { lappend readings [lindex $row 0] }
+    foreach row [dc_sweep vtsel 0 22 [file join $dir test.txt] i(vht)] { lappend readings [lindex $row 0] }
+    spice "alter vmode dc=0"
     return $readings
 }
 

@@ -13,8 +13,9 @@ VHT HT VSS {vhold}
 RHT HT TEST 10
 .ends
 
-* row input stage: 2.5 kOhm rppd with 1 pF cmim
+* row input stage: 2.5 kOhm rppd with 1 pF cmim; VR reads the resistor's current
 .subckt idac_row_load OUT VSS
-XR OUT VSS VSS rppd w=1u l=9.46u b=0
+VR OUT RT 0
+XR RT VSS VSS rppd w=1u l=9.46u b=0
 XC OUT VSS cap_cmim w=25.8u l=25.8u
 .ends

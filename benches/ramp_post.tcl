@@ -45,7 +45,7 @@ proc sample {time index} {
     if {$row >= [llength $::rows]} { fail "sample at $time s lies past the run" }
     return [lindex $::rows $row $index]
 }
-set out_column [column {i(vom)}]
+set out_column [column {i(v.xload.vr)}]
 set test_column [column {i(v.xsup.vht)}]
 set order_ok_column [column {v(order_ok)}]
 for {set branch 0} {$branch < 22} {incr branch} {

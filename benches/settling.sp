@@ -61,6 +61,6 @@ end
 echo "settle_up_ns = $&up_ns"
 echo "settle_down_ns = $&down_ns"
 echo "settle_ns = $&settle"
-echo "full_scale_mv = $&v_full"
+echo "full_scale_v = $&v_full"
 .endc
 .end

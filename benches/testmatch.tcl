@@ -10,8 +10,7 @@ set none [lindex $readings 22]
 # Sweep the unit outermost, so each unit steps from 7 to 8 units on with it eighth.
 set gates {}
 for {set unit 0} {$unit < 18} {incr unit} { lappend gates "v(xdut.xdrv$unit.gon)" }
-spice "dc vmsb 7 8 1 vunit 0 17 1\nwrdata [file join $dir steps.txt] i(vom) $gates"
-set rows [read_columns [file join $dir steps.txt] 36]
+set rows [dc_sweep vunit 0 17 [file join $dir steps.txt] "i(vom) $gates" {vmsb 7 8}]
 finish
 
 set worst 0

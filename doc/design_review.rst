@@ -95,7 +95,8 @@ failing case, its severity, what we changed, and the test or run that covers it.
        about 1 ns of 25 ns.
      - minor
      - DAC capacitance at OUT kept small (two 2/0.3 um switches a branch).
-     - Hand run of the settling bench at that crossing: *open*.
+     - Hand run ``signoff sim signoff/idac.toml settling --corner slow --at temp=125``:
+       21.3 ns on the schematic. The extracted run waits for the layout (*open*).
    * - S1
      - Reading the order back shifts SDI in; with SDI idle the ranks become zeros, the check
        fails and the decoder falls back to the reset order while ORDER_OK stayed high.

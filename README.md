@@ -65,4 +65,4 @@ CPU cost (R4 of the design review): LINEARITY_CPU for one linearity run and RAMP
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13 (for d_cosim), Yosys with read_slang, OpenSTA, Tcl 8.6 with tcllib, and the IHP SG13G2 kit under PDK_ROOT. Debian's tcl8.6 and tcllib packages are installed by `.ci/run` where missing.
+ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13 (for d_cosim), Yosys with read_slang, OpenSTA, Tcl 8.6 and the IHP SG13G2 kit under PDK_ROOT. Debian's tcl8.6 and make are installed by `.ci/run` where missing; the EDA tools and the kit come with the machine image, and `.ci/run` stops if one is missing.

@@ -10,7 +10,11 @@ VBC comes from a 1/2 um PMOS diode carrying 4 uA from the IREF mirror. The bias 
 
 ## Binary section 1 % low against the units
 
-The first test-mode readings (linearity bench at tt, no mismatch) gave a binary total 1 % below 15/16 of a unit, which is 0.15 LSB of DNL at every 16-code carry that selection cannot remove. The 49 always-dumped split branches had their drains on DUMP (80 mV) while the switched ones sat behind a switch at about 0.5 V, so channel-length modulation of the 0.25 uA split cascodes steered current toward the dumped ones. An always-on PMOS (MLD in idac_split) now holds the dumped branches at about the switched branches' drain voltage.
+The first test-mode readings (linearity bench at tt, no mismatch) gave a binary total 1 % below 15/16 of a unit, which is 0.15 LSB of DNL at every 16-code carry that selection cannot remove. The 49 always-dumped split branches had their drains on DUMP (80 mV) while the switched ones sat behind a switch at about 0.5 V, so channel-length modulation of the 0.25 uA split cascodes steered current toward the dumped ones. An always-on PMOS (MLD in idac_split) now holds the dumped branches near the switched branches' drain voltage. At 16/0.3 um it overcorrected (+0.32 % at tt, sigma bench with no mismatch); at 64/0.3 um the binary total is +0.04 % at tt and -0.04 % at slow.
+
+## Unit sigma above its budget
+
+The first mismatch record (make mismatch, 20 seeds) gave a unit sigma of 0.70 % at tt and 0.79 % at slow with 10 um2 source devices, against 0.6 % and 0.75 %. The Vth term dominates, so the source devices grew to 6/2.4 um (14.4 um2, same W/L), in the units, the split section and the reference.
 
 ## Code sweeps too slow for CI
 
@@ -25,6 +29,14 @@ The first settling deck stepped at 20 ps for 1.2 us with the clock running. It n
 - The first settling run turned on all 18 units at code 255 and gave 75.5 uA. Code 255 turns on 15 units in any order, so the bench holds units 15 to 17 on the dump side.
 - The linearity bench first failed on every run, because it took ngspice's "gmin stepping failed" warning for an error. It now stops on error lines and aborted analyses, and it checks the state of every switch at every swept code.
 - The decoder's OpenSTA power first annotated only the top-level ports. The VCD must cover the leaf cells (dumpvars depth 2), and the script stops unless every pin is annotated.
+
+## Ramp too slow, then noisy
+
+The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns step limit, took about an hour of CPU for its 14.3 us; the time goes into the PSP evaluations of about 800 devices at some 130 time points a clock cycle. Trapezoidal steps, a tolerance of 3e-4 and a 5 ns step limit cut that to 31 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`). That run passed every switch and test-select check but gave 1.16 LSB of INL, because trapezoidal integration rings in capacitor currents and the bench read the current into the whole load (R and C). The ramp now reads the load resistor's current alone.
+
+## DC sweep lost at one seed
+
+At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB).
 
 ## Tool traps
 
