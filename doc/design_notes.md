@@ -14,7 +14,7 @@ The first test-mode readings (linearity bench at tt, no mismatch) gave a binary 
 
 ## Unit sigma above its budget
 
-The first mismatch record (make mismatch, 20 seeds) gave a unit sigma of 0.70 % at tt and 0.79 % at slow with 10 um2 source devices, against 0.6 % and 0.75 %. The Vth term dominates, so the source devices grew to 6/2.4 um (14.4 um2, same W/L), in the units, the split section and the reference.
+The first mismatch record (make mismatch, 20 seeds) gave a unit sigma of 0.70 % at tt and 0.79 % at slow with 10 um2 source devices, against 0.6 % and 0.75 %. The Vth term dominates, so the source devices grew to 6/2.4 um (14.4 um2, same W/L), in the units, the split section and the reference. The record made again with them (doc/mismatch.md) gives 0.58 % at tt and 0.66 % at slow.
 
 ## Code sweeps too slow for CI
 
@@ -32,7 +32,7 @@ The first settling deck stepped at 20 ps for 1.2 us with the clock running. It n
 
 ## Ramp too slow, then noisy
 
-The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns step limit, took about an hour of CPU for its 14.3 us; the time goes into the PSP evaluations of about 800 devices at some 130 time points a clock cycle. Trapezoidal steps, a tolerance of 3e-4 and a 5 ns step limit cut that to 31 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`). That run passed every switch and test-select check but gave 1.16 LSB of INL, because trapezoidal integration rings in capacitor currents and the bench read the current into the whole load (R and C). The ramp now reads the load resistor's current alone.
+The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns step limit, was stopped after 19 CPU minutes; a 400 ns slice of it took 107 s, which puts the whole 14.3 us near an hour. The time goes into the PSP evaluations of about 800 devices at some 130 time points a clock cycle. Trapezoidal steps, a tolerance of 3e-4 and a 5 ns step limit cut that to 31 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`). That run passed every switch and test-select check but gave 1.16 LSB of INL, because trapezoidal integration rings in capacitor currents and the bench read the current into the whole load (R and C). The ramp now reads the load resistor's current alone, and the same run then gave 0.014 LSB of INL and 0.025 LSB of DNL (33 CPU minutes).
 
 ## DC sweep lost at one seed
 
