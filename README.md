@@ -16,24 +16,27 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
+The leaf cells carry junction areas through the kit's device subcircuits and estimated wire loads as plain capacitors, which stand for routing until the array is drawn and extracted.
+
 ## Results
 
-Figures are from the schematic netlists (no layout yet) at the typical corner (tt, 1.2 V, 25 C) unless a corner is named. Each names the run that made it; `signoff sim` runs are single benches, the CI run is `signoff run signoff/idac.toml` in `.ci/run`.
+Every figure below is from the schematic netlists, as no layout is drawn yet. The CI run is `signoff run signoff/idac.toml` from `.ci/run` on a fresh clone (commit 072463d); rows with 20 seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C, fast is ff, 1.32 V, 125 C).
 
-| row | specification | figure | run |
-|---|---|---|---|
-| function_tt: ramp INL, whole DAC with the decoder | at most 0.5 LSB | RAMP_INL LSB | RAMP_RUN |
-| INL after selection, nominal devices | at most 0.5 LSB | 0.042 LSB | `signoff sim signoff/idac.toml linearity --corner tt --samples 0` |
-| DNL after selection, nominal devices | at most 0.5 LSB | 0.045 LSB | same run |
-| full scale against 16 x IREF, nominal devices | within 4 % | -0.62 % | same run |
-| settling, full-scale step | at most 25 ns | 17.4 ns | `signoff sim signoff/idac.toml settling --corner tt` |
-| TEST against the in-circuit step | at most 0.05 LSB | 0.0026 LSB | `signoff sim signoff/idac.toml testmatch --corner tt` |
-| start-up, full scale 5 us after the supplies | within 4 % | -0.62 % | `signoff sim signoff/idac.toml startup --corner tt` |
-| power at 25 MS/s | at most 0.3 mW | POWER_MW mW | POWER_RUN |
+| row | specification | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| INL after selection, worst of 20 seeds | at most 0.5 LSB | 0.227 | 0.251 | 0.229 | CI |
+| DNL after selection, worst of 20 seeds | at most 0.5 LSB | 0.238 | 0.287 | 0.236 | CI |
+| full scale against 16 x IREF, worst of 20 seeds | within 4 % | -1.40 % | -1.54 % | -1.42 % | CI |
+| settling after a full-scale step | at most 25 ns | 17.4 ns | 20.8 ns | 14.6 ns | CI |
+| unit at TEST against its step at mid-scale | at most 0.05 LSB | 0.0026 | 0.0003 | 0.032 | CI |
+| start-up, full scale 5 us after the supplies | within 4 % | -0.76 % | -0.81 % | -0.87 % | CI |
+| power at 25 MS/s (analog 0.120, drivers and buffers 0.018, decoder 0.036 mW) | at most 0.3 mW | 0.174 mW | | | CI |
+| whole DAC converting a ramp, INL (function_tt, function) | at most 0.5 LSB | 0.014 | 0.026 | 0.030 | CI |
+| median INL improvement from selection (stretch) | at least 3 x | 2.31 x | 2.27 x | 2.09 x | CI |
 
-The rows over corners and 20 mismatch seeds are in the CI run's table (build/signoff/idac/); the rows still open, with their reasons, are listed in signoff/pending and printed by CI.
+The stretch row for INL improvement is unmet: selection halves the INL but does not divide it by 3, as the synthetic study predicted (doc/synthetic_selection.md, median 1.9 x on 1,000 parts). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
-Mismatch sigmas from 20 seeds are in doc/mismatch.md (`make mismatch`), the saturation margin of every bias and unit device at each corner in doc/bias_margins.md (`make margins`), and the selection on 1,000 synthetic parts in doc/synthetic_selection.md (`make synthetic`).
+Mismatch sigmas from 20 seeds are in doc/mismatch.md (`make mismatch`), the saturation margin of every bias and unit device at each corner in doc/bias_margins.md (`make margins`), and the selection on 1,000 synthetic parts in doc/synthetic_selection.md (`make synthetic`). The settling case at ss, 125 C and 1.08 V with high passives gave 21.3 ns (`signoff sim signoff/idac.toml settling --corner slow --at temp=125`).
 
 ## Running it
 
@@ -48,7 +51,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost (R4 of the design review): LINEARITY_CPU for one linearity run and RAMP_CPU for one ramp run at tt; the whole CI run took CI_WALL on 8 cores.
+CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`signoff sim signoff/idac.toml linearity --corner tt --samples 0`), a third of it in the 23-point test-mode sweep, and one ramp run takes 33 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`), against the plan's 60 s and 15 minutes. The ramp's time goes into about 800 PSP devices evaluated at some 130 time points a clock cycle over 356 cycles; the design notes give the history. The whole CI run took CI_WALL on 8 cores, against an aim of 30 minutes.
 
 ## Layout of the repository
 
