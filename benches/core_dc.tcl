@@ -56,8 +56,7 @@ for {set unit 0} {$unit < 18} {incr unit} {
 lappend lines "" "XBCK CLK CKLO VDDD 0 sg13g2_buf_4" "VCKLO CKLO 0 0" ""
 
 # Two sweeps: the thermometer codes (MSB) with the bits off, and the binary codes (LSB) in
-# Gray order with every unit off, so one line changes a step and the DC sweep converges
-# without gmin stepping at most points.
+# Gray order with every unit off, so one line changes a step and fewer points need gmin stepping.
 for {set bit 0} {$bit < 4} {incr bit} {
     set this "(floor(v(LSB) / [expr {1 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {2 << $bit}] + 0.001))"
     set next "(floor(v(LSB) / [expr {2 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {4 << $bit}] + 0.001))"
