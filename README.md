@@ -51,7 +51,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`signoff sim signoff/idac.toml linearity --corner tt --samples 0`), a third of it in the 23-point test-mode sweep, and one ramp run takes 33 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`), against the plan's 60 s and 15 minutes. The ramp's time goes into about 800 PSP devices evaluated at some 130 time points a clock cycle over 356 cycles; the design notes give the history. The whole CI run took CI_WALL on 8 cores, against an aim of 30 minutes.
+CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`signoff sim signoff/idac.toml linearity --corner tt --samples 0`), a third of it in the 23-point test-mode sweep, and one ramp run takes 33 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`), against the plan's 60 s and 15 minutes. The ramp's time goes into about 800 PSP devices evaluated at some 130 time points a clock cycle over 356 cycles; the design notes give the history. The whole CI run took 84 minutes on 8 cores, against an aim of 30 minutes: the three ramps run side by side for about 35 minutes, and the planted stream fault reruns the tt ramp for another 30.
 
 ## Layout of the repository
 
