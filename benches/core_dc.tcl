@@ -178,12 +178,7 @@ proc check_states {rows ranks codes} {
         set gates [lrange $row 1 end]
         for {set branch 0} {$branch < 22} {incr branch} {
             set on [expr {[lindex $gates $branch] < 0.3 * $::env(SIGNOFF_VDDD)}]
-            if {$branch < 18} {
-                set meant [expr {[lindex $ranks $branch] < ($code >> 4)}]
-            } else {
-                set meant [expr {($code >> ($branch - 18)) & 1}]
-            }
-            if {$on != $meant} { fail "code $code: branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise" }
+            if {$on != [::idac::switched $ranks $code $branch]} { fail "code $code: branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise" }
         }
     }
 }

@@ -79,12 +79,7 @@ for {set code 0} {$code < 256} {incr code} {
     set time [expr {($ramp_first + $code) * $period + 58e-9}]
     for {set branch 0} {$branch < 22} {incr branch} {
         set on [expr {[sample $time [lindex $gate_columns $branch]] < 0.5 * $vddd}]
-        if {$branch < 18} {
-            set meant [expr {[lindex $ranks $branch] < ($code >> 4)}]
-        } else {
-            set meant [expr {($code >> ($branch - 18)) & 1}]
-        }
-        if {$on != $meant} {
+        if {$on != [::idac::switched $ranks $code $branch]} {
             if {$state_misses < 10} {
                 puts stderr "ramp_post: code $code, branch $branch [expr {$on ? {on} : {off}}]"
             }

@@ -5,7 +5,7 @@ package provide idac::tester 1.0
 
 namespace eval ::idac {
     namespace export read_measurement select alternating_order transfer \
-        linearity rank_bits unused_rank reset_ranks stream compare_readback
+        switched linearity rank_bits unused_rank reset_ranks stream compare_readback
 }
 
 # error helpers
@@ -274,6 +274,16 @@ proc ::idac::transfer {unitCurrents ranks bitCurrents {count 15}} {
         }
     }
     return $currents
+}
+
+# Whether a branch (the units, then the binary bits) is switched to OUT at a code: a unit
+# when its rank is below the code's MSBs, a bit when the code holds it.
+proc ::idac::switched {ranks code branch {bits 4}} {
+    set units [llength $ranks]
+    if {$branch < $units} {
+        return [expr {[lindex $ranks $branch] < ($code >> $bits)}]
+    }
+    return [expr {($code >> ($branch - $units)) & 1}]
 }
 
 # endpoint-fit INL and DNL

@@ -276,6 +276,17 @@ test selection-3.3 {subset order for equal scores} -body {
         [::idac::lexically_lower {0 1 2 4} {0 1 2 4}]
 } -result {1 0 0}
 
+test selection-6.1 {switched branches at a code, reset order} -body {
+    set ranks [::idac::reset_ranks 18 15]
+    lmap branch {0 2 3 14 15 17 18 19 20 21} {::idac::switched $ranks 0x35 $branch}
+} -result {1 1 0 0 0 0 1 0 1 0}
+
+test selection-6.2 {switched branches at a code, selected order} -body {
+    set ranks {0 4 15 5 13 8 12 2 11 1 3 9 10 14 15 15 6 7}
+    list [lmap unit {0 9 7 10 1 2 14 15} {::idac::switched $ranks 64 $unit}] \
+        [::idac::switched $ranks 255 2] [::idac::switched $ranks 255 13]
+} -result {{1 1 1 1 0 0 0 0} 0 1}
+
 test selection-5.1 {more units used than drawn} -body {
     ::idac::select [::idac::read_measurement [case six_of_eight_a.meas] 8 2] 9
 } -returnCodes error -result {cannot use 9 of 8 units}
