@@ -27,13 +27,13 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(vom) i(va) i(vd) v(iref) v(xdut.vbc)
+save i(vom) i(va) i(vd) v(iref) v(xdut.vbp)
 tran 5n 6u
 meas tran i_full find i(vom) at=6u
 meas tran v_iref find v(iref) at=6u
-meas tran v_bc find v(xdut.vbc) at=6u
+meas tran v_bp find v(xdut.vbp) at=6u
 let fs_error = (i_full / (16 * 4u * min(1, v_iref / 0.05)) - 1) * 100
 echo "fs_error_pct = $&fs_error"
-echo "vbc_v = $&v_bc"
+echo "vbp_v = $&v_bp"
 .endc
 .end

@@ -1,9 +1,10 @@
 * idac_core: bias, array, drivers and test mux
 .subckt idac_core VDD VDDD VSS IREF OUT DUMP TEST CLK U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
-XBIAS IREF VBC VDD VSS idac_bias
-XARRAY C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 CB0 CB1 CB2 CB3 DUMP IREF VBC VDD VSS idac_array
+* The cascode gates sit at the IREF pin, VBP a level shift above it.
+XBIAS IREF VBP VDD VSS idac_bias
+XARRAY C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 CB0 CB1 CB2 CB3 DUMP VBP IREF VDD VSS idac_array
 
-* switch drivers, units then binary bits
+* switch drivers, units then binary bits; switch widths scale with the branch current
 XDRV0 C0 CLK U0 DMP0 OUT VDDD VSS idac_driver
 XDRV1 C1 CLK U1 DMP1 OUT VDDD VSS idac_driver
 XDRV2 C2 CLK U2 DMP2 OUT VDDD VSS idac_driver
@@ -22,10 +23,10 @@ XDRV14 C14 CLK U14 DMP14 OUT VDDD VSS idac_driver
 XDRV15 C15 CLK U15 DMP15 OUT VDDD VSS idac_driver
 XDRV16 C16 CLK U16 DMP16 OUT VDDD VSS idac_driver
 XDRV17 C17 CLK U17 DMP17 OUT VDDD VSS idac_driver
-XDRV18 CB0 CLK B0 DMP18 OUT VDDD VSS idac_driver
-XDRV19 CB1 CLK B1 DMP19 OUT VDDD VSS idac_driver
-XDRV20 CB2 CLK B2 DMP20 OUT VDDD VSS idac_driver
-XDRV21 CB3 CLK B3 DMP21 OUT VDDD VSS idac_driver
+XDRV18 CB0 CLK B0 DMP18 OUT VDDD VSS idac_driver sw=0.5u
+XDRV19 CB1 CLK B1 DMP19 OUT VDDD VSS idac_driver sw=1u
+XDRV20 CB2 CLK B2 DMP20 OUT VDDD VSS idac_driver sw=2u
+XDRV21 CB3 CLK B3 DMP21 OUT VDDD VSS idac_driver sw=4u
 
 * test mux, branch 18 is binary bit 0
 XMUX0 DMP0 DUMP TEST T0 VDDD VSS idac_tgmux
