@@ -25,3 +25,7 @@ $(XSCHEM_NETLISTS): build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || \
 	  { echo "xschem.mk: $@ not written as .subckt $*" >&2; rm -f $@; exit 1; }
+	@# Under top_is_subckt xschem leaves the symbol's parameters off the .subckt line:
+	@# copy the template's defaults (all but name) onto it.
+	@parameters=$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' xschem/$*.sym); \
+	if [ -n "$$parameters" ]; then sed -i "s/^\.subckt $* .*/&$$parameters/" $@; fi
