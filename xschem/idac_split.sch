@@ -12,20 +12,25 @@ T {four unit source devices, 16 uA, 0.3% total
 sigma} 180 150 0 0 0.25 0.25 {layer=4}
 T {four unit source devices, 16 uA, 0.3% total
 sigma} 180 290 0 0 0.25 0.25 {layer=4}
-T {0.25 uA branch at the unit cascode's current
-density; 10 um2 for 2% sigma (m=8 of 64
+T {0.25 uA branch, 30 um2 for about 1 % a branch;
+W/L 1.2 keeps the split source 70 mV into
+saturation at fast (m=8 of 64
 branches)} 880 -130 0 0 0.25 0.25 {layer=4}
-T {0.25 uA branch at the unit cascode's current
-density; 10 um2 for 2% sigma (m=4 of 64
+T {0.25 uA branch, 30 um2 for about 1 % a branch;
+W/L 1.2 keeps the split source 70 mV into
+saturation at fast (m=4 of 64
 branches)} 880 10 0 0 0.25 0.25 {layer=4}
-T {0.25 uA branch at the unit cascode's current
-density; 10 um2 for 2% sigma (m=2 of 64
+T {0.25 uA branch, 30 um2 for about 1 % a branch;
+W/L 1.2 keeps the split source 70 mV into
+saturation at fast (m=2 of 64
 branches)} 880 150 0 0 0.25 0.25 {layer=4}
-T {0.25 uA branch at the unit cascode's current
-density; 10 um2 for 2% sigma (m=1 of 64
+T {0.25 uA branch, 30 um2 for about 1 % a branch;
+W/L 1.2 keeps the split source 70 mV into
+saturation at fast (m=1 of 64
 branches)} 880 290 0 0 0.25 0.25 {layer=4}
-T {0.25 uA branch at the unit cascode's current
-density; 10 um2 for 2% sigma (m=49: rest of
+T {0.25 uA branch, 30 um2 for about 1 % a branch;
+W/L 1.2 keeps the split source 70 mV into
+saturation at fast (m=49: rest of
 the 64 branches)} 880 430 0 0 0.25 0.25 {layer=4}
 T {wire estimate (not a device)} 180 430 0 0 0.25 0.25 {layer=4}
 N 20 -130 20 -150 {lab=VDD}
@@ -115,8 +120,8 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l15 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MC3
-w=4u
-l=2.5u
+w=6u
+l=5u
 ng=1
 m=8
 model=sg13_lv_pmos
@@ -127,8 +132,8 @@ C {devices/lab_pin.sym} 720 -150 0 1 {name=l18 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l19 sig_type=std_logic lab=C3}
 C {devices/lab_pin.sym} 810 -100 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 40 0 0 {name=MC2
-w=4u
-l=2.5u
+w=6u
+l=5u
 ng=1
 m=4
 model=sg13_lv_pmos
@@ -139,8 +144,8 @@ C {devices/lab_pin.sym} 720 -10 0 1 {name=l22 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l23 sig_type=std_logic lab=C2}
 C {devices/lab_pin.sym} 810 40 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MC1
-w=4u
-l=2.5u
+w=6u
+l=5u
 ng=1
 m=2
 model=sg13_lv_pmos
@@ -151,8 +156,8 @@ C {devices/lab_pin.sym} 720 130 0 1 {name=l26 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l27 sig_type=std_logic lab=C1}
 C {devices/lab_pin.sym} 810 180 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 320 0 0 {name=MC0
-w=4u
-l=2.5u
+w=6u
+l=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,8 +168,8 @@ C {devices/lab_pin.sym} 720 270 0 1 {name=l30 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l31 sig_type=std_logic lab=C0}
 C {devices/lab_pin.sym} 810 320 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 460 0 0 {name=MCD
-w=4u
-l=2.5u
+w=6u
+l=5u
 ng=1
 m=49
 model=sg13_lv_pmos
