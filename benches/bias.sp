@@ -1,4 +1,4 @@
-* idac bias: saturation margin of the bias, unit and split devices at code 255
+* idac bias: saturation margin of every bias, unit, cascode and switch device at code 255
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
@@ -14,50 +14,131 @@ XBDH DHI DHS VDDD 0 sg13g2_buf_4
 XBLO ULO 0 VDDD 0 sg13g2_buf_1
 XBT TLO 0 VDDD 0 sg13g2_buf_1
 
+* Saturation voltages of the array devices come from replicas outside the DAC, each at its
+* device's gate and source voltage, because the extracted array renumbers its devices.
+* array nodes, copied to the top level
+BSU0 SU0 0 V = v(xdut.xarray.xu0.s)
+BSU1 SU1 0 V = v(xdut.xarray.xu1.s)
+BSU2 SU2 0 V = v(xdut.xarray.xu2.s)
+BSU3 SU3 0 V = v(xdut.xarray.xu3.s)
+BSU4 SU4 0 V = v(xdut.xarray.xu4.s)
+BSU5 SU5 0 V = v(xdut.xarray.xu5.s)
+BSU6 SU6 0 V = v(xdut.xarray.xu6.s)
+BSU7 SU7 0 V = v(xdut.xarray.xu7.s)
+BSU8 SU8 0 V = v(xdut.xarray.xu8.s)
+BSU9 SU9 0 V = v(xdut.xarray.xu9.s)
+BSU10 SU10 0 V = v(xdut.xarray.xu10.s)
+BSU11 SU11 0 V = v(xdut.xarray.xu11.s)
+BSU12 SU12 0 V = v(xdut.xarray.xu12.s)
+BSU13 SU13 0 V = v(xdut.xarray.xu13.s)
+BSU14 SU14 0 V = v(xdut.xarray.xu14.s)
+BSU15 SU15 0 V = v(xdut.xarray.xu15.s)
+BSU16 SU16 0 V = v(xdut.xarray.xu16.s)
+BSU17 SU17 0 V = v(xdut.xarray.xu17.s)
+BSS SS 0 V = v(xdut.xarray.xsplit.s)
+BSD SD 0 V = v(xdut.xarray.xsplit.ds)
+
+* source device halves: gate VBP, source VDD
+XRS 0 xdut.vbp VDD VDD sg13_lv_pmos w=3u l=2.4u ng=1
+* unit cascodes: gate at the IREF pin, source at the unit's S node
+XRC0 0 IREF SU0 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC1 0 IREF SU1 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC2 0 IREF SU2 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC3 0 IREF SU3 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC4 0 IREF SU4 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC5 0 IREF SU5 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC6 0 IREF SU6 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC7 0 IREF SU7 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC8 0 IREF SU8 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC9 0 IREF SU9 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC10 0 IREF SU10 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC11 0 IREF SU11 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC12 0 IREF SU12 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC13 0 IREF SU13 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC14 0 IREF SU14 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC15 0 IREF SU15 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC16 0 IREF SU16 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC17 0 IREF SU17 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+* split cascode and the dump holder
+XRSC 0 IREF SS VDD sg13_lv_pmos w=6u l=5u ng=1
+XRLD DUMP 0 SD VDD sg13_lv_pmos w=64u l=0.3u ng=16
+
 .control
 set num_threads=1
 op
-echo "vbc_v = $&v(xdut.vbc)"
+let vdd = v(vdd)
 echo "iref_pin_v = $&v(iref)"
-let m = abs(@n.xdut.xbias.xmr1.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmr1.nsg13_lv_pmos[vdss]
-echo "margin_bias_mr1_v = $&m"
-let m = abs(@n.xdut.xbias.xmr2.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmr2.nsg13_lv_pmos[vdss]
-echo "margin_bias_mr2_v = $&m"
-let m = abs(@n.xdut.xbias.xmr3.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmr3.nsg13_lv_pmos[vdss]
-echo "margin_bias_mr3_v = $&m"
-let m = abs(@n.xdut.xbias.xmr4.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmr4.nsg13_lv_pmos[vdss]
-echo "margin_bias_mr4_v = $&m"
-let m = abs(@n.xdut.xbias.xmrc.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmrc.nsg13_lv_pmos[vdss]
-echo "margin_bias_mrc_v = $&m"
-let m = abs(@n.xdut.xbias.xmf.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmf.nsg13_lv_pmos[vdss]
-echo "margin_bias_mf_v = $&m"
-let m = abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds]) - @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
-echo "margin_bias_mn1_v = $&m"
-let m = abs(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds]) - @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss]
-echo "margin_bias_mn2_v = $&m"
-let m = abs(@n.xdut.xbias.xmd.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmd.nsg13_lv_pmos[vdss]
-echo "margin_bias_md_v = $&m"
-let m = abs(@n.xdut.xarray.xu0.xms.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu0.xms.nsg13_lv_pmos[vdss]
-echo "margin_unit0_ms_v = $&m"
-let m = abs(@n.xdut.xarray.xu0.xmc.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu0.xmc.nsg13_lv_pmos[vdss]
-echo "margin_unit0_mc_v = $&m"
-let m = abs(@n.xdut.xarray.xu17.xms.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu17.xms.nsg13_lv_pmos[vdss]
-echo "margin_unit17_ms_v = $&m"
-let m = abs(@n.xdut.xarray.xu17.xmc.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu17.xmc.nsg13_lv_pmos[vdss]
-echo "margin_unit17_mc_v = $&m"
-let m = abs(@n.xdut.xarray.xsplit.xms0.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xms0.nsg13_lv_pmos[vdss]
-echo "margin_split_ms0_v = $&m"
-let m = abs(@n.xdut.xarray.xsplit.xmc3.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xmc3.nsg13_lv_pmos[vdss]
-echo "margin_split_mc3_v = $&m"
-let m = abs(@n.xdut.xarray.xsplit.xmc0.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xmc0.nsg13_lv_pmos[vdss]
-echo "margin_split_mc0_v = $&m"
-let m = abs(@n.xdut.xarray.xsplit.xmcd.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xmcd.nsg13_lv_pmos[vdss]
-echo "margin_split_mcd_v = $&m"
-let m = abs(@n.xdut.xarray.xsplit.xmld.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xmld.nsg13_lv_pmos[vdss]
+echo "vbp_v = $&v(xdut.vbp)"
+let worst = 1
+
+* bias; MB1 is the upper half of a series pair and runs in triode by design
+foreach device xmr xmrc xmb2
+  let m = abs(@n.xdut.xbias.{$device}.nsg13_lv_pmos[vds]) - @n.xdut.xbias.{$device}.nsg13_lv_pmos[vdss]
+  echo "margin_bias_{$device}_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+end
+
+* units, source device and cascode
+let source_vdss = @n.xrs.nsg13_lv_pmos[vdss]
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  let m = vdd - v(su{$unit}) - source_vdss
+  echo "margin_unit{$unit}_ms_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+  let m = v(su{$unit}) - v(xdut.c{$unit}) - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
+  echo "margin_unit{$unit}_mc_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+end
+
+* split section: source devices, bit and dump cascodes, dump holder
+let m = vdd - v(ss) - source_vdss
+echo "margin_split_ms_v = $&m"
+if m lt worst
+  let worst = m
+end
+let cascode_vdss = @n.xrsc.nsg13_lv_pmos[vdss]
+foreach bit 0 1 2 3
+  let m = v(ss) - v(xdut.cb{$bit}) - cascode_vdss
+  echo "margin_split_bit{$bit}_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+end
+let m = v(ss) - v(sd) - cascode_vdss
+echo "margin_split_dump_v = $&m"
+if m lt worst
+  let worst = m
+end
+let m = v(sd) - v(dump) - @n.xrld.nsg13_lv_pmos[vdss]
 echo "margin_split_mld_v = $&m"
-let m = abs(@n.xdut.xdrv0.xso.nsg13_lv_pmos[vds]) - @n.xdut.xdrv0.xso.nsg13_lv_pmos[vdss]
-echo "margin_switch0_out_v = $&m"
-let m = abs(@n.xdut.xdrv17.xsd.nsg13_lv_pmos[vds]) - @n.xdut.xdrv17.xsd.nsg13_lv_pmos[vdss]
-echo "margin_switch17_dump_v = $&m"
+if m lt worst
+  let worst = m
+end
+
+* conducting switch of each branch: OUT side for units 0 to 14 and the bits, dump side for 15 to 17
+foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
+  let m = abs(@n.xdut.xdrv{$branch}.xso.nsg13_lv_pmos[vds]) - @n.xdut.xdrv{$branch}.xso.nsg13_lv_pmos[vdss]
+  echo "margin_switch{$branch}_out_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+end
+foreach branch 15 16 17
+  let m = abs(@n.xdut.xdrv{$branch}.xsd.nsg13_lv_pmos[vds]) - @n.xdut.xdrv{$branch}.xsd.nsg13_lv_pmos[vdss]
+  echo "margin_switch{$branch}_dump_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+end
+echo "margin_min_v = $&worst"
+
+* Mux pass gates of a dumped branch are in triode by design: their drop only, for the record.
+let drop = abs(@n.xdut.xmux17.xdn.nsg13_lv_nmos[vds])
+echo "drop_mux17_dump_gate_v = $&drop"
 .endc
 .end
