@@ -31,14 +31,17 @@ build/ramp/stimulus.sp: tests/cases/tester/part_outliers.meas $(TESTER_SOURCES)
 build/power/stimulus.sp: tests/cases/power_codes.txt $(TESTER_SOURCES)
 	tclsh benches/stimulus.tcl codes $< $(@D)
 
-# Records outside CI: bias margins at every corner, mismatch sigmas over 20 seeds
-.PHONY: margins mismatch demo
+# Records outside CI: bias margins at every corner, mismatch sigmas over 20 seeds, crossings
+.PHONY: margins mismatch crossings demo
 
 margins: all
 	tclsh benches/record.tcl margins doc/bias_margins.md
 
 mismatch: all
 	tclsh benches/record.tcl mismatch doc/mismatch.md
+
+crossings: all
+	tclsh benches/crossings.tcl doc/crossings.md
 
 # main job: the typical-corner ramp, then selection on 20 simulated parts
 demo: all
