@@ -37,15 +37,15 @@ let m = abs(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds]) - @n.xdut.xbias.xmn2.nsg13_lv
 echo "margin_bias_mn2_v = $&m"
 let m = abs(@n.xdut.xbias.xmd.nsg13_lv_pmos[vds]) - @n.xdut.xbias.xmd.nsg13_lv_pmos[vdss]
 echo "margin_bias_md_v = $&m"
-let m = abs(@n.xdut.xarray.xu0.xms.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu0.xms.nsg13_lv_pmos[vdss]
+let m = abs(@n.xdut.xarray.xu0.xmsa.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu0.xmsa.nsg13_lv_pmos[vdss]
 echo "margin_unit0_ms_v = $&m"
 let m = abs(@n.xdut.xarray.xu0.xmc.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu0.xmc.nsg13_lv_pmos[vdss]
 echo "margin_unit0_mc_v = $&m"
-let m = abs(@n.xdut.xarray.xu17.xms.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu17.xms.nsg13_lv_pmos[vdss]
+let m = abs(@n.xdut.xarray.xu17.xmsa.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu17.xmsa.nsg13_lv_pmos[vdss]
 echo "margin_unit17_ms_v = $&m"
 let m = abs(@n.xdut.xarray.xu17.xmc.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xu17.xmc.nsg13_lv_pmos[vdss]
 echo "margin_unit17_mc_v = $&m"
-let m = abs(@n.xdut.xarray.xsplit.xms0.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xms0.nsg13_lv_pmos[vdss]
+let m = abs(@n.xdut.xarray.xsplit.xms0a.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xms0a.nsg13_lv_pmos[vdss]
 echo "margin_split_ms0_v = $&m"
 let m = abs(@n.xdut.xarray.xsplit.xmc3.nsg13_lv_pmos[vds]) - @n.xdut.xarray.xsplit.xmc3.nsg13_lv_pmos[vdss]
 echo "margin_split_mc3_v = $&m"
