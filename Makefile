@@ -6,11 +6,12 @@ export TMPDIR ?= /tmp
 
 .PHONY: all test signoff clean
 
-all: xschem rtl stimulus
+all: xschem rtl stimulus layout
 
 include xschem/xschem.mk
 include rtl/rtl.mk
 include tester/tester.mk
+include layout/layout.mk
 
 test: all tester-test
 	signoff run signoff/idac.toml

@@ -62,7 +62,8 @@ CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`
 | rtl/ | the selection decoder in SystemVerilog, its synthesis and power script |
 | tester/ | the selection procedure in Tcl, the stream writer and the INL/DNL measurement |
 | benches/ | ngspice decks and Tcl benches, one per row group |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws idac_array, its make rules and the layout picture's generator |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tester tests, test cases, planted faults |
 | doc/ | design review, design notes, recorded studies |
 
