@@ -16,27 +16,27 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 
 * Saturation voltages of the array devices come from replicas outside the DAC, each at its
 * device's gate and source voltage, because the extracted array renumbers its devices.
-* array nodes, copied to the top level
-BSU0 SU0 0 V = v(xdut.xarray.xu0.s)
-BSU1 SU1 0 V = v(xdut.xarray.xu1.s)
-BSU2 SU2 0 V = v(xdut.xarray.xu2.s)
-BSU3 SU3 0 V = v(xdut.xarray.xu3.s)
-BSU4 SU4 0 V = v(xdut.xarray.xu4.s)
-BSU5 SU5 0 V = v(xdut.xarray.xu5.s)
-BSU6 SU6 0 V = v(xdut.xarray.xu6.s)
-BSU7 SU7 0 V = v(xdut.xarray.xu7.s)
-BSU8 SU8 0 V = v(xdut.xarray.xu8.s)
-BSU9 SU9 0 V = v(xdut.xarray.xu9.s)
-BSU10 SU10 0 V = v(xdut.xarray.xu10.s)
-BSU11 SU11 0 V = v(xdut.xarray.xu11.s)
-BSU12 SU12 0 V = v(xdut.xarray.xu12.s)
-BSU13 SU13 0 V = v(xdut.xarray.xu13.s)
-BSU14 SU14 0 V = v(xdut.xarray.xu14.s)
-BSU15 SU15 0 V = v(xdut.xarray.xu15.s)
-BSU16 SU16 0 V = v(xdut.xarray.xu16.s)
-BSU17 SU17 0 V = v(xdut.xarray.xu17.s)
-BSS SS 0 V = v(xdut.xarray.xsplit.s)
-BSD SD 0 V = v(xdut.xarray.xsplit.ds)
+* array nodes, copied to the top level, by the extracted array's names
+BSU0 SU0 0 V = v(xdut.xarray.xu0_s)
+BSU1 SU1 0 V = v(xdut.xarray.xu1_s)
+BSU2 SU2 0 V = v(xdut.xarray.xu2_s)
+BSU3 SU3 0 V = v(xdut.xarray.xu3_s)
+BSU4 SU4 0 V = v(xdut.xarray.xu4_s)
+BSU5 SU5 0 V = v(xdut.xarray.xu5_s)
+BSU6 SU6 0 V = v(xdut.xarray.xu6_s)
+BSU7 SU7 0 V = v(xdut.xarray.xu7_s)
+BSU8 SU8 0 V = v(xdut.xarray.xu8_s)
+BSU9 SU9 0 V = v(xdut.xarray.xu9_s)
+BSU10 SU10 0 V = v(xdut.xarray.xu10_s)
+BSU11 SU11 0 V = v(xdut.xarray.xu11_s)
+BSU12 SU12 0 V = v(xdut.xarray.xu12_s)
+BSU13 SU13 0 V = v(xdut.xarray.xu13_s)
+BSU14 SU14 0 V = v(xdut.xarray.xu14_s)
+BSU15 SU15 0 V = v(xdut.xarray.xu15_s)
+BSU16 SU16 0 V = v(xdut.xarray.xu16_s)
+BSU17 SU17 0 V = v(xdut.xarray.xu17_s)
+BSS SS 0 V = v(xdut.xarray.xsplit_s)
+BSD SD 0 V = v(xdut.xarray.xsplit_ds)
 
 * source device halves: gate VBP, source VDD
 XRS 0 xdut.vbp VDD VDD sg13_lv_pmos w=3u l=2.4u ng=1

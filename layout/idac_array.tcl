@@ -3,7 +3,7 @@
 # device sizes (um), w per finger
 set src_w 3;   set src_l 2.4                 ;# each half of a source device
 set cas_w 5;   set cas_l 0.4;  set cas_nf 2  ;# unit cascode
-set spl_w 4;   set spl_l 2.5                 ;# split cascode branch
+set spl_w 6;   set spl_l 5                   ;# split cascode branch
 set dmp_w 4;   set dmp_l 0.3;  set dmp_nf 16 ;# dump holder
 
 # split branches, row 0 at the bottom: bits 3 to 0, D for dump

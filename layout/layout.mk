@@ -16,10 +16,10 @@ build/layout/idac_array.mag: layout/idac_array.tcl
 	  { tail -20 $(@D)/magic.log >&2; rm -f $@; exit 1; }
 	@grep '^idac_array: ' $(@D)/magic.log
 
-# the SPICE level and its leaves, without the wire estimates that extraction replaces
+# the SPICE level and its leaves, for LVS and schematic runs
 build/spice/idac_array.spice: spice/idac_array.sp build/xschem/idac_unit.spice build/xschem/idac_split.spice
 	@mkdir -p $(@D)
-	grep -hv '^CW' $^ > $@
+	cat $^ > $@
 
 # layout picture for the datasheet
 .PHONY: plot

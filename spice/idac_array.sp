@@ -20,7 +20,4 @@ XU16 C16 VBP VBC VDD idac_unit
 XU17 C17 VBP VBC VDD idac_unit
 XSPLIT CB3 CB2 CB1 CB0 DUMP VBP VBC VDD VSS idac_split
 
-* bias lines across the array
-CWVBP VBP VDD 60f
-CWVBC VBC VDD 60f
 .ends

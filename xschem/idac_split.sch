@@ -40,7 +40,6 @@ T {second half, placed point-symmetric to
 the first in the array} 180 710 0 0 0.25 0.25 {layer=4}
 T {second half, placed point-symmetric to
 the first in the array} 180 850 0 0 0.25 0.25 {layer=4}
-T {wire estimate (not a device)} 180 990 0 0 0.25 0.25 {layer=4}
 N 20 -130 20 -150 {lab=VDD}
 N 20 -70 20 -50 {lab=S}
 N 20 -100 110 -100 {lab=VDD}
@@ -68,8 +67,6 @@ N 720 320 810 320 {lab=VDD}
 N 720 430 720 410 {lab=S}
 N 720 490 720 510 {lab=DS}
 N 720 460 810 460 {lab=VDD}
-N 0 1020 0 1000 {lab=S}
-N 0 1080 0 1100 {lab=VDD}
 N 20 430 20 410 {lab=VDD}
 N 20 490 20 510 {lab=S}
 N 20 460 110 460 {lab=VDD}
@@ -247,11 +244,6 @@ C {devices/lab_pin.sym} 680 460 0 0 {name=l33 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l34 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l35 sig_type=std_logic lab=DS}
 C {devices/lab_pin.sym} 810 460 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 0 1050 0 0 {name=CW
-m=1
-value=20f}
-C {devices/lab_pin.sym} 0 1000 0 1 {name=l37 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 0 1100 0 1 {name=l38 sig_type=std_logic lab=VDD}
 N 720 570 720 550 {lab=DS}
 N 720 630 720 650 {lab=DUMP}
 N 720 600 810 600 {lab=VDD}

@@ -9,7 +9,6 @@ Vdsat near 0.19 V at slow; two halves, placed
 point-symmetric in the array} 180 -290 0 0 0.25 0.25 {layer=4}
 T {wide and short, low Vdsat for switch headroom
 at slow} 180 30 0 0 0.25 0.25 {layer=4}
-T {wire estimate (not a device)} 180 190 0 0 0.25 0.25 {layer=4}
 N 20 -130 20 -150 {lab=VDD}
 N 20 -70 20 -50 {lab=S}
 N 20 -100 110 -100 {lab=VDD}
@@ -19,8 +18,6 @@ N 20 60 110 60 {lab=VDD}
 N 20 -290 20 -310 {lab=VDD}
 N 20 -230 20 -210 {lab=S}
 N 20 -260 110 -260 {lab=VDD}
-N 0 190 0 170 {lab=S}
-N 0 250 0 270 {lab=VDD}
 C {devices/opin.sym} -300 -100 0 0 {name=p1 lab=C}
 C {devices/ipin.sym} -300 -60 0 0 {name=p2 lab=VBP}
 C {devices/ipin.sym} -300 -20 0 0 {name=p3 lab=VBC}
@@ -61,8 +58,3 @@ C {devices/lab_pin.sym} -20 60 0 0 {name=l5 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l6 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l7 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 110 60 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 0 220 0 0 {name=CW
-m=1
-value=2f}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 0 270 0 1 {name=l10 sig_type=std_logic lab=VDD}
