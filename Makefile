@@ -13,11 +13,15 @@ include rtl/rtl.mk
 include tester/tester.mk
 include layout/layout.mk
 
-test: all tester-test
-	signoff run signoff/idac.toml
+test: all tester-test signoff
 
+# The drawn array's configuration runs beside the whole DAC's; its log follows.
 signoff: all
-	signoff run signoff/idac.toml
+	@mkdir -p build
+	@signoff run signoff/idac_array.toml -j 2 > build/signoff_idac_array.log 2>&1 & array=$$!; \
+	status=0; signoff run signoff/idac.toml || status=1; \
+	wait $$array || status=1; \
+	echo "== signoff/idac_array.toml"; cat build/signoff_idac_array.log; exit $$status
 
 # whole-DAC stimuli: the ramp loads the order that the selection writes for a committed part
 STIMULUS := build/ramp/stimulus.sp build/power/stimulus.sp

@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {half a unit's W/L at the unit's density, 2 uA;
-two unit areas} 180 -130 0 0 0.25 0.25 {layer=4}
+T {one source half exactly as drawn in a unit,
+2 uA: a unit's two halves carry IREF} 180 -130 0 0 0.25 0.25 {layer=4}
 T {unit cascode at half width, same density;
 diode at the pin: IREF is VBC} 180 30 0 0 0.25 0.25 {layer=4}
 T {long pair, little CLM error at Vds = Vsg;
-W 3 % under MR's density centres the
-full-scale error over the corners} 880 -130 0 0 0.25 0.25 {layer=4}
+W trimmed to centre the full-scale error
+over the corners (-0.3 % to +0.6 %)} 880 -130 0 0 0.25 0.25 {layer=4}
 T {same as MB1} 880 30 0 0 0.25 0.25 {layer=4}
 T {about 110 kOhm: 2 uA lifts VBP about 0.2 V
 above the cascode gates, so the reference
@@ -40,8 +40,8 @@ C {devices/opin.sym} -300 -60 0 0 {name=p2 lab=VBP}
 C {devices/iopin.sym} -300 -20 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -300 20 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MR
-w=6u
-l=4.8u
+w=3u
+l=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 20 10 0 1 {name=l6 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l7 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 110 60 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MB1
-w=11.6u
+w=12.2u
 l=4.8u
 ng=1
 m=1
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 720 -150 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l11 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 810 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=MB2
-w=11.6u
+w=12.2u
 l=4.8u
 ng=1
 m=1

@@ -6,7 +6,21 @@ Each entry is a failure met while building the DAC: what failed, why, and what w
 
 The first unit stack (source device 4/2.5 um, cascode 4/0.5 um) left no value of VBC that kept the source device, the unit cascode and the reference cascode all 50 mV into saturation at ff, 1.32 V, 125 C. The reference cascode's drain sits at the IREF pin, so its room is the source device's Vsg less both saturation voltages, and the PSP saturation voltage of a W/L = 8 cascode at 4 uA and 125 C is about 0.2 V. We widened the cascode to 10/0.4 um (two fingers) and moved the source device to 5/2 um, which keeps 10 um2 of gate for the unit sigma. At fast the reference cascode still reads about 30 mV below the model's saturation voltage, but the unit current then differs from IREF by only -0.5 % (hand sweep of VBC on the unit stack at each corner), which the full-scale row covers.
 
-VBC comes from a 1/2 um PMOS diode carrying 4 uA from the IREF mirror. The bias bench (make margins, doc/bias_margins.md) gives 0.29 V at slow, 0.42 V at tt and 0.57 V at fast. At fast the reference cascode is 0.10 V short of the model's saturation voltage while the unit source devices keep 0.17 V, so VBC should rise about 0.1 V more toward fast. A diode alone does not give that slope, because its Vsg would have to fall faster with temperature than a strongly inverted device does. This is left open; the full-scale row at fast shows what it costs.
+VBC comes from a 1/2 um PMOS diode carrying 4 uA from the IREF mirror. The bias bench (make margins, doc/bias_margins.md) gives 0.29 V at slow, 0.42 V at tt and 0.57 V at fast. At fast the reference cascode is 0.10 V short of the model's saturation voltage while the unit source devices keep 0.17 V, so VBC should rise about 0.1 V more toward fast. A diode alone does not give that slope, because its Vsg would have to fall faster with temperature than a strongly inverted device does. The next entry shows why no VBC could do it, and the fix.
+
+## Reference cascode out of saturation at fast
+
+The record of the first bias showed the reference cascode 0.10 V inside triode at ff, 1.32 V, 125 C, and the plan was to give VBC a steeper slope. A slope cannot help. The reference stack runs from VDD to the IREF pin, which is VBP, so the source device and the cascode share the source device's Vsg, and at fast that is 0.447 V against saturation voltages of 0.233 V and 0.164 V. A sweep of a forced VBC on the reference stack alone found 13 mV as the best smallest margin at fast, and a cascode four times wider gained only 8 mV, because it already sits at the weak-inversion floor of its saturation voltage.
+
+We now take VBP above the pin. Half of IREF flows through a diode pair (MB1, MB2) and a 110 kOhm rppd from VBP down to the pin, and the other half through the cascoded reference (MR, MRC), whose cascode is diode-connected at the pin. The pin is then the cascode bias itself, about 0.2 V below VBP, and the separate VBC branch (MF, MN1, MN2, MD) is gone, along with its NMOS diode that had 39 mV of margin at fast. MR is one source half exactly as a unit draws it (3/2.4 um). A 6/4.8 um device of the same W/L ran 3.4 % high against the drawn halves (startup bench at tt), and a series pair of halves loses about 25 mV of margin to its upper device. The diode pair's width is trimmed to centre the full-scale error between the corners: the startup bench gives -0.3 %, +0.1 % and +0.6 % at slow, tt and fast on the extracted array. The bias bench at code 255 now gives a smallest margin of 94, 100 and 66 mV at tt, slow and fast on the extracted array (`signoff sim signoff/idac.toml bias --corner C`), and 61 mV at ss, 125 C, 1.08 V, the worst of the crossings.
+
+## Unit cascode and bit switches near triode
+
+With the new bias the unit cascode had 40 mV left at slow with VDDD at 1.32 V and 16 mV at ss, 125 C, 1.08 V, because the switch's source, the cascode's drain, sits at the switch's Vsg. A unit switch of 4 um in place of 2 um lowers it by about 35 mV. The same width on the bit switches, which carry 2 uA down to 0.25 uA, left the bit 0 switch 43 mV into saturation at fast and 23 mV at fast with VDDD at 1.08 V, because a switch at low current holds its source close to OUT. The switch width is now a parameter of idac_driver: 4 um for the units and 4, 2, 1 and 0.5 um for bits 3 to 0. xschem leaves a symbol's parameters off the .subckt line of a top-level netlist, so the make rule copies the symbol template's defaults onto it.
+
+## Binary section sigma at its budget
+
+The mismatch record gave the binary total 0.41 % against the unit mean at slow, against a budget of 0.4 %. With the same 20 seeds, split cascodes of twice the area (4/5 um) gave 0.28 %, and split source devices of twice the area gave no change, so the 0.25 uA cascodes, which run near weak inversion, set most of it in that seed set. By arithmetic the split's four source devices against the 18-unit mean contribute about 0.36 % at slow on their own (0.66 % x sqrt(1/4 + 1/18)), so the budget has little room for the cascodes. The cascodes are now 6/5 um (30 um2), whose W/L keeps the split source 70 mV into saturation at fast where 4/5 um left 53 mV. After the bias change moved every seed's draws, 20 seeds at slow gave 0.375 % (6/5 um) and 0.377 % (4/5 um).
 
 ## Binary section 1 % low against the units
 
