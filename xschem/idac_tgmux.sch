@@ -4,14 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {local inverter} 180 -130 0 0 0.25 0.25 {layer=4}
-T {local inverter} 180 10 0 0 0.25 0.25 {layer=4}
-T {dump-side gate, on while TSEL is low} 180 150 0 0 0.25 0.25 {layer=4}
-T {dump-side gate, on while TSEL is low} 180 290 0 0 0.25 0.25 {layer=4}
-T {TEST-side gate: long channel for low off
-leakage} 880 -130 0 0 0.25 0.25 {layer=4}
-T {TEST-side gate: long channel for low off
-leakage} 880 10 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 180 -130 0 0 0.25 0.25 {layer=4}
+T {minimum logic} 180 10 0 0 0.25 0.25 {layer=4}
+T {short channel: low on-resistance, sets DMP in normal mode} 180 150 0 0 0.25 0.25 {layer=4}
+T {as DN; conducts only with DUMP held high} 180 290 0 0 0.25 0.25 {layer=4}
+T {short channel: low gate and off leakage into TEST} 880 -130 0 0 0.25 0.25 {layer=4}
+T {long channel, no channel leakage into TEST} 880 10 0 0 0.25 0.25 {layer=4}
 N 20 -130 20 -150 {lab=TSELB}
 N 20 -70 20 -50 {lab=VSS}
 N 20 -100 110 -100 {lab=VSS}
@@ -85,8 +83,8 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l14 sig_type=std_logic lab=DUMP}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l15 sig_type=std_logic lab=DMP}
 C {devices/lab_pin.sym} 110 320 0 1 {name=l16 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=TN
-w=2u
-l=1u
+w=1u
+l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
