@@ -39,7 +39,7 @@ BSS SS 0 V = v(xdut.xarray.xsplit_s)
 BSD SD 0 V = v(xdut.xarray.xsplit_ds)
 
 * source device halves: gate VBP, source VDD
-XRS 0 xdut.vbp VDD VDD sg13_lv_pmos w=3u l=2.4u ng=1
+XRS 0 xdut.vbp VDD VDD sg13_lv_pmos w=4.2u l=3.36u ng=1
 * unit cascodes: gate at the IREF pin, source at the unit's S node
 XRC0 0 IREF SU0 VDD sg13_lv_pmos w=10u l=0.4u ng=2
 XRC1 0 IREF SU1 VDD sg13_lv_pmos w=10u l=0.4u ng=2

@@ -1,7 +1,7 @@
 # idac_array: 18 units, the split section and dummies, drawn with the kit's PMOS generator
 
 # device sizes (um), w per finger
-set src_w 3;   set src_l 2.4                 ;# each half of a source device
+set src_w 4.2; set src_l 3.36                ;# each half of a source device
 set cas_w 5;   set cas_l 0.4;  set cas_nf 2  ;# unit cascode
 set spl_w 6;   set spl_l 5                   ;# split cascode branch
 set dmp_w 4;   set dmp_l 0.3;  set dmp_nf 16 ;# dump holder

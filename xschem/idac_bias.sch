@@ -10,7 +10,7 @@ T {unit cascode at half width, same density;
 diode at the pin: IREF is VBC} 180 30 0 0 0.25 0.25 {layer=4}
 T {long pair, little CLM error at Vds = Vsg;
 W trimmed to centre the full-scale error
-over the corners (-0.3 % to +0.6 %)} 880 -130 0 0 0.25 0.25 {layer=4}
+over the corners (-0.5 % to 0.0 %)} 880 -130 0 0 0.25 0.25 {layer=4}
 T {same as MB1} 880 30 0 0 0.25 0.25 {layer=4}
 T {about 110 kOhm: 2 uA lifts VBP about 0.2 V
 above the cascode gates, so the reference
@@ -40,8 +40,8 @@ C {devices/opin.sym} -300 -60 0 0 {name=p2 lab=VBP}
 C {devices/iopin.sym} -300 -20 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -300 20 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MR
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos

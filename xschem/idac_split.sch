@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {four unit source devices in two halves each,
-16 uA, 0.3% total sigma} 180 -130 0 0 0.25 0.25 {layer=4}
+16 uA, 0.2 % total sigma} 180 -130 0 0 0.25 0.25 {layer=4}
 T {four unit source devices in two halves each,
-16 uA, 0.3% total sigma} 180 10 0 0 0.25 0.25 {layer=4}
+16 uA, 0.2 % total sigma} 180 10 0 0 0.25 0.25 {layer=4}
 T {four unit source devices in two halves each,
-16 uA, 0.3% total sigma} 180 150 0 0 0.25 0.25 {layer=4}
+16 uA, 0.2 % total sigma} 180 150 0 0 0.25 0.25 {layer=4}
 T {four unit source devices in two halves each,
-16 uA, 0.3% total sigma} 180 290 0 0 0.25 0.25 {layer=4}
+16 uA, 0.2 % total sigma} 180 290 0 0 0.25 0.25 {layer=4}
 T {0.25 uA branch, 30 um2 for about 1 % a branch;
 W/L 1.2 keeps the split source 70 mV into
 saturation at fast (m=8 of 64
@@ -89,8 +89,8 @@ C {devices/ipin.sym} -300 140 0 0 {name=p7 lab=VBC}
 C {devices/iopin.sym} -300 180 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -300 220 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MS0A
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=MS1A
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 20 -10 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 40 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MS2A
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -125,8 +125,8 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 180 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MS3A
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l15 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 320 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MS0B
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -149,8 +149,8 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l46 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 460 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MS1B
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l50 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 600 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=MS2B
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 20 690 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l54 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 740 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MS3B
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos

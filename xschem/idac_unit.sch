@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {14 um2 for 0.6% sigma at 25 C; W/L 2.5 keeps
-Vdsat near 0.19 V at slow; two halves, placed
+T {28 um2 for 0.4 % sigma at 25 C, so the split's
+four keep the binary total near 0.3 %; W/L 2.5
+keeps Vdsat near 0.19 V; two halves, placed
 point-symmetric in the array} 180 -290 0 0 0.25 0.25 {layer=4}
 T {wide and short, low Vdsat for switch headroom
 at slow} 180 30 0 0 0.25 0.25 {layer=4}
@@ -23,8 +24,8 @@ C {devices/ipin.sym} -300 -60 0 0 {name=p2 lab=VBP}
 C {devices/ipin.sym} -300 -20 0 0 {name=p3 lab=VBC}
 C {devices/iopin.sym} -300 20 0 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MSA
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -35,8 +36,8 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 110 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 0 {name=MSB
-w=3u
-l=2.4u
+w=4.2u
+l=3.36u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -12,7 +12,7 @@ VBC comes from a 1/2 um PMOS diode carrying 4 uA from the IREF mirror. The bias 
 
 The record of the first bias showed the reference cascode 0.10 V inside triode at ff, 1.32 V, 125 C, and the plan was to give VBC a steeper slope. A slope cannot help. The reference stack runs from VDD to the IREF pin, which is VBP, so the source device and the cascode share the source device's Vsg, and at fast that is 0.447 V against saturation voltages of 0.233 V and 0.164 V. A sweep of a forced VBC on the reference stack alone found 13 mV as the best smallest margin at fast, and a cascode four times wider gained only 8 mV, because it already sits at the weak-inversion floor of its saturation voltage.
 
-We now take VBP above the pin. Half of IREF flows through a diode pair (MB1, MB2) and a 110 kOhm rppd from VBP down to the pin, and the other half through the cascoded reference (MR, MRC), whose cascode is diode-connected at the pin. The pin is then the cascode bias itself, about 0.2 V below VBP, and the separate VBC branch (MF, MN1, MN2, MD) is gone, along with its NMOS diode that had 39 mV of margin at fast. MR is one source half exactly as a unit draws it (3/2.4 um). A 6/4.8 um device of the same W/L ran 3.4 % high against the drawn halves (startup bench at tt), and a series pair of halves loses about 25 mV of margin to its upper device. The diode pair's width is trimmed to centre the full-scale error between the corners: the startup bench gives -0.3 %, +0.1 % and +0.6 % at slow, tt and fast on the extracted array. The bias bench at code 255 now gives a smallest margin of 94, 100 and 66 mV at tt, slow and fast on the extracted array (`signoff sim signoff/idac.toml bias --corner C`), and 61 mV at ss, 125 C, 1.08 V, the worst of the crossings.
+We now take VBP above the pin. Half of IREF flows through a diode pair (MB1, MB2) and a 110 kOhm rppd from VBP down to the pin, and the other half through the cascoded reference (MR, MRC), whose cascode is diode-connected at the pin. The pin is then the cascode bias itself, about 0.2 V below VBP, and the separate VBC branch (MF, MN1, MN2, MD) is gone, along with its NMOS diode that had 39 mV of margin at fast. MR is one source half exactly as a unit draws it (3/2.4 um). A 6/4.8 um device of the same W/L ran 3.4 % high against the drawn halves (startup bench at tt), and a series pair of halves loses about 25 mV of margin to its upper device. The diode pair's width is trimmed to centre the full-scale error between the corners: the startup bench gives -0.5 %, -0.3 % and 0.0 % at slow, tt and fast on the extracted array, where 255/256 of sixteen units alone is -0.39 %. The bias bench at code 255 now gives a smallest margin of 94, 100 and 66 mV at tt, slow and fast on the extracted array (`signoff sim signoff/idac.toml bias --corner C`), and 61 mV at ss, 125 C, 1.08 V, the worst of the crossings.
 
 ## Unit cascode and bit switches near triode
 
@@ -20,7 +20,11 @@ With the new bias the unit cascode had 40 mV left at slow with VDDD at 1.32 V an
 
 ## Binary section sigma at its budget
 
-The mismatch record gave the binary total 0.41 % against the unit mean at slow, against a budget of 0.4 %. With the same 20 seeds, split cascodes of twice the area (4/5 um) gave 0.28 %, and split source devices of twice the area gave no change, so the 0.25 uA cascodes, which run near weak inversion, set most of it in that seed set. By arithmetic the split's four source devices against the 18-unit mean contribute about 0.36 % at slow on their own (0.66 % x sqrt(1/4 + 1/18)), so the budget has little room for the cascodes. The cascodes are now 6/5 um (30 um2), whose W/L keeps the split source 70 mV into saturation at fast where 4/5 um left 53 mV. After the bias change moved every seed's draws, 20 seeds at slow gave 0.375 % (6/5 um) and 0.377 % (4/5 um).
+The mismatch record gave the binary total 0.41 % against the unit mean at slow, against a budget of 0.4 %. With the same 20 seeds, split cascodes of twice the area (4/5 um) gave 0.28 %, so the 0.25 uA cascodes, which run near weak inversion, set much of it. By arithmetic the split's four source devices against the 18-unit mean add about 0.36 % at slow on their own (0.66 % x sqrt(1/4 + 1/18)), which leaves the cascodes little of the budget, and a 20-seed sigma scatters by about 16 %: after the bias and the halves moved every seed's draws, the same design read 0.473 %. The split cascodes are now 6/5 um (30 um2), whose W/L keeps the split source 70 mV into saturation at fast where 4/5 um left 53 mV, and every source half is 4.2/3.36 um, twice the area at the same W/L, so the unit sigma falls to about 0.4 % at 25 C.
+
+## TEST reading 8 nA high at fast
+
+Test match read 0.032 LSB at fast on nominal devices, with 15 nA in the none reading, and the selected branch's dump-side gate at 1/0.13 um was the first suspect. Device currents in a copy of the bench's deck (fast, unit 3 selected) showed otherwise: the selected DMP node sits only 8 mV above DUMP, and that gate carries 50 pA. The error came from the TEST-side NMOS itself. At 2/1 um and fully on, its gate tunnels about 8 nA into its channel at 125 C, and all of it reaches TEST, so every unit read 8 nA high whatever the none reading. The long channel had been chosen for low off leakage, but at the few mV across an off gate a 2/1 um NMOS leaks 0.43 nA against 0.027 nA for 1/0.13 um. The TEST-side NMOS is now 1/0.13 um, and test match at fast over 5 seeds fell from 0.033 to 0.0045 LSB, with 6.9 nA in the none reading (`signoff sim signoff/idac.toml testmatch --corner fast --samples 5`, schematic array). About 0.7 nA of n-well junction leakage from the PMOS gates and the dump switch into the selected DMP remains.
 
 ## Binary section 1 % low against the units
 
