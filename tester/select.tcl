@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] idac_tester.tcl]
 
 proc usage {} {
     return "usage: tclsh select.tcl MEASUREMENT_FILE \[-n 15\] \[-bits 4\]\
-        \[-units 18\] \[-out PREFIX\]"
+        \[-units 18\] \[-out PREFIX\]; every reading, none included, must be\
+        good to [format %g [expr {1e9 * $::idac::reading_rms}]] nA rms"
 }
 
 proc parse_arguments {arguments} {

@@ -79,4 +79,21 @@ test measurement-2.13 {not-a-number reading} -setup {
     removeFile nan.meas
 } -returnCodes error -match glob -result {*nan.meas:3: reading of none is not a number*}
 
+test measurement-2.14 {none reading a little below zero} -setup {
+    set path [makeFile "u0 1e-6\nb0 2.5e-7\nnone -2.4e-8" low_none.meas]
+} -body {
+    set measurement [::idac::read_measurement $path 1 1]
+    list [dict get $measurement none] [near [lindex [dict get $measurement units] 0] 1.024e-6 1e-18]
+} -cleanup {
+    removeFile low_none.meas
+} -result {-2.4e-8 1}
+
+test measurement-2.15 {none reading below five times the tester's error} -setup {
+    set path [makeFile "u0 1e-6\nb0 2.5e-7\nnone -2.6e-8" far_none.meas]
+} -body {
+    ::idac::read_measurement $path 1 1
+} -cleanup {
+    removeFile far_none.meas
+} -returnCodes error -match glob -result {*far_none.meas:3: reading of none is below -25 nA, five times the tester's error: -2.6e-8}
+
 cleanupTests

@@ -81,8 +81,9 @@ test script-2.3 {unknown option} -body {
 
 test script-2.4 {no measurement file} -body {
     lassign [run_select -n 15] status output
-    list $status [string match {select: usage:*} $output]
-} -result {1 1}
+    list $status [string match {select: usage:*} $output] \
+        [string match {*none included, must be good to 5 nA rms} $output]
+} -result {1 1 1}
 
 test script-2.5 {output folder missing} -body {
     lassign [run_select [case part_typical.meas] -out [file join [temporaryDirectory] absent part]] status output
