@@ -53,7 +53,7 @@ for {set unit 0} {$unit < 18} {incr unit} {
 }
 
 # Hold CLK low through every sweep, so each driver latch is transparent.
-lappend lines "" "XBCK CLK CKLO VDDD 0 sg13g2_buf_4" "VCKLO CKLO 0 0" ""
+lappend lines "" "VCK CKS 0 0" "RCK CKS CLK 50" ""
 
 # Two sweeps: the thermometer codes (MSB) with the bits off, and the binary codes (LSB) in
 # Gray order with every unit off, so one line changes a step and fewer points need gmin stepping.
@@ -63,10 +63,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
     lappend lines "BG$bit G$bit 0 V = $this + $next - 2 * $this * $next"
 }
 
-# line drive: level from the controls, 50 Ohm, kit buffer
+# Line drive: level from the controls through 50 Ohm. Each line is static at every DC point,
+# so no kit buffer; the transient benches keep theirs.
 proc drive {line level} {
-    lappend ::lines "B$line ${line}S 0 V = \{vddd\} * $level" "R$line ${line}S ${line}I 50" \
-        "X$line $line ${line}I VDDD 0 sg13g2_buf_1"
+    lappend ::lines "B$line ${line}S 0 V = \{vddd\} * $level" "R$line ${line}S $line 50"
 }
 for {set unit 0} {$unit < 18} {incr unit} {
     drive U$unit "(1 - v(MODE)) * (v(MSB) > v(R$unit) + 0.5)"
@@ -74,8 +74,10 @@ for {set unit 0} {$unit < 18} {incr unit} {
 for {set bit 0} {$bit < 4} {incr bit} {
     drive B$bit "(1 - v(MODE)) * (v(G$bit) > 0.5)"
 }
+# A select line is fully on at its own integer TSEL and off half a step away, so a sweep of
+# TSEL in quarter steps moves one line by half a swing a step.
 for {set branch 0} {$branch < 22} {incr branch} {
-    drive T$branch "v(MODE) * (abs(v(TSEL) - $branch) < 0.5)"
+    drive T$branch "v(MODE) * max(0, 1 - 2 * abs(v(TSEL) - $branch))"
 }
 
 set ports "VDD VDDD 0 IREF OUT DUMP TEST CLK"
@@ -125,13 +127,13 @@ proc spice {commands} {
 
 # A DC sweep that fails to converge at some point is run again from the other end, because the
 # trouble is with the starting solution; the rows come back in rising order either way.
-proc dc_sweep {source first last path vectors {inner {}}} {
-    set count [expr {$last - $first + 1}]
+proc dc_sweep {source first last path vectors {inner {}} {step 1}} {
+    set count [expr {int(round(($last - $first) / double($step))) + 1}]
     set block 1
     if {$inner ne ""} {
         set block [expr {[lindex $inner 2] - [lindex $inner 1] + 1}]
     }
-    foreach range [list "$first $last 1" "$last $first -1"] {
+    foreach range [list "$first $last $step" "$last $first -$step"] {
         if {$inner eq ""} {
             set sweep "dc $source $range"
         } else {
@@ -209,14 +211,23 @@ proc transfer {thermometer binary} {
     return $currents
 }
 
-# Test-mode readings: TEST current with each branch selected, then with none (code 22).
+# Test-mode readings: TEST current with each branch selected, then with none (code 22), read at
+# the integer points of a quarter-step sweep.
 proc test_readings {} {
     global dir
     spice "alter vmode dc=1"
     set readings {}
-    foreach row [dc_sweep vtsel 0 22 [file join $dir test.txt] i(vht)] { lappend readings [lindex $row 0] }
+    set point 0
+    foreach row [dc_sweep vtsel 0 22 [file join $dir test.txt] "v(tsel) i(vht)" {} 0.25] {
+        if {$point % 4 == 0} {
+            lassign $row select reading
+            if {abs($select - $point / 4) > 1e-6} { fail "test sweep point $point at TSEL $select" }
+            lappend readings $reading
+        }
+        incr point
+    }
     spice "alter vmode dc=0"
     return $readings
 }
 
-spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit"
+spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter"
