@@ -28,6 +28,13 @@ proc cycle {rst_n test_en load sdi code} {
     foreach signal $signals value $values { dict lappend levels $signal $value }
 }
 
+# PWL time with enough digits to keep a 0.2 ns edge at 15 us (%.4g made it a step after 1 us)
+proc time_text {seconds} {
+    set text [format %.10g $seconds]
+    if {abs($text - $seconds) > 1e-15} { fail "time $seconds written as $text" }
+    return $text
+}
+
 # Inputs move 10 ns before the rising edge that takes them.
 proc write_stimulus {path source} {
     global levels signals period lead edge
@@ -40,8 +47,8 @@ proc write_stimulus {path source} {
         foreach value [dict get $levels $signal] {
             if {$value != $level} {
                 set start [expr {$cycle * $period - $lead}]
-                append points " [format %.4g $start] [expr {$level ? {{vddd}} : 0}]"
-                append points " [format %.4g [expr {$start + $edge}]] [expr {$value ? {{vddd}} : 0}]"
+                append points " [time_text $start] [expr {$level ? {{vddd}} : 0}]"
+                append points " [time_text [expr {$start + $edge}]] [expr {$value ? {{vddd}} : 0}]"
                 set level $value
             }
             incr cycle
