@@ -8,7 +8,9 @@
 * Trapezoidal steps, a looser relative tolerance and a 5 ns step limit cut the run time by about
 * 1.7 times against gear at 1e-4 with 1 ns steps. Trapezoidal steps ring in capacitor currents,
 * so each code is read as the load resistor's current, 38 ns after the code reaches OUT.
-.option reltol=3e-4 method=trap
+* The decoder's XSPICE bridges make ngspice cut trtol to 1 for the whole circuit; xtrtol=7
+* gives the analog part its usual value back.
+.option reltol=1e-3 xtrtol=7 method=trap
 
 XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDEC CLKD RST_N CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN LOAD SDI SDO ORDER_OK U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDDD 0 idac_decoder_cosim
