@@ -8,17 +8,28 @@ set test_vdd 1.2
 spice "option temp=$test_temp\nalter va dc=$test_vdd\nalter vd dc=$test_vdd"
 set readings [test_readings]
 
+# Tester error on every reading, none included, seeded from the run's sample; a run without a
+# sample takes seed 0.
+set seed 0
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} { set seed $::env(SIGNOFF_SEED) }
+if {[catch {::idac::reading_errors [llength $readings] $::idac::reading_rms $seed} errors]} { fail $errors }
+set readings [lmap reading $readings error $errors {expr {$reading + $error}}]
+set square 0.0
+foreach error $errors { set square [expr {$square + $error ** 2}] }
+set error_rms [expr {sqrt($square / [llength $errors])}]
+
 set names {}
 for {set unit 0} {$unit < 18} {incr unit} { lappend names u$unit }
 for {set bit 0} {$bit < 4} {incr bit} { lappend names b$bit }
 lappend names none
 set handle [open [file join $dir part.meas] w]
-puts $handle "# TEST readings at $test_temp C and $test_vdd V, amperes"
+puts $handle "# TEST readings at $test_temp C and $test_vdd V, amperes, with a\
+    [format %g [expr {1e9 * $::idac::reading_rms}]] nA rms tester error from seed $seed"
 foreach name $names reading $readings { puts $handle "$name $reading" }
 close $handle
 
 # selection
-set part [::idac::read_measurement [file join $dir part.meas]]
+if {[catch {::idac::read_measurement [file join $dir part.meas]} part]} { fail $part }
 set choice [::idac::select $part]
 set selected [dict get $choice ranks]
 set reset [::idac::reset_ranks 18 15]
@@ -47,6 +58,7 @@ set inl [dict get $after inl]
 set inl_before [dict get $before inl]
 
 puts "selected units: [dict get $choice subset]"
+puts "reading_error_rms_na = [format %.4f [expr {1e9 * $error_rms}]]"
 puts "predicted_inl_lsb = [format %.4f [dict get $choice inl]]"
 puts "inl_reset_lsb = [format %.4f $inl_before]"
 puts "dnl_reset_lsb = [format %.4f [dict get $before dnl]]"
