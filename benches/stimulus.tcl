@@ -28,7 +28,7 @@ proc cycle {rst_n test_en load sdi code} {
     foreach signal $signals value $values { dict lappend levels $signal $value }
 }
 
-# PWL time with enough digits to keep a 0.2 ns edge at 15 us (%.4g made it a step after 1 us)
+# PWL time, with the digits that keep a 0.2 ns edge at 15 us
 proc time_text {seconds} {
     set text [format %.10g $seconds]
     if {abs($text - $seconds) > 1e-15} { fail "time $seconds written as $text" }
