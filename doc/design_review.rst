@@ -19,25 +19,27 @@ failing case, its severity, what we changed, and the test or run that covers it.
        threshold-driven error is about 1.25 times larger, leaves worst-of-20 DNL above 0.5 LSB
        in many seed sets at slow.
      - fatal
-     - Unit source of 10 um2 (0.6 % at 25 C), binary section from four unit sources split into
-       64 branches, 10 um2 split cascodes for 2 % a branch.
-     - Rows ``inl`` and ``dnl`` over 20 seeds at every corner; ``make synthetic`` on 1,000
-       synthetic parts (doc/synthetic_selection.md). *Open* at slow until the 20-seed runs pass.
+     - Unit source of 28 um2 in two halves (0.4 % at 25 C), binary section from four unit
+       sources split into 64 branches, 30 um2 split cascodes (about 1 % a branch).
+     - Rows ``inl`` and ``dnl`` over 20 seeds at every corner on the extracted array;
+       ``make synthetic`` on 1,000 synthetic parts (doc/synthetic_selection.md);
+       ``make mismatch`` (doc/mismatch.md).
    * - R2
      - VBP taken above a replica switch starves the reference at slow; a plain diode for VBC falls
        from slow to fast while the reference cascode needs it to rise.
      - fatal
-     - VBP at the IREF pin; VBC from a 1/2 um PMOS diode fed from the IREF mirror, 0.29 V at
-       slow and 0.57 V at fast. The reference cascode is still 0.10 V short of saturation at
-       fast (*open*, see the design notes).
-     - Rows ``startup`` and ``full_scale`` at every corner; ``make margins`` prints the margin
-       of every bias and unit device at every corner (doc/bias_margins.md).
+     - The cascode gates sit at the IREF pin, whose cascode is diode-connected, and VBP a 0.2 V
+       rppd shift above it, carried by half of IREF through a diode pair. No VBC alone could
+       saturate the reference cascode at fast (design notes).
+     - Rows ``startup``, ``full_scale`` and the project's ``saturation_margin`` at every corner;
+       ``make margins`` (doc/bias_margins.md); ``make crossings`` (doc/crossings.md).
    * - R3
      - Full scale starts 0.39 % below 16 x IREF, and with 1.5 % systematic error and a small
        reference it reaches 4 % at slow.
      - serious
-     - Reference of four unit source devices (two in series, two in parallel) with a cascode like
-       a unit's.
+     - Reference of one unit source half with half a unit cascode, and the diode pair trimmed so
+       that full scale sits within -0.5 % to 0.0 % at the corners; 0.37 % sigma against the unit
+       mean at slow.
      - Row ``full_scale`` over 20 seeds at every corner.
    * - R4
      - The whole-DAC ramp and the model bench cost far more CPU than planned, and CI grows past
@@ -50,8 +52,9 @@ failing case, its severity, what we changed, and the test or run that covers it.
      - The off TEST-side gates of 21 dumped branches leak 15 to 20 nA at the fast corner, beyond
        the TEST match allowance.
      - serious
-     - Every branch reading is taken less the reading with none selected (code 22); the
-       TEST-side gates are 2/1 um.
+     - Every branch reading is taken less the reading with none selected (code 22). The
+       TEST-side NMOS is 1/0.13 um, because at 2/1 um its own gate current put 8 nA into TEST
+       when selected (design notes).
      - Row ``test_match`` at every corner (prints the none reading); the tester's reader
        subtracts ``none`` and its tests cover a missing ``none`` line.
    * - R6
@@ -94,9 +97,10 @@ failing case, its severity, what we changed, and the test or run that covers it.
      - Settling at ss, 125 C, 1.08 V with high passives is not a CI corner and comes within
        about 1 ns of 25 ns.
      - minor
-     - DAC capacitance at OUT kept small (two 2/0.3 um switches a branch).
-     - Hand run ``signoff sim signoff/idac.toml settling --corner slow --at temp=125``:
-       21.3 ns on the schematic. The extracted run waits for the layout (*open*).
+     - DAC capacitance at OUT kept small: a unit's switch pair is 4/0.3 um for headroom, the bit
+       switches scale down with their current.
+     - ``make crossings`` runs settling at ss, 125 C, 1.08 V with high passives on the extracted
+       array (doc/crossings.md).
    * - S1
      - Reading the order back shifts SDI in; with SDI idle the ranks become zeros, the check
        fails and the decoder falls back to the reset order while ORDER_OK stayed high.
@@ -111,3 +115,76 @@ failing case, its severity, what we changed, and the test or run that covers it.
      - The ramp runs test mode through the decoder first, codes 0 to 22, and checks at each
        mux channel of the core that only the named branch reaches TEST.
      - Row ``function_tt`` (``test_select_misses`` voids the INL).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read at device level and rerun on a clean clone, copies of its benches
+were timed with cost levers, and a test layout cell was taken through Magic and sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - CI took 84 of its 120 minutes on the schematic alone.
+     - serious
+     - xtrtol=7 and reltol=1e-3 in the whole-DAC transients; DC benches drive static lines
+       through 50 Ohm without buffers, move the test-select lines in quarter steps and use
+       noopiter; the array's configuration runs beside the whole DAC's.
+     - CPU of one ramp and one linearity run and the CI wall time in the README.
+   * - T2
+     - On nominal devices every unit is alike, so two units' lines swapped between switch and mux
+       pass the TEST match row.
+     - serious
+     - The row is judged over 5 seeds at every corner.
+     - Row ``test_match``. The planted fault that swaps two DMP lines is not built yet
+       (*open*).
+   * - T3
+     - The selection assumed exact readings; at 10 nA rms the median INL after selection rises
+       from 0.160 to 0.206 LSB.
+     - serious
+     - The linearity bench adds a fixed-seed 5 nA rms error to every reading, the none reading
+       too, before it selects; the tester procedure states 5 nA rms.
+     - Rows ``inl`` and ``dnl``; tester tests of the error generator.
+   * - T4
+     - Settling measured from the falling edge looks 20 ns longer from the rising edge that takes
+       the code.
+     - serious
+     - The row is measured from the edge that starts the step; the datasheet will give the
+       half-clock latency and the settled window.
+     - Row ``settling``; the datasheet (*open*).
+   * - T5
+     - The reference cascode sat 0.10 V inside triode at fast, and the unit cascode kept 31 mV at
+       ff, 125 C with VDD 1.08 V and VDDD 1.32 V.
+     - serious
+     - The bias change under R2, unit switches of 4 um and bit switches scaled with their
+       current; every bias, unit, cascode and switch device keeps 50 mV.
+     - Project row ``saturation_margin`` at every corner; ``make crossings``.
+   * - T6
+     - Test match at fast read 0.032 LSB with 15 nA in the none reading.
+     - minor
+     - The TEST-side NMOS gate current under R5.
+     - Row ``test_match`` over 5 seeds (0.0045 LSB at fast on the schematic).
+   * - T7
+     - PWL times written with four digits give zero-width edges after 1 us.
+     - minor
+     - Times written with ten digits.
+     - The ramp's ngspice log shows no PWL warning.
+   * - T8
+     - A configuration of kind analog that lists undrawn blocks fails their benches, and a command
+       bench that includes its own netlists first simulates the schematic array.
+     - serious
+     - signoff/idac_array.toml lists the array alone, the settling deck includes the undrawn
+       blocks, and the command benches include $SIGNOFF_NETLIST first.
+     - Both configurations in CI.
+   * - T9
+     - Bit 0 is one branch of 64 on an even grid and cannot sit at the centre.
+     - minor
+     - Bit 0 sits beside the centre.
+     - The layout picture (doc/idac_array_layout.png).
