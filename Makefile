@@ -46,7 +46,7 @@ mismatch: all
 	tclsh benches/record.tcl mismatch doc/mismatch.md
 
 crossings: all
-	tclsh benches/crossings.tcl doc/crossings.md
+	tclsh benches/record.tcl crossings doc/crossings.md
 
 # main job: the typical-corner ramp, then selection on 20 simulated parts
 demo: all

@@ -20,7 +20,7 @@ With the new bias the unit cascode had 40 mV left at slow with VDDD at 1.32 V an
 
 ## Binary section sigma at its budget
 
-The mismatch record gave the binary total 0.41 % against the unit mean at slow, against a budget of 0.4 %. With the same 20 seeds, split cascodes of twice the area (4/5 um) gave 0.28 %, so the 0.25 uA cascodes, which run near weak inversion, set much of it. By arithmetic the split's four source devices against the 18-unit mean add about 0.36 % at slow on their own (0.66 % x sqrt(1/4 + 1/18)), which leaves the cascodes little of the budget, and a 20-seed sigma scatters by about 16 %: after the bias and the halves moved every seed's draws, the same design read 0.473 %. The split cascodes are now 6/5 um (30 um2), whose W/L keeps the split source 70 mV into saturation at fast where 4/5 um left 53 mV, and every source half is 4.2/3.36 um, twice the area at the same W/L, so the unit sigma falls to about 0.4 % at 25 C. With the same 20 seeds as the 0.473 % run, the binary total now reads 0.324 % at slow and the reference against the unit mean 0.368 % (`signoff sim signoff/idac.toml sigma --corner slow --samples 20`, extracted array).
+The mismatch record gave the binary total 0.41 % against the unit mean at slow, against a budget of 0.4 %. With the same 20 seeds, split cascodes of twice the area (4/5 um) gave 0.28 %, so the 0.25 uA cascodes, which run near weak inversion, set much of it. By arithmetic the split's four source devices against the 18-unit mean add about 0.36 % at slow on their own (0.66 % x sqrt(1/4 + 1/18)), which leaves the cascodes little of the budget, and a 20-seed sigma scatters by about 16 %: after the bias and the halves moved every seed's draws, the same design read 0.473 %. The split cascodes are now 6/5 um (30 um2), whose W/L keeps the split source 70 mV into saturation at fast where 4/5 um left 53 mV, and every source half is 4.2/3.36 um, twice the area at the same W/L, so the unit sigma falls to about 0.4 % at 25 C. With the same 20 seeds as the 0.473 % run, the binary total now reads 0.324 % at slow and the reference against the unit mean 0.368 % (`signoff sim signoff/idac.toml sigma --corner slow --samples 20`, extracted array). The DC benches then dropped their line buffers, which moved the draws once more, and the mismatch record (doc/mismatch.md) gives 0.252 % at tt and 0.291 % at slow.
 
 ## TEST reading 8 nA high at fast
 
