@@ -5,7 +5,8 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
 ```
              VDD                                        VDD
               |                                          |
- IREF --- idac_bias --VBP,VBC--> idac_array: 18 idac_unit + idac_split (8/4/2/1 of 64 branches)
+ IREF -+- idac_bias ---VBP----> idac_array: 18 idac_unit + idac_split (8/4/2/1 of 64 branches)
+       +------------------VBC-->
                                           | 22 branch currents
  CLK  --+                                 v
  CODE --+-> idac_decoder --U[17:0]--> idac_driver x22 ---------------> OUT (2.5 kOhm || 1 pF)
@@ -16,27 +17,26 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-The leaf cells carry junction areas through the kit's device subcircuits and estimated wire loads as plain capacitors, which stand for routing until the array is drawn and extracted.
+The bias takes the cascode gates straight from the IREF pin, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners and at the crossings of the specified ranges (doc/bias_margins.md, doc/crossings.md). The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0.
+
+The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The other blocks are simulated from their schematics, which carry junction areas through the kit's device subcircuits and estimated wire loads as plain capacitors.
+
+![idac_array layout, 221 x 40 um](doc/idac_array_layout.png)
 
 ## Results
 
-Every figure below is from the schematic netlists, as no layout is drawn yet. The CI run is `signoff run signoff/idac.toml` from `.ci/run` on a fresh clone (commit 072463d); rows with 20 seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C, fast is ff, 1.32 V, 125 C).
+RESULTS_TABLE
 
-| row | specification | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| INL after selection, worst of 20 seeds | at most 0.5 LSB | 0.227 | 0.251 | 0.229 | CI |
-| DNL after selection, worst of 20 seeds | at most 0.5 LSB | 0.238 | 0.287 | 0.236 | CI |
-| full scale against 16 x IREF, worst of 20 seeds | within 4 % | -1.40 % | -1.54 % | -1.42 % | CI |
-| settling after a full-scale step | at most 25 ns | 17.4 ns | 20.8 ns | 14.6 ns | CI |
-| unit at TEST against its step at mid-scale | at most 0.05 LSB | 0.0026 | 0.0003 | 0.032 | CI |
-| start-up, full scale 5 us after the supplies | within 4 % | -0.76 % | -0.81 % | -0.87 % | CI |
-| power at 25 MS/s (analog 0.120, drivers and buffers 0.018, decoder 0.036 mW) | at most 0.3 mW | 0.174 mW | | | CI |
-| whole DAC converting a ramp, INL (function_tt, function) | at most 0.5 LSB | 0.014 | 0.026 | 0.030 | CI |
-| median INL improvement from selection (stretch) | at least 3 x | 2.31 x | 2.27 x | 2.09 x | CI |
+The stretch row for INL improvement is unmet: selection removes part of the INL but does not divide it by 3 (doc/synthetic_selection.md gives a median of 1.9 x on 1,000 synthetic parts at the earlier unit sigma). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
-The stretch row for INL improvement is unmet: selection halves the INL but does not divide it by 3, as the synthetic study predicted (doc/synthetic_selection.md, median 1.9 x on 1,000 parts). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
+Records made outside CI, each by its own make target on the same netlists as the CI run:
 
-Mismatch sigmas from 20 seeds are in doc/mismatch.md (`make mismatch`), the saturation margin of every bias and unit device at each corner in doc/bias_margins.md (`make margins`), and the selection on 1,000 synthetic parts in doc/synthetic_selection.md (`make synthetic`). The settling case at ss, 125 C and 1.08 V with high passives gave 21.3 ns (`signoff sim signoff/idac.toml settling --corner slow --at temp=125`).
+| record | make target | contents |
+|---|---|---|
+| doc/bias_margins.md | `make margins` | saturation margin of every bias, unit, cascode and switch device at tt, slow and fast |
+| doc/mismatch.md | `make mismatch` | unit, binary, split-branch and reference sigmas over 20 seeds at tt and slow |
+| doc/crossings.md | `make crossings` | each block's shortest bench at the nine crossings of benches/crossings.toml (slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V with high passives, passives against transistors, VDD and VDDD apart), no misses |
+| doc/synthetic_selection.md | `make synthetic` | the selection on 1,000 synthetic parts |
 
 ## Running it
 
@@ -45,13 +45,14 @@ On a fresh machine of the project's kind, from the repository root:
 | command | what it does |
 |---|---|
 | `make demo` | builds everything, converts the code ramp with the whole DAC at tt (decoder co-simulated), then runs the tester procedure on 20 simulated parts and prints the INL before and after selection |
-| `bash .ci/run` | installs what is missing, builds from source, runs the tester tests and `signoff run signoff/idac.toml` |
+| `make test` | builds everything from source, runs the tester tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` beside it, and prints the array's log after the whole DAC's |
+| `bash .ci/run` | installs what is missing and calls `make test` |
 
 The test command that CI calls is `make test`.
 
-The project needs the sign-off command `signoff`, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`signoff sim signoff/idac.toml linearity --corner tt --samples 0`), a third of it in the 23-point test-mode sweep, and one ramp run takes 33 CPU minutes at tt (`signoff sim signoff/idac.toml ramp --corner tt`), against the plan's 60 s and 15 minutes. The ramp's time goes into about 800 PSP devices evaluated at some 130 time points a clock cycle over 356 cycles; the design notes give the history. The whole CI run took 84 minutes on 8 cores, against an aim of 30 minutes: the three ramps run side by side for about 35 minutes, and the planted stream fault reruns the tt ramp for another 30.
+CPU_PARAGRAPH
 
 ## Layout of the repository
 
@@ -61,7 +62,7 @@ CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`
 | spice/ | idac_array and idac_core, and the decoder's co-simulation wrapper |
 | rtl/ | the selection decoder in SystemVerilog, its synthesis and power script |
 | tester/ | the selection procedure in Tcl, the stream writer and the INL/DNL measurement |
-| benches/ | ngspice decks and Tcl benches, one per row group |
+| benches/ | ngspice decks and Tcl benches, one per row group, the crossings configuration and the record script |
 | layout/ | the Magic script that draws idac_array, its make rules and the layout picture's generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tester tests, test cases, planted faults |
@@ -69,4 +70,4 @@ CPU cost (R4 of the design review): one linearity run takes about 190 s at tt (`
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13 (for d_cosim), Yosys with read_slang, OpenSTA, Tcl 8.6 and the IHP SG13G2 kit under PDK_ROOT. Debian's tcl8.6 and make are installed by `.ci/run` where missing; the EDA tools and the kit come with the machine image, and `.ci/run` stops if one is missing.
+ngspice 45 with the kit's OSDI models, xschem, Magic (the array's layout), Icarus Verilog 13 (for d_cosim), Yosys with read_slang, OpenSTA, Tcl 8.6 and the IHP SG13G2 kit under PDK_ROOT; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the array, and `make plot` draws the layout picture with KLayout. Debian's tcl8.6 and make are installed by `.ci/run` where missing; the EDA tools and the kit come with the machine image, and `.ci/run` stops if one is missing.
