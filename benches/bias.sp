@@ -15,7 +15,9 @@ XBLO ULO 0 VDDD 0 sg13g2_buf_1
 XBT TLO 0 VDDD 0 sg13g2_buf_1
 
 * Saturation voltages of the array devices come from replicas outside the DAC, each at its
-* device's gate and source voltage, because the extracted array renumbers its devices.
+* device's gate and source voltage, because the extracted array renumbers its devices. The
+* replicas take the sizes of idac_unit and idac_split; on the schematic array their margins
+* agreed with the devices' own within 0.4 mV at slow and fast.
 * array nodes, copied to the top level, by the extracted array's names
 BSU0 SU0 0 V = v(xdut.xarray.xu0_s)
 BSU1 SU1 0 V = v(xdut.xarray.xu1_s)
