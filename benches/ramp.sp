@@ -3,6 +3,8 @@
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
 .include $ROOT/spice/idac_decoder_cosim.sp
+* The stimulus also holds the stop lines: the run ends at the first unit out of the state that
+* its loaded rank gives, and ramp_post.tcl counts that stop as a state miss.
 .include $ROOT/build/ramp/stimulus.sp
 
 * Trapezoidal steps, a looser relative tolerance and a 5 ns step limit cut the run time by about
@@ -27,6 +29,8 @@ XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
 set num_threads=1
 save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon) v(xdut.xmux0.tselb) v(xdut.xmux1.tselb) v(xdut.xmux2.tselb) v(xdut.xmux3.tselb) v(xdut.xmux4.tselb) v(xdut.xmux5.tselb) v(xdut.xmux6.tselb) v(xdut.xmux7.tselb) v(xdut.xmux8.tselb) v(xdut.xmux9.tselb) v(xdut.xmux10.tselb) v(xdut.xmux11.tselb) v(xdut.xmux12.tselb) v(xdut.xmux13.tselb) v(xdut.xmux14.tselb) v(xdut.xmux15.tselb) v(xdut.xmux16.tselb) v(xdut.xmux17.tselb) v(xdut.xmux18.tselb) v(xdut.xmux19.tselb) v(xdut.xmux20.tselb) v(xdut.xmux21.tselb)
 tran 1n $&stop_time 0 5n
+let ramp_end = time[length(time) - 1]
+echo "ramp_end_time $&ramp_end"
 linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon) v(xdut.xmux0.tselb) v(xdut.xmux1.tselb) v(xdut.xmux2.tselb) v(xdut.xmux3.tselb) v(xdut.xmux4.tselb) v(xdut.xmux5.tselb) v(xdut.xmux6.tselb) v(xdut.xmux7.tselb) v(xdut.xmux8.tselb) v(xdut.xmux9.tselb) v(xdut.xmux10.tselb) v(xdut.xmux11.tselb) v(xdut.xmux12.tselb) v(xdut.xmux13.tselb) v(xdut.xmux14.tselb) v(xdut.xmux15.tselb) v(xdut.xmux16.tselb) v(xdut.xmux17.tselb) v(xdut.xmux18.tselb) v(xdut.xmux19.tselb) v(xdut.xmux20.tselb) v(xdut.xmux21.tselb)
 set wr_singlescale
 set wr_vecnames

@@ -22,6 +22,7 @@ while {[gets $handle line] >= 0} {
 close $handle
 set ranks [dict get $plan ranks]
 set period [dict get $plan period]
+set sample_delay [dict get $plan sample_delay]
 set vddd $::env(SIGNOFF_VDDD)
 
 # waveform table on a 1 ns grid
@@ -72,11 +73,30 @@ for {set code 0} {$code <= 22} {incr code} {
 set ramp_first [dict get $plan ramp_first]
 set order_ok [expr {[sample [expr {$ramp_first * $period}] $order_ok_column] > 0.5 * $vddd}]
 
+# The deck stops the run at the first unit out of the state that its rank gives (the stop
+# lines in the stimulus) and logs the time where the run ended; ramp.txt runs on past a stop,
+# filled with zeros. A run that ends early must name such a stop in its log.
+set handle [open [file join $dir run.log]]
+set log [read $handle]
+close $handle
+if {![regexp -line {^ramp_end_time (\S+)\s*$} $log -> last_time] || ![string is double -strict $last_time]} {
+    fail "run.log gives no ramp_end_time"
+}
+set stopped 0
+if {$last_time < ($ramp_first + 255) * $period + $sample_delay} {
+    if {![regexp -line {condition met: stop.*$} $log stop_line]} {
+        fail "the run ended at $last_time s, before the ramp's last code, and run.log names no stop"
+    }
+    puts stderr "ramp_post: the run stopped at [format %.4g $last_time] s, $stop_line"
+    set stopped 1
+}
+
 # Ramp: every unit and bit in the state that the loaded order gives, parked units never on.
-set state_misses 0
+set state_misses $stopped
 set currents {}
 for {set code 0} {$code < 256} {incr code} {
-    set time [expr {($ramp_first + $code) * $period + 58e-9}]
+    set time [expr {($ramp_first + $code) * $period + $sample_delay}]
+    if {$stopped && $time > $last_time} { break }
     for {set branch 0} {$branch < 22} {incr branch} {
         set on [expr {[sample $time [lindex $gate_columns $branch]] < 0.5 * $vddd}]
         if {$on != [::idac::switched $ranks $code $branch]} {

@@ -77,7 +77,8 @@ failing case, its severity, what we changed, and the test or run that covers it.
        order passes every row while the INL doubles in silicon.
      - serious
      - The ramp loads the stream that the selection wrote for a committed part that parks units
-       2, 14 and 15, checks every switch at every code, and voids its INL on a miss.
+       2, 14 and 15, checks every switch at every code, and voids its INL on a miss; the run
+       stops at the first unit out of the state that its rank gives.
      - Row ``function_tt``; planted fault ``stream_bit_order``.
    * - R9
      - A driver latch transparent while CLK is high passes decoder glitches and settles before

@@ -25,7 +25,7 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a fresh clone, commit CI_COMMIT). The runs simulate idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+Every figure below is from the CI run (`.ci/run` on a fresh clone, commit 0b00c17). The runs simulate idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
 | row | specification | tt | slow | fast | seeds |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below is from the CI run (`.ci/run` on a fresh clone, commit CI_COM
 | full scale against 16 x IREF | within 4 % | -0.97 % | -1.30 % | +0.66 % | 20 |
 | settling after a full-scale step, from the falling CLK edge | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | |
 | settling, signoff/idac_array.toml (array alone extracted) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | |
-| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | TM_TT | TM_SLOW | TM_FAST | 5 |
+| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | 0.0002 | 0.0016 | 0.0083 | 5 |
 | start-up, full scale 5 us after the supplies | within 4 % | -0.25 % | -0.48 % | -0.04 % | |
 | power at 25 MS/s (analog 0.111, drivers and buffers 0.019, decoder 0.036 mW) | at most 0.3 mW | 0.166 mW | | | |
 | whole DAC converting a ramp, INL (function_tt, function) | at most 0.5 LSB | 0.022 | 0.025 | 0.044 | |
