@@ -119,8 +119,7 @@ set sample_delay 58e-9
 # The ramp stops at the first unit out of the state that its loaded rank gives, so that a
 # wrong order costs a few codes of simulation, not the whole ramp; ramp_post.tcl reports the
 # stop as a state miss and still checks every unit and bit of a ramp that ran to the end.
-# A unit of rank r below 15 switches to OUT at code 16 (r + 1) and stays there; a unit of
-# rank 15 or more is parked and never switches.
+# A unit switches to OUT at its first code and stays there (a parked unit never switches).
 proc ramp_time {code} {
     global ramp_first period sample_delay
     return [time_text [expr {($ramp_first + $code) * $period + $sample_delay}]]
@@ -128,17 +127,16 @@ proc ramp_time {code} {
 set handle [open [file join $outdir stimulus.sp] a]
 puts $handle ".csparam half_vddd={vddd/2}"
 puts $handle ".control"
-set branch 0
-foreach rank $ranks {
+for {set branch 0} {$branch < [llength $ranks]} {incr branch} {
     set gate "v(xdut.xdrv$branch.gon)"
-    if {$rank < 15} {
-        set on [expr {16 * ($rank + 1)}]
+    set on 0
+    while {$on < 256 && ![::idac::switched $ranks $on $branch]} { incr on }
+    if {$on < 256} {
         puts $handle "stop when time > [ramp_time 0] when time < [ramp_time [expr {$on - 1}]] when $gate < \$&half_vddd"
         puts $handle "stop when time > [ramp_time $on] when $gate > \$&half_vddd"
     } else {
         puts $handle "stop when time > [ramp_time 0] when $gate < \$&half_vddd"
     }
-    incr branch
 }
 puts $handle ".endc"
 close $handle
