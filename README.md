@@ -25,7 +25,7 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a fresh clone, commit 0b00c17). The runs simulate idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+Every figure below is from the CI run (`.ci/run` on a fresh clone, commit 65e740e). The runs simulate idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
 | row | specification | tt | slow | fast | seeds |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is from the CI run (`.ci/run` on a fresh clone, commit 0b00c1
 | unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | 0.0002 | 0.0016 | 0.0083 | 5 |
 | start-up, full scale 5 us after the supplies | within 4 % | -0.25 % | -0.48 % | -0.04 % | |
 | power at 25 MS/s (analog 0.111, drivers and buffers 0.019, decoder 0.036 mW) | at most 0.3 mW | 0.166 mW | | | |
-| whole DAC converting a ramp, INL (function_tt, function) | at most 0.5 LSB | 0.022 | 0.025 | 0.044 | |
+| whole DAC converting a ramp, INL (function_tt, function) | at most 0.5 LSB | 0.022 | 0.025 | 0.042 | |
 | smallest saturation margin (project row) | at least 50 mV | 97 mV | 99 mV | 69 mV | |
 | median INL improvement from selection (stretch) | at least 3 x | 1.98 x | | | 20 |
 
@@ -68,7 +68,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt and 107 s at slow on the extracted array (`signoff sim signoff/idac.toml linearity --corner C --samples 0 -j 1`), against 190 s before the DC benches dropped their line buffers and moved the test-select lines in quarter steps. One ramp run takes 1,242 CPU seconds (21 minutes) at tt on the extracted array (`signoff sim signoff/idac.toml ramp --corner tt -j 1`), against 33 CPU minutes on the schematic before xtrtol=7 and reltol=1e-3. The whole CI run took CI_MIN minutes on 8 cores, against an aim of 30: the three ramps and the power run set the spec phase (28 minutes), and the planted stream fault then reruns the tt ramp (19 minutes).
+CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt and 107 s at slow on the extracted array (`signoff sim signoff/idac.toml linearity --corner C --samples 0 -j 1`), against 190 s before the DC benches dropped their line buffers and moved the test-select lines in quarter steps. One ramp run takes 1,242 CPU seconds (21 minutes) at tt on the extracted array (`signoff sim signoff/idac.toml ramp --corner tt -j 1`), against 33 CPU minutes on the schematic before xtrtol=7 and reltol=1e-3. The ramp stops at the first unit out of the state that its loaded rank gives, so the planted stream fault's ramp ends at code 15 after 369 CPU seconds (`signoff sim signoff/idac.toml ramp --corner tt` on a copy with the fault applied); a ramp that converts runs to the end (1,174 CPU seconds in the same comparison). The stop lines add time points at their times, and the ramp's INL at fast moved from 0.044 to 0.042 LSB with them. The whole CI run took 33 minutes (1,969 s) on 8 cores, against an aim of 30: the spec phase took 26 minutes (the three ramps 21 of them, with the 60 linearity runs beside them, then the settling, start-up, bias and test-match runs), and the three planted faults 7 minutes.
 
 ## Layout of the repository
 
