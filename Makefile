@@ -6,10 +6,11 @@ export TMPDIR ?= /tmp
 
 .PHONY: all test signoff clean
 
-all: xschem rtl stimulus layout
+all: xschem rtl model stimulus layout
 
 include xschem/xschem.mk
 include rtl/rtl.mk
+include model/model.mk
 include tester/tester.mk
 include layout/layout.mk
 

@@ -1,0 +1,11 @@
+# real-number model, run by the model bench and its tests
+
+MODEL_SOURCES := rtl/idac_decoder.sv model/idac_model.sv model/idac_model_run.sv
+
+.PHONY: model
+
+model: build/model/run.vvp
+
+build/model/run.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s idac_model_run -o $@ $(MODEL_SOURCES)
