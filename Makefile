@@ -14,7 +14,7 @@ include model/model.mk
 include tester/tester.mk
 include layout/layout.mk
 
-test: all tester-test signoff
+test: all tester-test model-test signoff
 
 # The drawn array's configuration runs beside the whole DAC's; its log follows.
 signoff: all

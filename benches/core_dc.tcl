@@ -52,8 +52,17 @@ for {set unit 0} {$unit < 18} {incr unit} {
     }
 }
 
-# Hold CLK low through every sweep, so each driver latch is transparent.
-lappend lines "" "VCK CKS 0 0" "RCK CKS CLK 50" ""
+# Hold CLK low through every sweep, so each driver latch is transparent. With step_response
+# set, a transient also gets a clock and a full-scale step up and back: the code changes while
+# CLK is high and reaches OUT on the falling edges at 20 and 100 ns (Gray index 10 sets every bit).
+if {[info exists step_response]} {
+    set lines [lreplace $lines [lsearch $lines "VMSB *"] [lsearch $lines "VLSB *"] \
+        "VMSB MSB 0 DC 0 PWL(0 0 5n 0 5.1n 16 85n 16 85.1n 0)" \
+        "VLSB LSB 0 DC 0 PWL(0 0 5n 0 5.1n 10 85n 10 85.1n 0)"]
+    lappend lines "" "VCK CKS 0 DC 0 PULSE(0 \{vddd\} 0 0.1n 0.1n 19.9n 80n)" "RCK CKS CLK 50" ""
+} else {
+    lappend lines "" "VCK CKS 0 0" "RCK CKS CLK 50" ""
+}
 
 # Two sweeps: the thermometer codes (MSB) with the bits off, and the binary codes (LSB) in
 # Gray order with every unit off, so one line changes a step and fewer points need gmin stepping.
@@ -231,3 +240,59 @@ proc test_readings {} {
 }
 
 spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter"
+
+# Test-mode readings at 25 C and 1.2 V with the tester's error on every reading, none included,
+# seeded from the run's sample (a run without a sample takes seed 0), then the selection. The
+# readings go to part.meas in the tester's format. Leaves the session at 25 C and 1.2 V.
+proc select_at_test {} {
+    global dir
+    set test_temp 25
+    set test_vdd 1.2
+    spice "option temp=$test_temp\nalter va dc=$test_vdd\nalter vd dc=$test_vdd"
+    set readings [test_readings]
+
+    set seed 0
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} { set seed $::env(SIGNOFF_SEED) }
+    if {[catch {::idac::reading_errors [llength $readings] $::idac::reading_rms $seed} errors]} { fail $errors }
+    set readings [lmap reading $readings error $errors {expr {$reading + $error}}]
+    set square 0.0
+    foreach error $errors { set square [expr {$square + $error ** 2}] }
+
+    set names {}
+    for {set unit 0} {$unit < 18} {incr unit} { lappend names u$unit }
+    for {set bit 0} {$bit < 4} {incr bit} { lappend names b$bit }
+    lappend names none
+    set handle [open [file join $dir part.meas] w]
+    puts $handle "# TEST readings at $test_temp C and $test_vdd V, amperes, with a\
+        [format %g [expr {1e9 * $::idac::reading_rms}]] nA rms tester error from seed $seed"
+    foreach name $names reading $readings { puts $handle "$name $reading" }
+    close $handle
+
+    if {[catch {::idac::read_measurement [file join $dir part.meas]} part]} { fail $part }
+    set choice [::idac::select $part]
+    dict set choice error_rms [expr {sqrt($square / [llength $errors])}]
+    return $choice
+}
+
+# Moves the session to the corner's temperature and supplies.
+proc at_corner {} {
+    spice "option temp=$::env(SIGNOFF_TEMP)
+alter va dc=$::env(SIGNOFF_VDD)
+alter vd dc=$::env(SIGNOFF_VDDD)"
+}
+
+# The binary codes with every unit off, swept in Gray order so one line changes a step, and the
+# thermometer codes with the bits off; the name prefixes the sweeps' data files.
+proc binary_sweep {name ranks} {
+    set gray_codes {}
+    for {set index 0} {$index < 16} {incr index} { lappend gray_codes [expr {$index ^ ($index >> 1)}] }
+    set binary [lrepeat 16 {}]
+    foreach code $gray_codes current [sweep $name vlsb $ranks $gray_codes] { lset binary $code $current }
+    return $binary
+}
+
+proc thermometer_sweep {name ranks} {
+    set codes {}
+    for {set index 0} {$index < 16} {incr index} { lappend codes [expr {16 * $index}] }
+    return [sweep $name vmsb $ranks $codes]
+}

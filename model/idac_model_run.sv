@@ -63,7 +63,8 @@ module idac_model_run;
 
   task automatic sample(input int taken);
     #(SAMPLE_DELAY);
-    $fdisplay(samples, "%0d %.9e", taken, i_out);
+    // the step equation at the sample time, not the 0.1 ns refresh of i_out
+    $fdisplay(samples, "%0d %.9e", taken, dut.level_at($realtime) / dut.r_load);
   endtask
 
   // Inputs change on the falling edge, half a clock ahead of the edge that takes them.

@@ -4,10 +4,13 @@ TESTER_DIRECTORY := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 TESTER_TOP := $(patsubst %/,%,$(dir $(TESTER_DIRECTORY)))
 TCLSH ?= tclsh
 
-.PHONY: tester-test synthetic
+.PHONY: tester-test model-test synthetic
 
 tester-test:
 	$(TCLSH) $(TESTER_TOP)/tests/tester/all.tcl
+
+model-test: build/model/run.vvp
+	$(TCLSH) $(TESTER_TOP)/tests/tester/all.tcl -testdir $(TESTER_TOP)/tests/model
 
 # Not part of CI: 2,000 selections take about a minute.
 synthetic:

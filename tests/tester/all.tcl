@@ -1,4 +1,4 @@
-# Tester test suite
+# Test suite runner: the tester's tests here, others with -testdir
 
 package require tcltest 2.5
 
@@ -34,5 +34,5 @@ if {$fileErrors && $failed == 0} {
     puts "a test file stopped with an error"
     set failed 1
 }
-puts "tester: $totals(Passed) passed, $failed failed"
+puts "[file tail [::tcltest::testsDirectory]]: $totals(Passed) passed, $failed failed"
 exit [expr {$failed > 0}]

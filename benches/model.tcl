@@ -1,0 +1,226 @@
+# idac model: block runs at the corner give the real-number model its parameters, and the
+# model's INL over the 256 codes is compared with the transistors' in the same session
+
+set step_response 1
+source [file join [file dirname [info script]] core_dc.tcl]
+package require math::fourier
+
+set model [file join $root build model run.vvp]
+if {![file exists $model]} { fail "no $model; run make first" }
+foreach name {SIGNOFF_VHOLD} {
+    if {![info exists ::env($name)]} { fail "$name is not set; run this bench through signoff" }
+}
+
+# OUT is raised by this much for the second sweep of each order, to read the output conductance.
+set raise 0.08
+
+set choice [select_at_test]
+set selected [dict get $choice ranks]
+
+# branch currents at the corner, read at TEST
+at_corner
+set readings [test_readings]
+set none [lindex $readings 22]
+set currents [lmap reading [lrange $readings 0 21] {expr {$reading - $none}}]
+
+# transistors: the selected order at OUT, then with OUT raised
+set binary [binary_sweep binary $selected]
+set thermometer [thermometer_sweep selected $selected]
+set transistors [transfer $thermometer $binary]
+spice "alter vom dc=$raise"
+set binary_raised [binary_sweep binary_raised $selected]
+set thermometer_raised [thermometer_sweep selected_raised $selected]
+spice "alter vom dc=0"
+
+# load resistance, from OUT at the top thermometer code
+lassign [lindex [dc_sweep vmsb 15 15 [file join $dir load.txt] "v(out) i(vom)"] 0] out_level out_current
+set r_load [expr {$out_level / $out_current}]
+
+# Output conductance of what is on at a code: the current lost as OUT rises, over the rise.
+proc conductance {current current_raised} {
+    global raise r_load
+    set lost [expr {$current - $current_raised}]
+    return [expr {$lost / ($raise - $r_load * $lost)}]
+}
+set total {}
+foreach current $thermometer current_raised $thermometer_raised {
+    lappend total [conductance $current $current_raised]
+}
+set conductances [lrepeat 22 {}]
+set selected_sum 0.0
+for {set unit 0} {$unit < 18} {incr unit} {
+    set rank [lindex $selected $unit]
+    if {$rank < 15} {
+        set unit_conductance [expr {[lindex $total [expr {$rank + 1}]] - [lindex $total $rank]}]
+        lset conductances $unit $unit_conductance
+        set selected_sum [expr {$selected_sum + $unit_conductance}]
+    }
+}
+# parked units never reach OUT; they take the selected units' mean
+for {set unit 0} {$unit < 18} {incr unit} {
+    if {[lindex $conductances $unit] eq ""} { lset conductances $unit [expr {$selected_sum / 15}] }
+}
+set binary_zero [conductance [lindex $binary 0] [lindex $binary_raised 0]]
+for {set bit 0} {$bit < 4} {incr bit} {
+    set code [expr {1 << $bit}]
+    lset conductances [expr {18 + $bit}] \
+        [expr {[conductance [lindex $binary $code] [lindex $binary_raised $code]] - $binary_zero}]
+}
+
+# full-scale step up and back into the load
+spice "tran 0.1n 160n\nwrdata [file join $dir step.txt] v(out) v(clk)"
+finish
+
+set times {}
+set out {}
+set clock {}
+set handle [open [file join $dir step.txt]]
+while {[gets $handle line] >= 0} {
+    if {[llength $line] != 3} continue
+    lassign $line time level clock_level
+    lappend times $time
+    lappend out $level
+    lappend clock $clock_level
+}
+close $handle
+if {[llength $times] < 100} { fail "step.txt holds [llength $times] points" }
+
+# first time after start at which a list crosses a level, interpolated
+proc crossing {values level start} {
+    global times
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] <= $start} continue
+        set before [lindex $values [expr {$index - 1}]]
+        set after [lindex $values $index]
+        if {($before - $level) * ($after - $level) <= 0 && $before != $after} {
+            set time_before [lindex $times [expr {$index - 1}]]
+            return [expr {$time_before + ([lindex $times $index] - $time_before) * ($level - $before) / ($after - $before)}]
+        }
+    }
+    fail "no crossing of $level after $start s"
+}
+
+proc mean_between {from to} {
+    global times out
+    set sum 0.0
+    set count 0
+    foreach time $times level $out {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $level}]
+            incr count
+        }
+    }
+    if {$count == 0} { fail "no points between $from and $to s" }
+    return [expr {$sum / $count}]
+}
+
+# A first-order step from its start passes 20 % at tau ln 1.25 and 80 % at tau ln 5.
+proc fit_step {edge from to} {
+    set low [crossing $::out [expr {$from + 0.2 * ($to - $from)}] $edge]
+    set high [crossing $::out [expr {$from + 0.8 * ($to - $from)}] $edge]
+    set tau [expr {($high - $low) / log(4)}]
+    return [list $tau [expr {$low - $tau * log(1.25) - $edge}]]
+}
+set half [expr {$::env(SIGNOFF_VDDD) / 2}]
+set edge_up [crossing $clock $half 10e-9]
+set edge_down [crossing $clock $half 90e-9]
+set zero_level [mean_between 2e-9 [expr {$edge_up - 1e-9}]]
+set full_level [mean_between [expr {$edge_up + 45e-9}] [expr {$edge_down - 1e-9}]]
+set end_level [mean_between [expr {$edge_down + 45e-9}] 160e-9]
+lassign [fit_step $edge_up $zero_level $full_level] tau_up delay_up
+lassign [fit_step $edge_down $full_level $end_level] tau_down delay_down
+set tau [expr {($tau_up + $tau_down) / 2}]
+set delay [expr {($delay_up + $delay_down) / 2}]
+
+# model parameters
+set names {}
+for {set unit 0} {$unit < 18} {incr unit} { lappend names u$unit }
+for {set bit 0} {$bit < 4} {incr bit} { lappend names b$bit }
+set parameters [file join $dir model.params]
+set handle [open $parameters w]
+puts $handle "# idac_model parameters at corner $::env(SIGNOFF_CORNER), written by benches/model.tcl"
+foreach name $names current $currents conductance $conductances {
+    puts $handle [format "i_%s %.9e" $name $current]
+    puts $handle [format "g_%s %.9e" $name $conductance]
+}
+puts $handle [format "i_zero %.9e" [lindex $transistors 0]]
+puts $handle [format "i_none %.9e" $none]
+puts $handle [format "r_load %.6f" $r_load]
+puts $handle [format "v_hold %.6f" $::env(SIGNOFF_VHOLD)]
+puts $handle [format "tau_ns %.6f" [expr {1e9 * $tau}]]
+puts $handle [format "delay_ns %.6f" [expr {1e9 * $delay}]]
+close $handle
+
+# model run: the ramp, then a 1 MHz sine at 25 MS/s (41 cycles in 1,024 samples)
+set points 1024
+set cycles 41
+set codes {}
+for {set code 0} {$code < 256} {incr code} { lappend codes $code }
+for {set sample 0} {$sample < $points} {incr sample} {
+    lappend codes [expr {round(127.5 + 127.5 * sin(2 * acos(-1) * $cycles * $sample / $points))}]
+}
+set handle [open [file join $dir model.codes] w]
+puts $handle [join $codes \n]
+close $handle
+set handle [open [file join $dir model.stream] w]
+puts $handle [::idac::stream $selected]
+close $handle
+if {[catch {exec vvp -n $model +model_parameters=$parameters +stream=[file join $dir model.stream] \
+        +codes=[file join $dir model.codes] +samples=[file join $dir model.samples] \
+        > [file join $dir model.log] 2>@1} message]} {
+    fail "the model run failed: $message; see model.log"
+}
+set samples {}
+set handle [open [file join $dir model.samples]]
+while {[gets $handle line] >= 0} {
+    if {[llength $line] != 2} { fail "model.samples: '$line'" }
+    lappend samples [lindex $line 1]
+}
+close $handle
+if {[llength $samples] != [llength $codes]} {
+    fail "the model wrote [llength $samples] samples for [llength $codes] codes"
+}
+
+# INL of the model against the transistors', code by code
+set model_linearity [::idac::linearity [lrange $samples 0 255]]
+set transistor_linearity [::idac::linearity $transistors]
+set track 0.0
+foreach model_inl [dict get $model_linearity inl_list] transistor_inl [dict get $transistor_linearity inl_list] {
+    set difference [expr {abs($model_inl - $transistor_inl)}]
+    if {$difference > $track} { set track $difference }
+}
+
+# spectrum of the sine
+set sine [lrange $samples 256 end]
+set mean [expr {[tcl::mathop::+ {*}$sine] / $points}]
+set spectrum [::math::fourier::dft [lmap sample $sine {expr {$sample - $mean}}]]
+set signal 0.0
+set spur 0.0
+set rest 0.0
+for {set bin 1} {$bin < $points / 2} {incr bin} {
+    lassign [lindex $spectrum $bin] real imaginary
+    set power [expr {$real ** 2 + $imaginary ** 2}]
+    if {$bin == $cycles} {
+        set signal $power
+    } else {
+        set rest [expr {$rest + $power}]
+        if {$power > $spur} { set spur $power }
+    }
+}
+if {$signal <= 0 || $spur <= 0} { fail "the sine's spectrum has no signal or no spur" }
+
+set rout_min Inf
+foreach unit_conductance [lrange $conductances 0 17] {
+    set rout [expr {$unit_conductance > 0 ? 1e-6 / $unit_conductance : Inf}]
+    if {$rout < $rout_min} { set rout_min $rout }
+}
+puts "r_load_ohm = [format %.1f $r_load]"
+puts "tau_up_ns = [format %.4f [expr {1e9 * $tau_up}]]"
+puts "tau_down_ns = [format %.4f [expr {1e9 * $tau_down}]]"
+puts "delay_ns = [format %.4f [expr {1e9 * $delay}]]"
+puts "rout_min_mohm = [format %.2f $rout_min]"
+puts "inl_transistors_lsb = [format %.4f [dict get $transistor_linearity inl]]"
+puts "inl_model_lsb = [format %.4f [dict get $model_linearity inl]]"
+puts "inl_track_lsb = [format %.5f $track]"
+puts "sfdr_dbc = [format %.2f [expr {10 * log10($signal / $spur)}]]"
+puts "sndr_db = [format %.2f [expr {10 * log10($signal / $rest)}]]"
