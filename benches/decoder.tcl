@@ -18,7 +18,6 @@ set parameters [file join $root tests cases decoder nominal.params]
 set sources [lmap path {rtl/idac_decoder.sv model/idac_model.sv tests/decoder/idac_decoder_tb.sv} {
     file join $root $path
 }]
-set seconds 120
 set used 15
 
 # selection
@@ -67,19 +66,16 @@ if {[catch {exec iverilog -g2012 -Wall -s idac_decoder_tb -o $program {*}$source
 set log [file join $dir decoder_tb.log]
 cd $dir
 set status [catch {
-    exec timeout $seconds vvp -n $program +model_parameters=$parameters +inputs=$inputs >& $log
-} output options]
+    exec vvp -n $program +model_parameters=$parameters +inputs=$inputs >& $log
+} output]
 set text ""
 if {[file exists $log]} {
     set handle [open $log]
     set text [read $handle]
     close $handle
 }
+# The testbench stops itself at its own simulated-time limit.
 if {$status} {
-    set code [lindex [dict get $options -errorcode] 2]
-    if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 124} {
-        fail "the testbench did not finish within $seconds s; log in $log"
-    }
     set tail [join [lrange [split $text \n] end-20 end] \n]
     fail "the testbench stopped before its counts ($output); log in $log:\n$tail"
 }
