@@ -243,18 +243,19 @@ spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit n
 
 # Test-mode readings at 25 C and 1.2 V with the tester's error on every reading, none included,
 # seeded from the run's sample (a run without a sample takes seed 0), then the selection. The
-# readings go to part.meas in the tester's format. Leaves the session at 25 C and 1.2 V.
+# readings go to part.meas in the tester's format; the choice also holds the readings without
+# the error. Leaves the session at 25 C and 1.2 V.
 proc select_at_test {} {
     global dir
     set test_temp 25
     set test_vdd 1.2
     spice "option temp=$test_temp\nalter va dc=$test_vdd\nalter vd dc=$test_vdd"
-    set readings [test_readings]
+    set raw [test_readings]
 
     set seed 0
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} { set seed $::env(SIGNOFF_SEED) }
-    if {[catch {::idac::reading_errors [llength $readings] $::idac::reading_rms $seed} errors]} { fail $errors }
-    set readings [lmap reading $readings error $errors {expr {$reading + $error}}]
+    if {[catch {::idac::reading_errors [llength $raw] $::idac::reading_rms $seed} errors]} { fail $errors }
+    set readings [lmap reading $raw error $errors {expr {$reading + $error}}]
     set square 0.0
     foreach error $errors { set square [expr {$square + $error ** 2}] }
 
@@ -271,6 +272,7 @@ proc select_at_test {} {
     if {[catch {::idac::read_measurement [file join $dir part.meas]} part]} { fail $part }
     set choice [::idac::select $part]
     dict set choice error_rms [expr {sqrt($square / [llength $errors])}]
+    dict set choice readings $raw
     return $choice
 }
 

@@ -3,7 +3,7 @@
 
 set step_response 1
 source [file join [file dirname [info script]] core_dc.tcl]
-package require math::fourier
+source [file join $root model measure.tcl]
 
 set model [file join $root build model run.vvp]
 if {![file exists $model]} { fail "no $model; run make first" }
@@ -85,21 +85,6 @@ while {[gets $handle line] >= 0} {
 close $handle
 if {[llength $times] < 100} { fail "step.txt holds [llength $times] points" }
 
-# first time after start at which a list crosses a level, interpolated
-proc crossing {values level start} {
-    global times
-    for {set index 1} {$index < [llength $times]} {incr index} {
-        if {[lindex $times $index] <= $start} continue
-        set before [lindex $values [expr {$index - 1}]]
-        set after [lindex $values $index]
-        if {($before - $level) * ($after - $level) <= 0 && $before != $after} {
-            set time_before [lindex $times [expr {$index - 1}]]
-            return [expr {$time_before + ([lindex $times $index] - $time_before) * ($level - $before) / ($after - $before)}]
-        }
-    }
-    fail "no crossing of $level after $start s"
-}
-
 proc mean_between {from to} {
     global times out
     set sum 0.0
@@ -114,21 +99,19 @@ proc mean_between {from to} {
     return [expr {$sum / $count}]
 }
 
-# A first-order step from its start passes 20 % at tau ln 1.25 and 80 % at tau ln 5.
-proc fit_step {edge from to} {
-    set low [crossing $::out [expr {$from + 0.2 * ($to - $from)}] $edge]
-    set high [crossing $::out [expr {$from + 0.8 * ($to - $from)}] $edge]
-    set tau [expr {($high - $low) / log(4)}]
-    return [list $tau [expr {$low - $tau * log(1.25) - $edge}]]
+proc measured {script} {
+    if {[catch {uplevel 1 $script} result]} { fail $result }
+    return $result
 }
+
 set half [expr {$::env(SIGNOFF_VDDD) / 2}]
-set edge_up [crossing $clock $half 10e-9]
-set edge_down [crossing $clock $half 90e-9]
+set edge_up [measured {::idac::crossing $times $clock $half 10e-9}]
+set edge_down [measured {::idac::crossing $times $clock $half 90e-9}]
 set zero_level [mean_between 2e-9 [expr {$edge_up - 1e-9}]]
 set full_level [mean_between [expr {$edge_up + 45e-9}] [expr {$edge_down - 1e-9}]]
 set end_level [mean_between [expr {$edge_down + 45e-9}] 160e-9]
-lassign [fit_step $edge_up $zero_level $full_level] tau_up delay_up
-lassign [fit_step $edge_down $full_level $end_level] tau_down delay_down
+lassign [measured {::idac::step_fit $times $out $edge_up $zero_level $full_level}] tau_up delay_up
+lassign [measured {::idac::step_fit $times $out $edge_down $full_level $end_level}] tau_down delay_down
 set tau [expr {($tau_up + $tau_down) / 2}]
 set delay [expr {($delay_up + $delay_down) / 2}]
 
@@ -156,14 +139,15 @@ set points 1024
 set cycles 41
 set codes {}
 for {set code 0} {$code < 256} {incr code} { lappend codes $code }
-for {set sample 0} {$sample < $points} {incr sample} {
-    lappend codes [expr {round(127.5 + 127.5 * sin(2 * acos(-1) * $cycles * $sample / $points))}]
-}
+lappend codes {*}[::idac::sine_codes $points $cycles]
 set handle [open [file join $dir model.codes] w]
 puts $handle [join $codes \n]
 close $handle
 set handle [open [file join $dir model.stream] w]
 puts $handle [::idac::stream $selected]
+close $handle
+set handle [open [file join $dir model.ranks] w]
+puts $handle $selected
 close $handle
 if {[catch {exec vvp -n $model +model_parameters=$parameters +stream=[file join $dir model.stream] \
         +codes=[file join $dir model.codes] +samples=[file join $dir model.samples] \
@@ -184,30 +168,8 @@ if {[llength $samples] != [llength $codes]} {
 # INL of the model against the transistors', code by code
 set model_linearity [::idac::linearity [lrange $samples 0 255]]
 set transistor_linearity [::idac::linearity $transistors]
-set track 0.0
-foreach model_inl [dict get $model_linearity inl_list] transistor_inl [dict get $transistor_linearity inl_list] {
-    set difference [expr {abs($model_inl - $transistor_inl)}]
-    if {$difference > $track} { set track $difference }
-}
-
-# spectrum of the sine
-set sine [lrange $samples 256 end]
-set mean [expr {[tcl::mathop::+ {*}$sine] / $points}]
-set spectrum [::math::fourier::dft [lmap sample $sine {expr {$sample - $mean}}]]
-set signal 0.0
-set spur 0.0
-set rest 0.0
-for {set bin 1} {$bin < $points / 2} {incr bin} {
-    lassign [lindex $spectrum $bin] real imaginary
-    set power [expr {$real ** 2 + $imaginary ** 2}]
-    if {$bin == $cycles} {
-        set signal $power
-    } else {
-        set rest [expr {$rest + $power}]
-        if {$power > $spur} { set spur $power }
-    }
-}
-if {$signal <= 0 || $spur <= 0} { fail "the sine's spectrum has no signal or no spur" }
+lassign [measured {::idac::track [dict get $model_linearity inl_list] [dict get $transistor_linearity inl_list]}] track track_code
+set spectrum [measured {::idac::spectrum [lrange $samples 256 end] $cycles}]
 
 set rout_min Inf
 foreach unit_conductance [lrange $conductances 0 17] {
@@ -217,10 +179,12 @@ foreach unit_conductance [lrange $conductances 0 17] {
 puts "r_load_ohm = [format %.1f $r_load]"
 puts "tau_up_ns = [format %.4f [expr {1e9 * $tau_up}]]"
 puts "tau_down_ns = [format %.4f [expr {1e9 * $tau_down}]]"
+puts "tau_max_ns = [format %.4f [expr {1e9 * max($tau_up, $tau_down)}]]"
 puts "delay_ns = [format %.4f [expr {1e9 * $delay}]]"
 puts "rout_min_mohm = [format %.2f $rout_min]"
 puts "inl_transistors_lsb = [format %.4f [dict get $transistor_linearity inl]]"
 puts "inl_model_lsb = [format %.4f [dict get $model_linearity inl]]"
+puts "inl_track_code = $track_code"
 puts "inl_track_lsb = [format %.5f $track]"
-puts "sfdr_dbc = [format %.2f [expr {10 * log10($signal / $spur)}]]"
-puts "sndr_db = [format %.2f [expr {10 * log10($signal / $rest)}]]"
+puts "sfdr_dbc = [format %.2f [dict get $spectrum sfdr]]"
+puts "sndr_db = [format %.2f [dict get $spectrum sndr]]"
