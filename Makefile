@@ -38,7 +38,7 @@ build/power/stimulus.sp: tests/cases/power_codes.txt $(TESTER_SOURCES)
 	tclsh benches/stimulus.tcl codes $< $(@D)
 
 # Records outside CI: bias margins at every corner, mismatch sigmas over 20 seeds, crossings
-.PHONY: margins mismatch crossings demo
+.PHONY: margins mismatch crossings demo ramp
 
 margins: all
 	tclsh benches/record.tcl margins doc/bias_margins.md
@@ -49,10 +49,24 @@ mismatch: all
 crossings: all
 	tclsh benches/record.tcl crossings doc/crossings.md
 
-# main job: the typical-corner ramp, then selection on 20 simulated parts
+# first run: one synthetic part through the tester procedure, then its order in the whole DAC
+DEMO := build/demo
+
 demo: all
+	@echo "== TEST readings of a synthetic part"
+	@mkdir -p $(DEMO)
+	tclsh benches/demo_part.tcl $(DEMO)/part.meas
+	@echo "== selection of 15 units and their ranks, INL and DNL in LSB before (reset order) and after"
+	tclsh tester/select.tcl $(DEMO)/part.meas -out $(DEMO)/part
+	@echo "== stimulus: reset, the 72-bit load of that stream, then 12 codes"
+	tclsh benches/stimulus.tcl demo $(DEMO)/part.meas $(DEMO)
+	@echo "== whole DAC at tt, decoder co-simulated, about 4 CPU minutes"
+	signoff sim signoff/idac.toml demo --corner tt
+	@cat build/signoff/idac.sim.demo/spec/demo/tt/post.log
+
+# whole-DAC ramp at tt, about 21 CPU minutes
+ramp: all
 	signoff sim signoff/idac.toml ramp --corner tt
-	signoff sim signoff/idac.toml linearity --corner tt
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 # Writes a whole-DAC stimulus of kit-buffered PWL inputs, one value a 40 ns clock cycle:
 #   tclsh benches/stimulus.tcl ramp MEASUREMENT OUTDIR   selection, order load and ramp
 #   tclsh benches/stimulus.tcl codes CODES OUTDIR        reset order, then the listed codes
+#   tclsh benches/stimulus.tcl demo MEASUREMENT OUTDIR   selection, order load and a few codes
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tester idac_tester.tcl]
@@ -10,8 +11,8 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 3 || [lindex $argv 0] ni {ramp codes}} {
-    fail "usage: tclsh benches/stimulus.tcl ramp|codes INPUT OUTDIR"
+if {[llength $argv] != 3 || [lindex $argv 0] ni {ramp codes demo}} {
+    fail "usage: tclsh benches/stimulus.tcl ramp|codes|demo INPUT OUTDIR"
 }
 lassign $argv mode input outdir
 
@@ -19,6 +20,9 @@ set period 40e-9
 set lead 10e-9
 set edge 0.2e-9
 set signals {RST_N TEST_EN LOAD SDI CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0}
+
+# Each code is read this long after its cycle starts, when OUT has settled.
+set sample_delay 58e-9
 
 # one cycle's input levels
 proc cycle {rst_n test_en load sdi code} {
@@ -94,6 +98,29 @@ if {[catch {::idac::select [::idac::read_measurement $input]} choice]} {
 set ranks [dict get $choice ranks]
 set stream [::idac::stream $ranks]
 
+# The demo skips test mode, which the ramp covers, and its codes cross the 127/128 carry.
+if {$mode eq "demo"} {
+    set codes {0 15 16 17 47 48 100 127 128 129 200 255}
+    set load_first 2
+    set codes_first [expr {$load_first + 72}]
+    for {set cycle 0} {$cycle < $codes_first + [llength $codes]} {incr cycle} {
+        set load [expr {$cycle >= $load_first && $cycle < $codes_first}]
+        set sdi [expr {$load ? [string index $stream [expr {$cycle - $load_first}]] : 0}]
+        set code [expr {$cycle >= $codes_first ? [lindex $codes [expr {$cycle - $codes_first}]] : 0}]
+        cycle [expr {$cycle >= 1}] 0 $load $sdi $code
+    }
+    write_stimulus [file join $outdir stimulus.sp] [file tail $input]
+    set handle [open [file join $outdir plan.txt] w]
+    puts $handle "ranks $ranks"
+    puts $handle "stream $stream"
+    puts $handle "codes $codes"
+    puts $handle "codes_first $codes_first"
+    puts $handle "period $period"
+    puts $handle "sample_delay $sample_delay"
+    close $handle
+    exit 0
+}
+
 # cycle plan: reset, test-mode codes 0 to 22, order load, ramp
 set test_first 2
 set load_first 25
@@ -112,9 +139,6 @@ for {set cycle 0} {$cycle < $ramp_first + 256} {incr cycle} {
     cycle [expr {$cycle >= 1}] $test_en $load $sdi $code
 }
 write_stimulus [file join $outdir stimulus.sp] [file tail $input]
-
-# Each ramp code is read this long after its cycle starts, when OUT has settled.
-set sample_delay 58e-9
 
 # The ramp stops at the first unit out of the state that its loaded rank gives, so that a
 # wrong order costs a few codes of simulation, not the whole ramp; ramp_post.tcl reports the

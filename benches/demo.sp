@@ -1,0 +1,31 @@
+* idac demo: whole DAC loading one part's order and converting a few codes
+.include $ROOT/benches/fixture.sp
+.include $ROOT/spice/idac_array.sp
+.include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_decoder_cosim.sp
+.include $ROOT/build/demo/stimulus.sp
+
+* the ramp's solver settings, so each code reads as it does there
+.option reltol=1e-3 xtrtol=7 method=trap
+
+XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
+XDEC CLKD RST_N CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN LOAD SDI SDO ORDER_OK U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDDD 0 idac_decoder_cosim
+XDUT VDD VDDD 0 IREF OUT DUMP TEST CLKA U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 idac_core
+XLOAD OUT 0 idac_row_load
+
+* 25 MHz clock through 50 Ohm, one kit buffer for the decoder and one for the drivers
+VCK CKS 0 PULSE(0 {vddd} 0 0.1n 0.1n 19.9n 40n)
+RCK CKS CKI 50
+XBCKD CLKD CKI VDDD 0 sg13g2_buf_2
+XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
+
+.control
+set num_threads=1
+save i(v.xload.vr) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon)
+tran 1n $&stop_time 0 5n
+linearize i(v.xload.vr) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon)
+set wr_singlescale
+set wr_vecnames
+wrdata demo.txt i(v.xload.vr) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon)
+.endc
+.end

@@ -60,7 +60,8 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds everything, converts the code ramp with the whole DAC at tt (decoder co-simulated), then runs the tester procedure on 20 simulated parts and prints the INL before and after selection |
+| `make demo` | builds everything, then runs the tester procedure (doc/tester_procedure.md) on one synthetic part and prints its TEST readings, the chosen units and ranks, the INL and DNL before and after selection and the 72-bit stream. It then simulates the whole DAC at tt (decoder co-simulated, array extracted) through reset, the serial load of that stream and 12 codes, and prints OUT and the units switched on at each code. From a clean build it took 4 min 22 s and 4 min 43 s on one core, 259 and 279 CPU seconds (two runs of `/usr/bin/time make demo` after `make clean`, on a machine shared with other simulations) |
+| `make ramp` | builds everything and converts the full code ramp with the whole DAC at tt (decoder co-simulated), about 21 CPU minutes |
 | `make test` | builds everything from source, runs the tester tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` beside it, and prints the array's log after the whole DAC's |
 | `bash .ci/run` | installs what is missing and calls `make test` |
 
