@@ -54,10 +54,11 @@ for {set unit 0} {$unit < 18} {incr unit} {
 
 # Hold CLK low through every sweep, so each driver latch is transparent. With step_response
 # set, a transient also gets a clock and a full-scale step up and back: the code changes while
-# CLK is high and reaches OUT on the falling edges at 20 and 100 ns (Gray index 10 sets every bit).
+# CLK is high and reaches OUT on the falling edges at 20 and 100 ns. Thermometer level 15 turns on
+# ranks 0 to 14 and Gray index 10 every bit, which is code 255.
 if {[info exists step_response]} {
     set lines [lreplace $lines [lsearch $lines "VMSB *"] [lsearch $lines "VLSB *"] \
-        "VMSB MSB 0 DC 0 PWL(0 0 5n 0 5.1n 16 85n 16 85.1n 0)" \
+        "VMSB MSB 0 DC 0 PWL(0 0 5n 0 5.1n 15 85n 15 85.1n 0)" \
         "VLSB LSB 0 DC 0 PWL(0 0 5n 0 5.1n 10 85n 10 85.1n 0)"]
     lappend lines "" "VCK CKS 0 DC 0 PULSE(0 \{vddd\} 0 0.1n 0.1n 19.9n 80n)" "RCK CKS CLK 50" ""
 } else {
@@ -134,9 +135,10 @@ proc spice {commands} {
     if {![spice_ok $commands]} { fail "ngspice reported an error; see core_dc.log" }
 }
 
-# A DC sweep that fails to converge at some point is run again from the other end, because the
-# trouble is with the starting solution; the rows come back in rising order either way.
-proc dc_sweep {source first last path vectors {inner {}} {step 1}} {
+# A DC sweep that fails to converge at some point, or whose rows the accept command rejects, is
+# run again from the other end, because the trouble is with the starting solution; the rows come
+# back in rising order either way.
+proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}}} {
     set count [expr {int(round(($last - $first) / double($step))) + 1}]
     set block 1
     if {$inner ne ""} {
@@ -157,9 +159,13 @@ proc dc_sweep {source first last path vectors {inner {}} {step 1}} {
                 }
                 set rows $reordered
             }
-            return $rows
+            if {$accept eq ""} { return $rows }
+            set problem [{*}$accept $rows]
+            if {$problem eq ""} { return $rows }
+            puts $::log "sweep of $source from [lindex $range 0]: $problem"
         }
     }
+    if {[info exists problem]} { fail $problem }
     fail "the DC sweep of $source failed from both ends; see core_dc.log"
 }
 
@@ -183,15 +189,19 @@ proc read_columns {path count} {
     return $rows
 }
 
-# Check the gates of the switches to OUT, so a sweep that settled in another latch state fails.
-proc check_states {rows ranks codes} {
+# Check the gates of the switches to OUT, so a sweep that settled in another state fails; returns
+# the first wrong switch, or nothing.
+proc check_states {ranks codes rows} {
     foreach row $rows code $codes {
         set gates [lrange $row 1 end]
         for {set branch 0} {$branch < 22} {incr branch} {
             set on [expr {[lindex $gates $branch] < 0.3 * $::env(SIGNOFF_VDDD)}]
-            if {$on != [::idac::switched $ranks $code $branch]} { fail "code $code: branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise" }
+            if {$on != [::idac::switched $ranks $code $branch]} {
+                return "code $code: branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise"
+            }
         }
     }
+    return {}
 }
 
 proc sweep {name source ranks codes} {
@@ -203,8 +213,7 @@ proc sweep {name source ranks codes} {
     spice $commands
     set gates {}
     for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xdrv$branch.gon)" }
-    set rows [dc_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates"]
-    check_states $rows $ranks $codes
+    set rows [dc_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates" {} 1 [list check_states $ranks $codes]]
     set currents {}
     foreach row $rows { lappend currents [lindex $row 0] }
     return $currents
@@ -274,6 +283,11 @@ proc select_at_test {} {
     dict set choice error_rms [expr {sqrt($square / [llength $errors])}]
     dict set choice readings $raw
     return $choice
+}
+
+# Whether the corner is the test condition, 25 C and 1.2 V on both supplies.
+proc test_conditions {} {
+    expr {$::env(SIGNOFF_TEMP) == 25 && $::env(SIGNOFF_VDD) == 1.2 && $::env(SIGNOFF_VDDD) == 1.2}
 }
 
 # Moves the session to the corner's temperature and supplies.

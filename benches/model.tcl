@@ -17,9 +17,14 @@ set raise 0.08
 set choice [select_at_test]
 set selected [dict get $choice ranks]
 
-# branch currents at the corner, read at TEST
+# branch currents at the corner, read at TEST; at 25 C and 1.2 V the selection's readings serve
+if {[test_conditions]} {
+    set readings [dict get $choice readings]
+} else {
+    at_corner
+    set readings [test_readings]
+}
 at_corner
-set readings [test_readings]
 set none [lindex $readings 22]
 set currents [lmap reading [lrange $readings 0 21] {expr {$reading - $none}}]
 

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] core_dc.tcl]
 
 set choice [select_at_test]
-if {$::env(SIGNOFF_TEMP) == 25 && $::env(SIGNOFF_VDD) == 1.2 && $::env(SIGNOFF_VDDD) == 1.2} {
+if {[test_conditions]} {
     set readings [dict get $choice readings]
 } else {
     at_corner

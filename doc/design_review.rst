@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic. Each finding below has its
-failing case, its severity, what we changed, and the test or run that covers it. Entries marked
-*open* have their cover still on the pending list (``signoff/pending``).
+failing case, its severity, what we changed, and the test or run that covers it. An entry
+marked *open* has its cover still on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ failing case, its severity, what we changed, and the test or run that covers it.
      - serious
      - Reset clears ORDER_OK; a load sets it only when the frame checks; the host reloads after
        every reset and reads the order back through SDO.
-     - Tester tests ``readback-1.*`` (a slipped load caught by the read-back comparison); ORDER_OK read in the ramp bench.
-       The decoder bench cases are *open*.
+     - Tester tests ``readback-1.*`` (a slipped load caught by the read-back comparison); ORDER_OK read in the ramp bench;
+       row ``decoder_bench`` (reset, valid load, read-back, bad frames, reset mid-conversion and reload).
    * - R8
      - Nominal devices give the same ramp for every order, so a stream sent in the wrong bit
        order passes every row while the INL doubles in silicon.
@@ -85,8 +85,8 @@ failing case, its severity, what we changed, and the test or run that covers it.
        the falling edge.
      - serious
      - Latch transparent while CLK is low; DC benches hold CLK low.
-     - Row ``settling`` at tt with a positive figure. The decoder's timing constraints
-       (``flow_hold``) are *open*.
+     - Row ``settling`` at tt with a positive figure; rows ``flow_setup`` and ``flow_hold``
+       (setup to the falling edge and hold against the rising edge at the drivers).
    * - R10
      - A brute-force reference that searches orders as well as subsets beats the alternating
        rule, so the 6-of-8 test would fail on a correct procedure.
@@ -108,7 +108,8 @@ failing case, its severity, what we changed, and the test or run that covers it.
      - serious
      - ORDER_OK takes the check's result at every fall of LOAD, so a readback that shifted
        zeros clears it. The host feeds the same stream into SDI during readback.
-     - Decoder RTL; the decoder bench case for readback is *open*.
+     - Row ``decoder_bench`` (read-back with the same stream keeps ORDER_OK; read-back with SDI
+       low clears it and brings back the reset order).
    * - S2
      - TSEL reversed between the decoder and the core passes every row, because only the DC
        benches use test mode and they drive the core directly.
@@ -144,8 +145,7 @@ were timed with cost levers, and a test layout cell was taken through Magic and 
        pass the TEST match row.
      - serious
      - The row is judged over 5 seeds at every corner.
-     - Row ``test_match``. The planted fault that swaps two DMP lines is not built yet
-       (*open*).
+     - Row ``test_match``; planted fault ``dmp_lines_swapped``.
    * - T3
      - The selection assumed exact readings; at 10 nA rms the median INL after selection rises
        from 0.160 to 0.206 LSB.
@@ -157,9 +157,9 @@ were timed with cost levers, and a test layout cell was taken through Magic and 
      - Settling measured from the falling edge looks 20 ns longer from the rising edge that takes
        the code.
      - serious
-     - The row is measured from the edge that starts the step; the datasheet will give the
+     - The row is measured from the edge that starts the step; the datasheet gives the
        half-clock latency and the settled window.
-     - Row ``settling``; the datasheet (*open*).
+     - Row ``settling``; doc/datasheet.md, Timing.
    * - T5
      - The reference cascode sat 0.10 V inside triode at fast, and the unit cascode kept 31 mV at
        ff, 125 C with VDD 1.08 V and VDDD 1.32 V.
@@ -171,7 +171,7 @@ were timed with cost levers, and a test layout cell was taken through Magic and 
      - Test match at fast read 0.032 LSB with 15 nA in the none reading.
      - minor
      - The TEST-side NMOS gate current under R5.
-     - Row ``test_match`` over 5 seeds (0.0045 LSB at fast on the schematic).
+     - Row ``test_match_corners`` over 5 seeds (0.0083 LSB at fast on the extracted array).
    * - T7
      - PWL times written with four digits give zero-width edges after 1 us.
      - minor
@@ -189,3 +189,66 @@ were timed with cost levers, and a test layout cell was taken through Magic and 
      - minor
      - Bit 0 sits beside the centre.
      - The layout picture (doc/idac_array_layout.png).
+
+Model, decoder and datasheet
+----------------------------
+
+The cases below were worked through when the real-number model, the decoder's bench and flow,
+and the datasheet were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model whose branch currents come from the same code sweep that it is judged against
+       tracks the transistors by construction and shows nothing.
+     - serious
+     - The model takes each branch current from the TEST readings at the corner (none reading
+       subtracted), the output conductances from the selected order at two OUT levels and the
+       time constant from a full-scale step. The transistors' INL comes from the selected
+       order's sweep in the same ngspice session and seed.
+     - Row ``model_inl`` over 5 seeds at every corner.
+   * - M2
+     - A model parameter that comes out wrong by a factor (a time constant, a conductance) passes
+       the INL comparison, which is static.
+     - serious
+     - Known-answer tests of the model (nominal part, one unit 10 % high in both orders, one bit
+       high, the conductance and settling equations, bad parameter files) and of the step fit,
+       the tracking and the spectrum; a project row on the time constant.
+     - ``make model-test``; project row ``time_constant``; planted fault ``unit_switch_width``
+       (a unit switch pair ten times too wide).
+   * - M3
+     - A decoder bench that checks the decoder against its own register, or checks nothing,
+       passes a wrong stream order or a broken order check.
+     - serious
+     - The bench takes the ranks and the stream from the Tcl selection of a committed part,
+       checks every line and OUT at all 256 codes against those ranks, counts its checks and
+       fails with none.
+     - Row ``decoder_bench``; planted fault ``repeated_rank_accepted`` (the order check
+       ignores a repeated rank).
+   * - M4
+     - An output left unknown after reset reaches the drivers as X in the co-simulation.
+     - serious
+     - Every output of the decoder is checked for x and z on every clock after RST_N rises.
+     - Row ``decoder_reset``.
+   * - M5
+     - The decoder's lines must be settled before the drivers' latches open on the falling edge,
+       and must not change before they close on the rising edge; a flow constrained to the
+       rising edge alone times neither.
+     - serious
+     - The flow's constraints put setup of the lines to the falling edge and hold against the
+       rising edge, each with the clock's delay to the drivers, at slow and fast with a 5 %
+       derate.
+     - Rows ``flow_routing``, ``flow_setup`` and ``flow_hold``.
+   * - M6
+     - ``make demo`` ran the 21-minute ramp before it printed anything.
+     - minor
+     - The demo runs the selection on one synthetic part and loads its order into the whole DAC
+       for 12 codes (about 4 CPU minutes); the full ramp is ``make ramp``.
+     - ``make demo``.

@@ -56,6 +56,18 @@ The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns
 
 At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB).
 
+## Model bench's step took 4.5 minutes
+
+The model bench first ran its full-scale step with a 0.02 ns step limit over 200 ns, and at tt that transient took 4.5 of the bench's 6 CPU minutes (`signoff sim signoff/idac.toml model --corner tt --samples 0`). The time constant is fitted between the 20 % and 80 % crossings, where a 0.1 ns step limit interpolates well inside a picosecond, so the transient now uses 0.1 ns over 160 ns, with the steps on the falling edges at 20 and 100 ns.
+
+## Model samples raced its output refresh
+
+The model writes i_out and v_out every 0.1 ns from its step equation, and the run harness first read i_out at 58 ns after each rising edge, on the refresh grid. Which of the two ran first at that time was up to Icarus, so a sample could be 0.1 ns old, and the known-answer test for a 20 ns time constant missed by 0.1 % of full scale. The harness now evaluates the step equation at the sample time.
+
+## A bias slip that the model figures barely moved
+
+For the planted fault that must move a figure of the model, we first shortened the level-shift resistor RL in the bias tenfold (l=5u for 50u). At slow over 5 seeds the smallest unit output resistance fell from about 5,000 MOhm to 450 to 480 MOhm, still far above the 62.5 MOhm that the output compliance budget asks for, while the transistors' INL rose to 0.40 to 0.50 LSB and the model still tracked it within 0.005 LSB (`signoff sim signoff/idac.toml model --corner slow` on a copy). A unit switch pair ten times too wide (40 um from a slip in the driver symbol's default) moves the model's time constant instead, to 4.96 ns on the falling step at slow against 3.32 ns, and its start from 0.83 to 4.37 ns after the edge. That fault fails the project row time_constant (3.5 ns, the settling budget's worst case), and it is the one planted.
+
 ## Tool traps
 
 - ngspice lowers the case of an XSPICE string parameter and expands no environment variable in it. The d_cosim model names `$ROOT/build/rtl/idac_decoder.vvp`, which signoff replaces with the project's path.
@@ -63,3 +75,4 @@ At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-or
 - xschem in batch mode needs a HOME with a .xschem folder and `set undo_type memory` when several runs start together, and `set top_is_subckt 1` to write a leaf as a subcircuit. The make rule gives it a HOME under build/.
 - The machine's environment sets PDK to another kit, so the Makefile exports PDK=ihp-sg13g2.
 - OpenSTA adds a pin's unconditioned internal_power group on top of its conditioned ones, so the decoder's figure from the kit's Liberty (0.036 mW at typ) is about 25 % above the conditioned sum (0.028 mW by hand). The power bench keeps the higher figure.
+- Icarus 13 has no associative arrays, no `automatic` declarations inside a static block, no string result from `?:` and no `foreach` over a string. The model reads its parameter file through a fixed name table and forks its delayed steps from an automatic task.
