@@ -25,25 +25,35 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a fresh clone, commit 65e740e). The runs simulate idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+Every figure below is from the CI run (`.ci/run` on a fresh clone, commit @COMMIT@). The source column says what was simulated. *Extracted* runs take idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. *Model* rows come from the real-number model with its parameters from block runs of the extracted netlists at the same corner and seed. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
-| row | specification | tt | slow | fast | seeds |
-|---|---|---|---|---|---|
-| INL after selection | at most 0.5 LSB | 0.196 | 0.225 | 0.193 | 20 |
-| DNL after selection | at most 0.5 LSB | 0.158 | 0.187 | 0.183 | 20 |
-| full scale against 16 x IREF | within 4 % | -0.97 % | -1.30 % | +0.66 % | 20 |
-| settling after a full-scale step, from the falling CLK edge | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | |
-| settling, signoff/idac_array.toml (array alone extracted) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | |
-| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | 0.0002 | 0.0016 | 0.0083 | 5 |
-| start-up, full scale 5 us after the supplies | within 4 % | -0.25 % | -0.48 % | -0.04 % | |
-| power at 25 MS/s (analog 0.111, drivers and buffers 0.019, decoder 0.036 mW) | at most 0.3 mW | 0.166 mW | | | |
-| whole DAC converting a ramp, INL (function_tt, function) | at most 0.5 LSB | 0.022 | 0.025 | 0.042 | |
-| smallest saturation margin (project row) | at least 50 mV | 97 mV | 99 mV | 69 mV | |
-| median INL improvement from selection (stretch) | at least 3 x | 1.98 x | | | 20 |
+| row | specification | tt | slow | fast | seeds | source |
+|---|---|---|---|---|---|---|
+| INL after selection (inl) | at most 0.5 LSB | @inl@ | 20 | extracted |
+| DNL after selection (dnl) | at most 0.5 LSB | @dnl@ | 20 | extracted |
+| full scale against 16 x IREF (full_scale) | within 4 % | @full_scale@ | 20 | extracted |
+| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | @settling@ | | extracted |
+| settling, signoff/idac_array.toml (array alone extracted) | at most 25 ns | @array_settling@ | | extracted |
+| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | @test_match@ | 5 | extracted |
+| start-up, full scale 5 us after the supplies (startup) | within 4 % | @startup@ | | extracted |
+| power at 25 MS/s (power) | at most 0.3 mW | @power@ | | | | extracted, decoder from OpenSTA |
+| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | @function@ | | extracted, decoder in d_cosim |
+| model INL against the transistors' (model_inl) | at most 0.15 LSB | @model_inl@ | 5 | model |
+| decoder self-checking bench, failures (decoder_bench) | 0 | @decoder_bench@ | | | | RTL and model in Icarus |
+| decoder outputs unknown after reset (decoder_reset) | 0 | @decoder_reset@ | | | | RTL in Icarus |
+| decoder routing violations (flow_routing) | 0 | @flow_routing@ | | | | routed decoder |
+| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | @flow_setup@ | | | | routed decoder |
+| decoder hold slack, worst of slow and fast, 5 % derate (flow_hold) | at least 0 | @flow_hold@ | | | | routed decoder |
+| smallest saturation margin (project row saturation_margin) | at least 50 mV | @saturation_margin@ | | extracted |
+| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | @time_constant@ | | | extracted, model bench |
+| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | @inl_improvement@ | | | 20 | extracted |
+| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | @sfdr@ | 5 | model |
 
-The drawn array (signoff/idac_array.toml) passes DRC with no error and LVS with 68 devices and 27 ports matched, and its planted layout fault (a second source half left off its channel track) fails LVS.
+Power divides into @power_parts@. The drawn array (signoff/idac_array.toml) passes DRC with no error and LVS with 68 devices and 27 ports matched, and its planted layout fault (a second source half left off its channel track) fails LVS. Each planted fault fails its row: @faults@.
 
-The stretch row for INL improvement is unmet: selection roughly halves the INL but does not divide it by 3 (median 1.98 x over the 20 seeds at tt; doc/synthetic_selection.md gives 1.9 x on 1,000 synthetic parts at the earlier unit sigma). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
+The stretch row for INL improvement is unmet: selection roughly halves the INL but does not divide it by 3 (median @improvement_median@ over the 20 seeds at tt; doc/synthetic_selection.md gives 1.9 x on 1,000 synthetic parts at the earlier unit sigma, and doc/model_records.md @records_improvement@ over 200 seeds). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
+
+doc/datasheet.md gives the electrical table, the timing, the row-to-row matching of full scale, the power by supply and the plots. doc/tester_procedure.md is the production-test procedure.
 
 Records made outside CI, each by its own make target on the same netlists as the CI run:
 
@@ -53,6 +63,13 @@ Records made outside CI, each by its own make target on the same netlists as the
 | doc/mismatch.md | `make mismatch` | unit, binary, split-branch and reference sigmas over 20 seeds at tt and slow |
 | doc/crossings.md | `make crossings` | each block's shortest bench at the nine crossings of benches/crossings.toml (slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V with high passives, passives against transistors, VDD and VDDD apart), no misses |
 | doc/synthetic_selection.md | `make synthetic` | the selection on 1,000 synthetic parts |
+| doc/model_records.md | `make model-records` | the model's full-length spectra at tt, slow and fast, and its INL, DNL and SFDR over 200 seeds at tt |
+| the datasheet's plots (doc/*.png) | `make plots` after a whole `signoff run` and `make model-records` | INL and DNL of one seed, INL over the seeds, the full-scale step, the model's spectrum |
+| the datasheet's glitch row | `signoff sim signoff/idac.toml glitch --corner tt` | the major carry's glitch, 127 to 128 and back |
+
+## The model
+
+model/idac_model.sv is the whole DAC in real numbers around the decoder's own RTL: 22 branch currents, each branch's output conductance, the load's resistance and a first-order step of time constant tau that starts a fixed delay after the drivers' latches open. The model bench (benches/model.tcl) reads every parameter from block runs in one ngspice session at the corner and seed: the branch currents from the TEST readings at the corner less the none reading, the conductances from the selected order swept at OUT and at OUT raised by 80 mV, tau and the delay from a full-scale step up and back into the row load. In the same session it sweeps the selected order, and it prints the largest difference between the model's INL and the transistors' over the 256 codes, and the model's SFDR and SNDR for a 1 MHz sine of 1,024 samples. `make model-test` runs the model's known-answer tests, and `make model-records` runs full-length spectra and the INL over 200 seeds (doc/model_records.md).
 
 ## Running it
 
@@ -60,9 +77,9 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds everything, then runs the tester procedure (doc/tester_procedure.md) on one synthetic part and prints its TEST readings, the chosen units and ranks, the INL and DNL before and after selection and the 72-bit stream. It then simulates the whole DAC at tt (decoder co-simulated, array extracted) through reset, the serial load of that stream and 12 codes, and prints OUT and the units switched on at each code. From a clean build it took 4 min 22 s and 4 min 43 s on one core, 259 and 279 CPU seconds (two runs of `/usr/bin/time make demo` after `make clean`, on a machine shared with other simulations) |
+| `make demo` | builds everything, runs the tester procedure (doc/tester_procedure.md) on one synthetic part and prints the chosen order with its INL and DNL before and after selection, then simulates the whole DAC at tt through reset, the serial load of that order and 12 codes, printing OUT and the units switched on at each code. It took 4 min 22 s on one core from a clean build (259 CPU seconds, `/usr/bin/time make demo` after `make clean`) |
 | `make ramp` | builds everything and converts the full code ramp with the whole DAC at tt (decoder co-simulated), about 21 CPU minutes |
-| `make test` | builds everything from source, runs the tester tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` beside it, and prints the array's log after the whole DAC's |
+| `make test` | builds everything from source, runs the tester and model tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` beside it, and prints the array's log after the whole DAC's |
 | `bash .ci/run` | installs what is missing and calls `make test` |
 
 The test command that CI calls is `make test`.
@@ -78,11 +95,13 @@ CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt an
 | xschem/ | leaf cells: idac_bias, idac_unit, idac_split, idac_driver, idac_tgmux |
 | spice/ | idac_array and idac_core, and the decoder's co-simulation wrapper |
 | rtl/ | the selection decoder in SystemVerilog, its synthesis and power script |
+| model/ | the real-number model, its run harness, its measurements, the records script |
+| flow/ | the decoder's OpenROAD flow: configuration, constraints and run script |
 | tester/ | the selection procedure in Tcl, the stream writer and the INL/DNL measurement |
 | benches/ | ngspice decks and Tcl benches, one per row group, the crossings configuration and the record script |
 | layout/ | the Magic script that draws idac_array, its make rules and the layout picture's generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | tester tests, test cases, planted faults |
+| tests/ | tester and model tests, the decoder's testbench, test cases, planted faults |
 | doc/ | design review, design notes, recorded studies |
 
 ## Tools
