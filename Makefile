@@ -12,6 +12,7 @@ include xschem/xschem.mk
 include rtl/rtl.mk
 include tester/tester.mk
 include layout/layout.mk
+include flow/flow.mk
 
 test: all tester-test signoff
 
