@@ -4,3 +4,4 @@
 
 flow:
 	tclsh flow/run.tcl build/flow
+	@grep -h "^corner\|_slack" build/flow/timing_slow.rpt build/flow/timing_fast.rpt

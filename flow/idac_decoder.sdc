@@ -2,7 +2,7 @@
 
 # clock
 create_clock -name clk -period 40.0 [get_ports clk]
-# CLK arrives from an sg13g2_buf_2: 0.03 to 0.09 ns (20-80%) into 5 to 25 fF, ngspice at ss.
+# CLK arrives from an sg13g2_buf_2: 0.03 to 0.09 ns (20 to 80%) into 5 to 25 fF, ngspice at ss.
 set_input_transition 0.09 [get_ports clk]
 
 # derate
@@ -26,7 +26,7 @@ set_output_delay -clock clk -min 0.0 $host_outputs
 set driver_lines [get_ports {unary[*] bin[*] tsel[*]}]
 # The drivers' latch clock (sg13g2_buf_4 into 30 fF and 22 latch clock inputs) lags CLK at this
 # pin (sg13g2_buf_2 into 5 to 25 fF) by 0.025 ns at least on the falling edge and 0.132 ns at
-# most on the rising edge, ngspice over the ss and ff corners.
+# most on the rising edge: ngspice, ss at 1.08 V and ff at 1.32 V, each at -40 and 125 C.
 set driver_clock_min 0.02
 set driver_clock_max 0.14
 # A line's glitch that ends 60 ps after the falling edge's midpoint does not reach the latch's
