@@ -13,6 +13,7 @@ include rtl/rtl.mk
 include model/model.mk
 include tester/tester.mk
 include layout/layout.mk
+include flow/flow.mk
 
 test: all tester-test model-test signoff
 
