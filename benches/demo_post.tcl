@@ -8,21 +8,9 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root benches waveform.tcl]
 set dir $::env(SIGNOFF_DIR)
-set plan_path [file join $root build demo plan.txt]
-set data_path [file join $dir demo.txt]
-foreach path [list $plan_path $data_path] {
-    if {![file exists $path]} { fail "missing $path" }
-}
-
-set handle [open $plan_path]
-while {[gets $handle line] >= 0} {
-    dict set plan [lindex $line 0] [lrange $line 1 end]
-}
-close $handle
-foreach key {ranks stream codes codes_first period sample_delay} {
-    if {![dict exists $plan $key]} { fail "$plan_path gives no $key" }
-}
+set plan [read_plan [file join $root build demo plan.txt] {ranks stream codes codes_first period sample_delay}]
 set ranks [dict get $plan ranks]
 set period [dict get $plan period]
 set sample_delay [dict get $plan sample_delay]
@@ -30,29 +18,7 @@ set codes_first [dict get $plan codes_first]
 set vddd $::env(SIGNOFF_VDDD)
 
 # waveform table on a 1 ns grid
-set handle [open $data_path]
-set names [regexp -all -inline {\S+} [gets $handle]]
-set rows {}
-while {[gets $handle line] >= 0} {
-    if {[string trim $line] ne ""} { lappend rows [regexp -all -inline {\S+} $line] }
-}
-close $handle
-if {[llength $rows] < 100} { fail "demo.txt holds too few points" }
-set step [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
-if {$step <= 0} { fail "demo.txt has no time step" }
-
-proc column {pattern} {
-    set index [lsearch -exact $::names $pattern]
-    if {$index < 0} { fail "no column $pattern in demo.txt" }
-    return $index
-}
-proc sample {time index} {
-    set row [expr {int(round(($time - [lindex $::rows 0 0]) / $::step))}]
-    if {$row >= [llength $::rows]} { fail "sample at $time s lies past the run" }
-    set value [lindex $::rows $row $index]
-    if {![string is double -strict $value]} { fail "unreadable value '$value' at $time s" }
-    return $value
-}
+read_waveform [file join $dir demo.txt] 100
 set out_column [column {i(v.xload.vr)}]
 set order_ok_column [column {v(order_ok)}]
 for {set branch 0} {$branch < 22} {incr branch} {

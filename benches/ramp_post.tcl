@@ -8,44 +8,16 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root benches waveform.tcl]
 set dir $::env(SIGNOFF_DIR)
-set plan_path [file join $root build ramp plan.txt]
-set data_path [file join $dir ramp.txt]
-foreach path [list $plan_path $data_path] {
-    if {![file exists $path]} { fail "missing $path" }
-}
-
-set handle [open $plan_path]
-while {[gets $handle line] >= 0} {
-    dict set plan [lindex $line 0] [lrange $line 1 end]
-}
-close $handle
+set plan [read_plan [file join $root build ramp plan.txt] {ranks period sample_delay test_first ramp_first}]
 set ranks [dict get $plan ranks]
 set period [dict get $plan period]
 set sample_delay [dict get $plan sample_delay]
 set vddd $::env(SIGNOFF_VDDD)
 
 # waveform table on a 1 ns grid
-set handle [open $data_path]
-set names [regexp -all -inline {\S+} [gets $handle]]
-set rows {}
-while {[gets $handle line] >= 0} {
-    if {[string trim $line] ne ""} { lappend rows [regexp -all -inline {\S+} $line] }
-}
-close $handle
-set step [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
-if {[llength $rows] < 1000 || $step <= 0} { fail "ramp.txt holds too few points" }
-
-proc column {pattern} {
-    set index [lsearch -glob $::names $pattern]
-    if {$index < 0} { fail "no column $pattern in ramp.txt" }
-    return $index
-}
-proc sample {time index} {
-    set row [expr {int(round(($time - [lindex $::rows 0 0]) / $::step))}]
-    if {$row >= [llength $::rows]} { fail "sample at $time s lies past the run" }
-    return [lindex $::rows $row $index]
-}
+read_waveform [file join $dir ramp.txt] 1000
 set out_column [column {i(v.xload.vr)}]
 set test_column [column {i(v.xsup.vht)}]
 set order_ok_column [column {v(order_ok)}]

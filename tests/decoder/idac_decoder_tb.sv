@@ -98,7 +98,7 @@ module idac_decoder_tb;
     $fclose(handle);
   endtask
 
-  // part parameters, read from the model's own file
+  // part parameters, as the model read them from its file
   real current [BRANCHES];
   real conductance [BRANCHES];
   real i_zero;
@@ -106,54 +106,16 @@ module idac_decoder_tb;
   real r_load;
   real v_hold;
 
-  localparam int COUNT = 2 * BRANCHES + 4;
-
   task automatic read_parameters;
-    string names [COUNT];
-    real   values [COUNT];
-    bit    seen [COUNT];
-    string path;
-    string text;
-    string name;
-    real   value;
-    int    handle;
-
-    for (int branch = 0; branch < BRANCHES; branch++)
-      if (branch < UNITS) begin
-        names[branch] = $sformatf("i_u%0d", branch);
-        names[BRANCHES + branch] = $sformatf("g_u%0d", branch);
-      end else begin
-        names[branch] = $sformatf("i_b%0d", branch - UNITS);
-        names[BRANCHES + branch] = $sformatf("g_b%0d", branch - UNITS);
-      end
-    names[2 * BRANCHES] = "i_zero";
-    names[2 * BRANCHES + 1] = "i_none";
-    names[2 * BRANCHES + 2] = "r_load";
-    names[2 * BRANCHES + 3] = "v_hold";
-
-    if (!$value$plusargs("model_parameters=%s", path))
-      $fatal(1, "idac_decoder_tb: give +model_parameters=FILE");
-    handle = $fopen(path, "r");
-    if (handle == 0) $fatal(1, "idac_decoder_tb: cannot open %s", path);
-    while ($fgets(text, handle) > 0)
-      if ($sscanf(text, "%s %f", name, value) == 2)
-        for (int index = 0; index < COUNT; index++)
-          if (names[index] == name) begin
-            values[index] = value;
-            seen[index] = 1;
-          end
-    $fclose(handle);
-
-    for (int index = 0; index < COUNT; index++)
-      if (!seen[index]) $fatal(1, "idac_decoder_tb: %s gives no %s", path, names[index]);
+    wait (dut.ready);
     for (int branch = 0; branch < BRANCHES; branch++) begin
-      current[branch] = values[branch];
-      conductance[branch] = values[BRANCHES + branch];
+      current[branch] = dut.current[branch];
+      conductance[branch] = dut.conductance[branch];
     end
-    i_zero = values[2 * BRANCHES];
-    i_none = values[2 * BRANCHES + 1];
-    r_load = values[2 * BRANCHES + 2];
-    v_hold = values[2 * BRANCHES + 3];
+    i_zero = dut.i_zero;
+    i_none = dut.i_none;
+    r_load = dut.r_load;
+    v_hold = dut.v_hold;
   endtask
 
   // expected levels

@@ -71,17 +71,19 @@ The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fas
 | smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 97 mV | 99 mV | 69 mV | extracted | A |
 | INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.022 | 0.025 | 0.042 | extracted | A |
 | power at 25 MS/s | 0.3 mW max | 0.166 mW | | | extracted and OpenSTA | A |
-| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | @TRACK_TT@ | @TRACK_SLOW@ | @TRACK_FAST@ | model | B |
-| SFDR, 1 MHz full-scale sine at 25 MS/s, worst of 5 seeds | 50 dBc min (stretch) | @SFDR_TT@ | @SFDR_SLOW@ | @SFDR_FAST@ | model | B |
+| model INL against the transistors', largest difference over the codes, nominal devices | 0.15 LSB max | @TRACK_TT@ | @TRACK_SLOW@ | @TRACK_FAST@ | model | B |
+| SFDR, 1 MHz full-scale sine at 25 MS/s, 16384 samples, nominal devices | 50 dBc min (stretch) | @SFDR_TT@ | @SFDR_SLOW@ | @SFDR_FAST@ | model | B |
 | SNDR, same sine | | @SNDR_TT@ | @SNDR_SLOW@ | @SNDR_FAST@ | model | B |
 | OUT time constant into the row load | | @TAU_TT@ | @TAU_SLOW@ | @TAU_FAST@ | extracted | B |
-| glitch at the major carry, net area, 127 to 128 and back | | @GLITCH@ | | | extracted | C |
+| glitch at the major carry, net area of OUT less its final value over 40 ns, 127 to 128 and back | | +5.6 and -5.8 LSB ns | | | extracted | C |
+| largest excursion of OUT from its final value at the major carry, 127 to 128 and back | | 3.7 and 4.8 LSB | | | extracted | C |
 
 Runs:
 
 - A: CI run (`.ci/run` on a fresh clone) of commit e0d56d7. The benches and netlists behind these rows have not changed since; a linearity run of the same seed at tt on the present commit gave the same figures to the printed digits.
 - B: @RUN_B@
-- C: @RUN_C@
+- C: `signoff sim signoff/idac.toml glitch --corner tt` on commit 90af379.
+- D: `signoff sim signoff/idac.toml flow` on commit 7cc95e9, and `signoff sim signoff/idac.toml decoder` on commit 6660fca.
 
 ## Timing
 
@@ -120,7 +122,17 @@ Power at 1.2 V, 25 C and 25 MS/s, with alternating and random codes (run A):
 
 ## Decoder
 
-@DECODER@
+The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on the kit's sg13g2_stdcell library. Synthesis in the stock OpenROAD flow gives 530 cells (9,133 um2 of cells), which the flow places and routes in a 170 x 170 um block with its power ring. Its rank register is clocked through the kit's clock gate only while LOAD is high, so it costs no power in conversion.
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| routing violations | 0 | | flow_routing |
+| worst setup slack, 5 % derate | 16.7 ns | 18.7 ns | flow_setup |
+| worst hold slack, 5 % derate | 0.33 ns | 0.13 ns | flow_hold |
+| outputs unknown after reset | 0 | | decoder_reset |
+| self-checking bench failures | 0 (21,547 checks) | | decoder_bench |
+
+The lines to the drivers are constrained to be settled at the falling CLK edge at the drivers and unchanged until the rising edge there, with the drivers' clock 0.02 to 0.14 ns behind the decoder's. The host's inputs have half a clock, and SDO and ORDER_OK are taken by the host on the next rising edge. The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect (run D).
 
 ## Plots
 
