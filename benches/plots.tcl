@@ -153,6 +153,6 @@ set ylabel 'power (dBc)'
 set xrange \[0:12.5\]
 set yrange \[-130:5\]
 set key top right
-plot '$data' using 1:2 with impulses notitle"
+plot '$data' using 1:2 with lines lw 1 notitle"
 
 puts "plots: wrote linearity_tt.png, inl_seeds.png, settling_step.png and model_spectrum.png in $output"

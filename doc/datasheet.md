@@ -71,23 +71,25 @@ The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fas
 | smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 97 mV | 99 mV | 69 mV | extracted | A |
 | INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.022 | 0.025 | 0.042 | extracted | A |
 | power at 25 MS/s | 0.3 mW max | 0.166 mW | | | extracted and OpenSTA | A |
-| model INL against the transistors', largest difference over the codes, nominal devices | 0.15 LSB max | @TRACK_TT@ | @TRACK_SLOW@ | @TRACK_FAST@ | model | B |
-| SFDR, 1 MHz full-scale sine at 25 MS/s, 16384 samples, nominal devices | 50 dBc min (stretch) | @SFDR_TT@ | @SFDR_SLOW@ | @SFDR_FAST@ | model | B |
-| SNDR, same sine | | @SNDR_TT@ | @SNDR_SLOW@ | @SNDR_FAST@ | model | B |
-| OUT time constant into the row load | | @TAU_TT@ | @TAU_SLOW@ | @TAU_FAST@ | extracted | B |
+| model INL against the transistors', largest difference over the codes, nominal devices | 0.15 LSB max | 0.0007 LSB | 0.0023 LSB | 0.0093 LSB | model | B |
+| SFDR, 1 MHz full-scale sine at 25 MS/s, 16384 samples, nominal devices | 50 dBc min (stretch) | 68.8 dBc | 68.8 dBc | 68.9 dBc | model | B |
+| SNDR, same sine | | 50.0 dB | 50.0 dB | 50.0 dB | model | B |
+| OUT time constant into the row load, the larger of rising and falling | 3.5 ns max (project row, at slow) | 2.75 ns | 3.29 ns | 2.28 ns | extracted | B |
 | glitch at the major carry, net area of OUT less its final value over 40 ns, 127 to 128 and back | | +5.6 and -5.8 LSB ns | | | extracted | C |
 | largest excursion of OUT from its final value at the major carry, 127 to 128 and back | | 3.7 and 4.8 LSB | | | extracted | C |
 
 Runs:
 
 - A: CI run (`.ci/run` on a fresh clone) of commit e0d56d7. The benches and netlists behind these rows have not changed since; a linearity run of the same seed at tt on the present commit gave the same figures to the printed digits.
-- B: @RUN_B@
+- B: `make model-records` on commit 00a4cac, which runs the model bench at each corner with nominal devices (`signoff sim signoff/idac.toml model --corner C --samples 0`) and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md).
 - C: `signoff sim signoff/idac.toml glitch --corner tt` on commit 90af379.
 - D: `signoff sim signoff/idac.toml flow` on commit 7cc95e9, and `signoff sim signoff/idac.toml decoder` on commit 6660fca.
 
+The model's spectrum is set by the 8-bit quantization, because the same 16384 codes taken as ideal levels give 68.8 dBc and 50.0 dB (`::idac::spectrum` on the codes themselves). Over 200 seeds at tt the model gives a median INL after selection of 0.110 LSB and a worst of 0.224 LSB, and the 1,024-sample SFDR that CI measures stays above 63.6 dBc for every seed (doc/model_records.md).
+
 ## Timing
 
-The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Every driver latch is transparent while CLK is low, so all of them open together on the falling edge, and OUT starts to move half a clock after the code was taken, without the decoder's glitches. OUT begins its step about @DELAY@ ns after the falling edge and settles as a first-order step into the row load.
+The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Every driver latch is transparent while CLK is low, so all of them open together on the falling edge, and OUT starts to move half a clock after the code was taken, without the decoder's glitches. OUT begins its step about 0.8 ns after the falling edge and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, about -30 mV for under 1 ns on a full-scale step at tt (the step plot below), which the settling figures include.
 
 | event, from the rising edge that takes code k | tt | slow | fast |
 |---|---|---|---|
