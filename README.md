@@ -106,4 +106,4 @@ CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt an
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Magic (the array's layout), Icarus Verilog 13 (d_cosim, the model and the decoder's bench), Yosys with read_slang, OpenSTA, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (the decoder's flow), Tcl 8.6 with tcllib (math::fourier for the model's spectrum) and the IHP SG13G2 kit under PDK_ROOT; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the array, and `make plot` draws the layout picture with KLayout. Debian's tcl8.6 and make are installed by `.ci/run` where missing; the EDA tools, the flow scripts and the kit come with the machine image, and `.ci/run` stops if one is missing. `make plots` needs Debian's gnuplot-nox, which CI does not use.
+ngspice 45 with the kit's OSDI models, xschem, Magic (the array's layout), Icarus Verilog 13 (d_cosim, the model and the decoder's bench), Yosys with read_slang, OpenSTA, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (the decoder's flow), Tcl 8.6 with tcllib (math::fourier for the model's spectrum) and the IHP SG13G2 kit under PDK_ROOT; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the array, and `make plot` draws the layout picture with KLayout. Debian's tcl8.6, tcllib and make are installed by `.ci/run` where missing; the EDA tools, the flow scripts and the kit come with the machine image, and `.ci/run` stops if one is missing. `make plots` needs Debian's gnuplot-nox, which CI does not use.
