@@ -25,33 +25,33 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a fresh clone, commit @COMMIT@). The source column says what was simulated. *Extracted* runs take idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. *Model* rows come from the real-number model with its parameters from block runs of the extracted netlists at the same corner and seed. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+The transistor rows below are from the CI run of commit e0d56d7 (`.ci/run` on a fresh clone), whose benches and netlists have not changed since, and the model, decoder and flow rows from `signoff sim signoff/idac.toml BENCH` runs (the model bench over its 5 seeds at each corner on commit 8865879, the decoder bench on 6660fca, the flow on 7cc95e9). The source column says what was simulated. *Extracted* runs take idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. *Model* rows come from the real-number model with its parameters from block runs of the extracted netlists at the same corner and seed. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
 | row | specification | tt | slow | fast | seeds | source |
 |---|---|---|---|---|---|---|
-| INL after selection (inl) | at most 0.5 LSB | @inl@ | 20 | extracted |
-| DNL after selection (dnl) | at most 0.5 LSB | @dnl@ | 20 | extracted |
-| full scale against 16 x IREF (full_scale) | within 4 % | @full_scale@ | 20 | extracted |
-| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | @settling@ | | extracted |
-| settling, signoff/idac_array.toml (array alone extracted) | at most 25 ns | @array_settling@ | | extracted |
-| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | @test_match@ | 5 | extracted |
-| start-up, full scale 5 us after the supplies (startup) | within 4 % | @startup@ | | extracted |
-| power at 25 MS/s (power) | at most 0.3 mW | @power@ | | | | extracted, decoder from OpenSTA |
-| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | @function@ | | extracted, decoder in d_cosim |
-| model INL against the transistors' (model_inl) | at most 0.15 LSB | @model_inl@ | 5 | model |
-| decoder self-checking bench, failures (decoder_bench) | 0 | @decoder_bench@ | | | | RTL and model in Icarus |
-| decoder outputs unknown after reset (decoder_reset) | 0 | @decoder_reset@ | | | | RTL in Icarus |
-| decoder routing violations (flow_routing) | 0 | @flow_routing@ | | | | routed decoder |
-| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | @flow_setup@ | | | | routed decoder |
-| decoder hold slack, worst of slow and fast, 5 % derate (flow_hold) | at least 0 | @flow_hold@ | | | | routed decoder |
-| smallest saturation margin (project row saturation_margin) | at least 50 mV | @saturation_margin@ | | extracted |
-| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | @time_constant@ | | | extracted, model bench |
-| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | @inl_improvement@ | | | 20 | extracted |
-| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | @sfdr@ | 5 | model |
+| INL after selection (inl) | at most 0.5 LSB | 0.196 | 0.225 | 0.193 | 20 | extracted |
+| DNL after selection (dnl) | at most 0.5 LSB | 0.158 | 0.187 | 0.183 | 20 | extracted |
+| full scale against 16 x IREF (full_scale) | within 4 % | -0.97 % | -1.30 % | +0.66 % | 20 | extracted |
+| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted |
+| settling, signoff/idac_array.toml (array alone extracted) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted |
+| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | 0.0002 | 0.0016 | 0.0083 | 5 | extracted |
+| start-up, full scale 5 us after the supplies (startup) | within 4 % | -0.25 % | -0.48 % | -0.04 % | | extracted |
+| power at 25 MS/s (power) | at most 0.3 mW | 0.166 mW | | | | extracted, decoder from OpenSTA |
+| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | 0.022 | 0.025 | 0.042 | | extracted, decoder in d_cosim |
+| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0021 | 0.0057 | 0.0101 | 5 | model |
+| decoder self-checking bench, failures (decoder_bench) | 0 | 0 (21,547 checks) | | | | RTL and model in Icarus |
+| decoder outputs unknown after reset (decoder_reset) | 0 | 0 | | | | RTL in Icarus |
+| decoder routing violations (flow_routing) | 0 | 0 | | | | routed decoder |
+| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | 16.74 ns (fast 18.69 ns) | | | | routed decoder |
+| decoder hold slack, worst of slow and fast, 5 % derate (flow_hold) | at least 0 | 0.133 ns (slow 0.332 ns) | | | | routed decoder |
+| smallest saturation margin (project row saturation_margin) | at least 50 mV | 97 mV | 99 mV | 69 mV | | extracted |
+| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | 3.29 ns | | | extracted, model bench |
+| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | 1.98 x | | | 20 | extracted |
+| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | 65.6 dBc | 65.6 dBc | 65.5 dBc | 5 | model |
 
-Power divides into @power_parts@. The drawn array (signoff/idac_array.toml) passes DRC with no error and LVS with 68 devices and 27 ports matched, and its planted layout fault (a second source half left off its channel track) fails LVS. Each planted fault fails its row: @faults@.
+Power divides into the bias and array on VDD (0.111 mW), the drivers, mux and the bench's stdcell buffers on VDDD (0.019 mW) and the decoder from OpenSTA (0.036 mW). The drawn array (signoff/idac_array.toml) passes DRC with no error and LVS with 68 devices and 27 ports matched, and its planted layout fault (a second source half left off its channel track) fails LVS. Each planted fault fails its row: tgmux_dump_gate_tied and dmp_lines_swapped fail test_match, stream_bit_order stops its ramp and leaves function_tt unmeasured, unit_switch_width (a unit switch pair ten times too wide) raises the model's time constant past time_constant, and repeated_rank_accepted (the order check ignores a repeated rank) fails decoder_bench.
 
-The stretch row for INL improvement is unmet: selection roughly halves the INL but does not divide it by 3 (median @improvement_median@ over the 20 seeds at tt; doc/synthetic_selection.md gives 1.9 x on 1,000 synthetic parts at the earlier unit sigma, and doc/model_records.md @records_improvement@ over 200 seeds). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
+The stretch row for INL improvement is unmet: selection roughly halves the INL but does not divide it by 3 (median 1.98 x over the 20 seeds at tt; doc/synthetic_selection.md gives 1.9 x on 1,000 synthetic parts at the earlier unit sigma, and doc/model_records.md gives 1.78 x over 200 seeds). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
 
 doc/datasheet.md gives the electrical table, the timing, the row-to-row matching of full scale, the power by supply and the plots. doc/tester_procedure.md is the production-test procedure.
 
@@ -86,7 +86,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt and 107 s at slow on the extracted array (`signoff sim signoff/idac.toml linearity --corner C --samples 0 -j 1`), against 190 s before the DC benches dropped their line buffers and moved the test-select lines in quarter steps. One ramp run takes 1,242 CPU seconds (21 minutes) at tt on the extracted array (`signoff sim signoff/idac.toml ramp --corner tt -j 1`), against 33 CPU minutes on the schematic before xtrtol=7 and reltol=1e-3. The ramp stops at the first unit out of the state that its loaded rank gives, so the planted stream fault's ramp ends at code 15 after 369 CPU seconds (`signoff sim signoff/idac.toml ramp --corner tt` on a copy with the fault applied); a ramp that converts runs to the end (1,174 CPU seconds in the same comparison). The stop lines add time points at their times, and the ramp's INL at fast moved from 0.044 to 0.042 LSB with them. The whole CI run took 33 minutes (1,969 s) on 8 cores, against an aim of 30: the spec phase took 26 minutes (the three ramps 21 of them, with the 60 linearity runs beside them, then the settling, start-up, bias and test-match runs), and the three planted faults 7 minutes.
+CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt and 107 s at slow on the extracted array (`signoff sim signoff/idac.toml linearity --corner C --samples 0 -j 1`), against 190 s before the DC benches dropped their line buffers and moved the test-select lines in quarter steps. One ramp run takes 1,242 CPU seconds (21 minutes) at tt on the extracted array (`signoff sim signoff/idac.toml ramp --corner tt -j 1`), against 33 CPU minutes on the schematic before xtrtol=7 and reltol=1e-3. The ramp stops at the first unit out of the state that its loaded rank gives, so the planted stream fault's ramp ends at code 15 after 369 CPU seconds; a ramp that converts runs to the end (1,174 CPU seconds in the same comparison). One model bench run takes about 2.5 CPU minutes at tt and fast and 4 to 5 at slow, where the DC points at -40 C need more gmin stepping (`signoff sim signoff/idac.toml model --corner C`), the decoder's flow 4 min 40 s on two cores and the decoder's bench 6 s. The whole CI run of commit 65e740e took 33 minutes on 8 cores; the model bench, the flow and the decoder's bench add about 70 CPU minutes to it (the figures above), most of it in the 15 model runs.
 
 ## Layout of the repository
 
