@@ -219,16 +219,6 @@ proc sweep {name source ranks codes} {
     return $currents
 }
 
-# Each code's current is its thermometer part plus its binary part less the zero code.
-proc transfer {thermometer binary} {
-    set zero [lindex $thermometer 0]
-    set currents {}
-    foreach high $thermometer {
-        foreach low $binary { lappend currents [expr {$high + $low - $zero}] }
-    }
-    return $currents
-}
-
 # Test-mode readings: TEST current with each branch selected, then with none (code 22), read at
 # the integer points of a quarter-step sweep.
 proc test_readings {} {
@@ -268,10 +258,7 @@ proc select_at_test {} {
     set square 0.0
     foreach error $errors { set square [expr {$square + $error ** 2}] }
 
-    set names {}
-    for {set unit 0} {$unit < 18} {incr unit} { lappend names u$unit }
-    for {set bit 0} {$bit < 4} {incr bit} { lappend names b$bit }
-    lappend names none
+    set names [concat [branch_names] none]
     set handle [open [file join $dir part.meas] w]
     puts $handle "# TEST readings at $test_temp C and $test_vdd V, amperes, with a\
         [format %g [expr {1e9 * $::idac::reading_rms}]] nA rms tester error from seed $seed"
@@ -285,9 +272,12 @@ proc select_at_test {} {
     return $choice
 }
 
-# Whether the corner is the test condition, 25 C and 1.2 V on both supplies.
-proc test_conditions {} {
-    expr {$::env(SIGNOFF_TEMP) == 25 && $::env(SIGNOFF_VDD) == 1.2 && $::env(SIGNOFF_VDDD) == 1.2}
+# branch names of the measurement file: the units, then the binary bits
+proc branch_names {} {
+    set names {}
+    for {set unit 0} {$unit < 18} {incr unit} { lappend names u$unit }
+    for {set bit 0} {$bit < 4} {incr bit} { lappend names b$bit }
+    return $names
 }
 
 # Moves the session to the corner's temperature and supplies.
@@ -297,14 +287,20 @@ alter va dc=$::env(SIGNOFF_VDD)
 alter vd dc=$::env(SIGNOFF_VDDD)"
 }
 
+# TEST readings at the corner, without the tester's error, after select_at_test; at 25 C and
+# 1.2 V on both supplies the selection's own readings serve. Leaves the session at the corner.
+proc corner_readings {choice} {
+    at_corner
+    if {$::env(SIGNOFF_TEMP) == 25 && $::env(SIGNOFF_VDD) == 1.2 && $::env(SIGNOFF_VDDD) == 1.2} {
+        return [dict get $choice readings]
+    }
+    return [test_readings]
+}
+
 # The binary codes with every unit off, swept in Gray order so one line changes a step, and the
 # thermometer codes with the bits off; the name prefixes the sweeps' data files.
 proc binary_sweep {name ranks} {
-    set gray_codes {}
-    for {set index 0} {$index < 16} {incr index} { lappend gray_codes [expr {$index ^ ($index >> 1)}] }
-    set binary [lrepeat 16 {}]
-    foreach code $gray_codes current [sweep $name vlsb $ranks $gray_codes] { lset binary $code $current }
-    return $binary
+    ::idac::from_gray [sweep $name vlsb $ranks [::idac::gray_codes 16]]
 }
 
 proc thermometer_sweep {name ranks} {

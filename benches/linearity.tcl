@@ -8,8 +8,8 @@ set reset [::idac::reset_ranks 18 15]
 # code sweeps at the corner
 at_corner
 set binary [binary_sweep binary $reset]
-set before [::idac::linearity [transfer [thermometer_sweep reset $reset] $binary]]
-set after_currents [transfer [thermometer_sweep selected $selected] $binary]
+set before [::idac::linearity [::idac::superpose [thermometer_sweep reset $reset] $binary]]
+set after_currents [::idac::superpose [thermometer_sweep selected $selected] $binary]
 set after [::idac::linearity $after_currents]
 finish
 

@@ -7,9 +7,7 @@ source [file join $root model measure.tcl]
 
 set model [file join $root build model run.vvp]
 if {![file exists $model]} { fail "no $model; run make first" }
-foreach name {SIGNOFF_VHOLD} {
-    if {![info exists ::env($name)]} { fail "$name is not set; run this bench through signoff" }
-}
+if {![info exists ::env(SIGNOFF_VHOLD)]} { fail "SIGNOFF_VHOLD is not set; run this bench through signoff" }
 
 # OUT is raised by this much for the second sweep of each order, to read the output conductance.
 set raise 0.08
@@ -17,21 +15,15 @@ set raise 0.08
 set choice [select_at_test]
 set selected [dict get $choice ranks]
 
-# branch currents at the corner, read at TEST; at 25 C and 1.2 V the selection's readings serve
-if {[test_conditions]} {
-    set readings [dict get $choice readings]
-} else {
-    at_corner
-    set readings [test_readings]
-}
-at_corner
+# branch currents at the corner, read at TEST
+set readings [corner_readings $choice]
 set none [lindex $readings 22]
 set currents [lmap reading [lrange $readings 0 21] {expr {$reading - $none}}]
 
 # transistors: the selected order at OUT, then with OUT raised
 set binary [binary_sweep binary $selected]
 set thermometer [thermometer_sweep selected $selected]
-set transistors [transfer $thermometer $binary]
+set transistors [::idac::superpose $thermometer $binary]
 spice "alter vom dc=$raise"
 set binary_raised [binary_sweep binary_raised $selected]
 set thermometer_raised [thermometer_sweep selected_raised $selected]
@@ -121,13 +113,10 @@ set tau [expr {($tau_up + $tau_down) / 2}]
 set delay [expr {($delay_up + $delay_down) / 2}]
 
 # model parameters
-set names {}
-for {set unit 0} {$unit < 18} {incr unit} { lappend names u$unit }
-for {set bit 0} {$bit < 4} {incr bit} { lappend names b$bit }
 set parameters [file join $dir model.params]
 set handle [open $parameters w]
 puts $handle "# idac_model parameters at corner $::env(SIGNOFF_CORNER), written by benches/model.tcl"
-foreach name $names current $currents conductance $conductances {
+foreach name [branch_names] current $currents conductance $conductances {
     puts $handle [format "i_%s %.9e" $name $current]
     puts $handle [format "g_%s %.9e" $name $conductance]
 }

@@ -68,17 +68,9 @@ set key top left}
 # INL and DNL before and after selection, one seed at tt
 set run [file join $linearity_runs tt_sample_1]
 proc currents {path} { lmap row [read_rows $path] {lindex $row 1} }
-set binary_gray [currents [file join $run binary.txt]]
-set binary [lrepeat 16 {}]
-for {set index 0} {$index < 16} {incr index} { lset binary [expr {$index ^ ($index >> 1)}] [lindex $binary_gray $index] }
-proc transfer {thermometer binary} {
-    set zero [lindex $thermometer 0]
-    set result {}
-    foreach high $thermometer { foreach low $binary { lappend result [expr {$high + $low - $zero}] } }
-    return $result
-}
-set before [::idac::linearity [transfer [currents [file join $run reset.txt]] $binary]]
-set after [::idac::linearity [transfer [currents [file join $run selected.txt]] $binary]]
+set binary [::idac::from_gray [currents [file join $run binary.txt]]]
+set before [::idac::linearity [::idac::superpose [currents [file join $run reset.txt]] $binary]]
+set after [::idac::linearity [::idac::superpose [currents [file join $run selected.txt]] $binary]]
 set lines {}
 for {set code 0} {$code < 256} {incr code} {
     set dnl_before [expr {$code ? [lindex [dict get $before dnl_list] $code-1] : 0}]

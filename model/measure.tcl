@@ -67,8 +67,8 @@ proc ::idac::track {first second} {
 }
 
 # Spectrum of a coherent record with the signal in bin cycles: SFDR against the largest other
-# bin up to half the rate, SNDR against all of them, DC left out. The length must be a power
-# of two.
+# bin up to half the rate, SNDR against all of them, DC left out, and the power of bins 1 to
+# half the rate against the signal's (dBc). The length must be a power of two.
 proc ::idac::spectrum {samples cycles} {
     set points [llength $samples]
     require_list $samples samples 8
@@ -84,9 +84,11 @@ proc ::idac::spectrum {samples cycles} {
     set spur 0.0
     set spur_bin 0
     set rest 0.0
+    set powers {}
     for {set bin 1} {$bin < $points / 2} {incr bin} {
         lassign [lindex $bins $bin] real imaginary
         set power [expr {$real ** 2 + $imaginary ** 2}]
+        lappend powers $power
         if {$bin == $cycles} {
             set signal $power
         } else {
@@ -103,7 +105,8 @@ proc ::idac::spectrum {samples cycles} {
     # a spur-free record is held to the DFT's rounding
     set floor [expr {$signal * 1e-20}]
     return [dict create sfdr [expr {10 * log10($signal / max($spur, $floor))}] spur_bin $spur_bin \
-        sndr [expr {10 * log10($signal / max($rest, $floor))}]]
+        sndr [expr {10 * log10($signal / max($rest, $floor))}] \
+        dbc [lmap power $powers {expr {10 * log10(max($power, $floor) / $signal)}}]]
 }
 
 # coherent sine codes over the full scale

@@ -96,16 +96,11 @@ foreach corner $corners {
 foreach corner $corners {
     set samples [run_model $nominal($corner) $nominal_ranks($corner) [::idac::sine_codes $long_points $long_cycles] long_$corner]
     set long($corner) [::idac::spectrum $samples $long_cycles]
-    set levels {}
-    set mean [expr {[tcl::mathop::+ {*}$samples] / $long_points}]
-    set bins [::math::fourier::dft [lmap sample $samples {expr {$sample - $mean}}]]
-    lassign [lindex $bins $long_cycles] real imaginary
-    set signal [expr {$real ** 2 + $imaginary ** 2}]
     set handle [open $work/spectrum_$corner.txt w]
-    for {set bin 1} {$bin < $long_points / 2} {incr bin} {
-        lassign [lindex $bins $bin] real imaginary
-        set power [expr {max($real ** 2 + $imaginary ** 2, $signal * 1e-20)}]
-        puts $handle [format "%.6f %.3f" [expr {25.0 * $bin / $long_points}] [expr {10 * log10($power / $signal)}]]
+    set bin 1
+    foreach level [dict get $long($corner) dbc] {
+        puts $handle [format "%.6f %.3f" [expr {25.0 * $bin / $long_points}] $level]
+        incr bin
     }
     close $handle
 }

@@ -398,6 +398,35 @@ proc ::idac::linearity {currents} {
         dnl_code $dnlCode lsb $lsb inl_list $inlList dnl_list $dnlList]
 }
 
+# Superposition of two code sweeps: each code's current is its thermometer part (the bits off)
+# plus its binary part (the units off) less code 0.
+proc ::idac::superpose {thermometer binary} {
+    if {[llength $thermometer] == 0 || [llength $binary] == 0} {
+        return -code error -errorcode {IDAC VALUE} "superposition needs both sweeps"
+    }
+    set zero [lindex $thermometer 0]
+    require_number $zero "current of code 0"
+    set currents {}
+    foreach high $thermometer {
+        foreach low $binary { lappend currents [expr {$high + $low - $zero}] }
+    }
+    return $currents
+}
+
+# The binary codes in Gray order, one bit changing a step, and a sweep in that order put back
+# in code order.
+proc ::idac::gray_codes {count} {
+    set codes {}
+    for {set index 0} {$index < $count} {incr index} { lappend codes [expr {$index ^ ($index >> 1)}] }
+    return $codes
+}
+
+proc ::idac::from_gray {values} {
+    set result [lrepeat [llength $values] {}]
+    foreach code [gray_codes [llength $values]] value $values { lset result $code $value }
+    return $result
+}
+
 # subset search
 
 # Every code is a unit level plus a binary level, so the peak INL comes from

@@ -98,26 +98,6 @@ module idac_decoder_tb;
     $fclose(handle);
   endtask
 
-  // part parameters, as the model read them from its file
-  real current [BRANCHES];
-  real conductance [BRANCHES];
-  real i_zero;
-  real i_none;
-  real r_load;
-  real v_hold;
-
-  task automatic read_parameters;
-    wait (dut.ready);
-    for (int branch = 0; branch < BRANCHES; branch++) begin
-      current[branch] = dut.current[branch];
-      conductance[branch] = dut.conductance[branch];
-    end
-    i_zero = dut.i_zero;
-    i_none = dut.i_none;
-    r_load = dut.r_load;
-    v_hold = dut.v_hold;
-  endtask
-
   // expected levels
   function automatic logic [BRANCHES-1:0] branches_on(input logic [FRAME-1:0] order,
                                                       input int value);
@@ -128,14 +108,14 @@ module idac_decoder_tb;
   endfunction
 
   function automatic real expected_out(input logic [BRANCHES-1:0] on);
-    real sum_current = i_zero;
+    real sum_current = dut.i_zero;
     real sum_conductance = 0.0;
     for (int branch = 0; branch < BRANCHES; branch++)
       if (on[branch]) begin
-        sum_current += current[branch] + conductance[branch] * v_hold;
-        sum_conductance += conductance[branch];
+        sum_current += dut.current[branch] + dut.conductance[branch] * dut.v_hold;
+        sum_conductance += dut.conductance[branch];
       end
-    return sum_current / (1.0 + r_load * sum_conductance);
+    return sum_current / (1.0 + dut.r_load * sum_conductance);
   endfunction
 
   function automatic bit near(input real value, input real expected);
@@ -303,7 +283,7 @@ module idac_decoder_tb;
   task automatic check_test_select(input string what);
     real expected;
     for (int selected = 0; selected < 24; selected++) begin
-      expected = i_none + (selected < BRANCHES ? current[selected] : 0.0);
+      expected = dut.i_none + (selected < BRANCHES ? dut.current[selected] : 0.0);
       @(negedge clk);
       code = {3'b111, 5'(selected)};
       test_en = 1;
@@ -338,7 +318,8 @@ module idac_decoder_tb;
     read_inputs();
     zeros = "";
     for (int index = 0; index < FRAME; index++) zeros = {zeros, "0"};
-    read_parameters();
+    // model parameters loaded
+    wait (dut.ready);
 
     // Reset at power-up, before the first rising edge, so no edge helps the state out of x.
     #5;

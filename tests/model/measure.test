@@ -71,6 +71,12 @@ test measure-3.1 {spectrum: SFDR from the larger spur, in either order} -body {
         [near [dict get $two sfdr] 40 1e-6] [dict get $two spur_bin]
 } -result {1 123 1 200}
 
+test measure-3.6 {spectrum: each bin's level against the signal} -body {
+    set levels [dict get [::idac::spectrum [tones 0.01 0.001] 41] dbc]
+    list [llength $levels] [near [lindex $levels 40] 0 1e-9] [near [lindex $levels 122] -40 1e-6] \
+        [near [lindex $levels 199] -60 1e-6]
+} -result {511 1 1 1}
+
 test measure-3.2 {spectrum: SNDR counts every spur} -body {
     set result [::idac::spectrum [tones 0.01 0.01] 41]
     list [near [dict get $result sndr] [expr {40 - 10 * log10(2)}] 1e-6] [near [dict get $result sfdr] 40 1e-6]

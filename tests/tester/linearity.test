@@ -144,4 +144,21 @@ test transfer-1.5 {rank list of the wrong length} -body {
     ::idac::transfer {1 1 1 1} {0 1 2} {0.5} 3
 } -returnCodes error -result {expected 4 ranks, got 3}
 
+# superposition of a thermometer and a binary sweep
+test linearity-4.1 {superposition: thermometer part plus binary part less code 0} -body {
+    ::idac::superpose {10 14} {10 11 12 13}
+} -result {10 11 12 13 14 15 16 17}
+
+test linearity-4.2 {superposition with an empty sweep is an error} -body {
+    ::idac::superpose {} {1 2}
+} -returnCodes error -result {superposition needs both sweeps}
+
+test linearity-4.3 {superposition with a word for code 0 is an error} -body {
+    ::idac::superpose {x 4} {0 1}
+} -returnCodes error -match glob -result {*code 0*}
+
+test linearity-4.4 {Gray order and back} -body {
+    list [::idac::gray_codes 4] [::idac::from_gray {a b c d}]
+} -result {{0 1 3 2} {a b d c}}
+
 cleanupTests
