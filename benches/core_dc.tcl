@@ -14,7 +14,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD
     }
 }
 set dir $::env(SIGNOFF_DIR)
-set iref 4e-6
 
 # deck
 set lines [list "* idac core at dc" \
@@ -26,8 +25,9 @@ set lines [list "* idac core at dc" \
     "" \
     "VA VDD 0 \{vdd\}" \
     "VD VDDD 0 \{vddd\}" \
-    "BI IREF 0 I = $iref * min(1, max(v(IREF), 0) / 0.05)" \
-    "RI IREF 0 1G" \
+    "VR VREF 0 \{vdd\}" \
+    "VIREF IREF IRP 0" \
+    "XREF IRP VREF 0 idac_reference" \
     "VHD HD 0 \{vhold\}" \
     "RHD HD DUMP 10" \
     "VHT HT 0 \{vhold\}" \
@@ -307,4 +307,13 @@ proc thermometer_sweep {name ranks} {
     set codes {}
     for {set index 0} {$index < 16} {incr index} { lappend codes [expr {16 * $index}] }
     return [sweep $name vmsb $ranks $codes]
+}
+
+# Current at the IREF pin from the bench's reference, at the session's temperature and supplies.
+proc reference_current {} {
+    global dir
+    set path [file join $dir reference.txt]
+    spice "op\nwrdata $path i(viref)"
+    set rows [read_columns $path 1]
+    return [lindex $rows 0 end]
 }

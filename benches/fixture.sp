@@ -1,11 +1,20 @@
 * bench fixture: supplies, reference, holds and the row load
 
+* The accelerator's row reference: an NMOS mirror that sinks IREF from the pin, fed a clean
+* 4 uA from its own supply. It stays in saturation down to the pin's 0.26 V at slow.
+.subckt idac_reference IREF VREF VSS
+IIN VREF GR 4u
+XN1 GR GR VSS VSS sg13_lv_nmos w=10u l=5u ng=1
+XN2 IREF GR VSS VSS sg13_lv_nmos w=10u l=5u ng=1
+.ends
+
+* VIREF reads the pin current; the reference keeps its own supply at the corner's value
 .subckt idac_supplies VDD VDDD VSS IREF DUMP TEST
 VA VDD VSS {vdd}
 VD VDDD VSS {vddd}
-* 4 uA bench reference, 1 GOhm output resistance, no pull below VSS
-BI IREF VSS I = 4u * min(1, max(v(IREF, VSS), 0) / 0.05)
-RI IREF VSS 1G
+VR VREF VSS {vdd}
+VIREF IREF IRP 0
+XREF IRP VREF VSS idac_reference
 * DUMP and TEST holders, 10 Ohm source resistance
 VHD HD VSS {vhold}
 RHD HD DUMP 10

@@ -7,6 +7,7 @@ set reset [::idac::reset_ranks 18 15]
 
 # code sweeps at the corner
 at_corner
+set iref [reference_current]
 set binary [binary_sweep binary $reset]
 set before [::idac::linearity [::idac::superpose [thermometer_sweep reset $reset] $binary]]
 set after_currents [::idac::superpose [thermometer_sweep selected $selected] $binary]
@@ -25,5 +26,6 @@ puts "inl_reset_lsb = [format %.4f $inl_before]"
 puts "dnl_reset_lsb = [format %.4f [dict get $before dnl]]"
 puts "inl_lsb = [format %.4f $inl]"
 puts "dnl_lsb = [format %.4f [dict get $after dnl]]"
+puts "iref_ua = [format %.5f [expr {1e6 * $iref}]]"
 puts "fs_error_pct = [format %.4f $fs_error]"
 puts "inl_improvement = [format %.3f [expr {$inl_before / $inl}]]"

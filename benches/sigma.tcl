@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] core_dc.tcl]
 
 set readings [test_readings]
+set iref [reference_current]
 finish
 set none [lindex $readings 22]
 set units {}

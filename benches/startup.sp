@@ -1,12 +1,13 @@
-* idac startup: both supplies ramp from 0 V with IREF flowing, code 255 held
+* idac startup: both supplies ramp from 0 V with IREF flowing from the reference, code 255 held
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
 
 VA VDD 0 PWL(0 0 1u {vdd})
 VD VDDD 0 PWL(0 0 1u {vddd})
-BI IREF 0 I = 4u * min(1, max(v(IREF), 0) / 0.05)
-RI IREF 0 1G
+VR VREF 0 {vdd}
+VIREF IREF IRP 0
+XREF IRP VREF 0 idac_reference
 VHD HD 0 {vhold}
 RHD HD DUMP 10
 VHT HT 0 {vhold}
@@ -27,12 +28,12 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(vom) i(va) i(vd) v(iref) v(xdut.vbp)
+save i(vom) i(va) i(vd) i(viref) v(iref) v(xdut.vbp)
 tran 5n 6u
 meas tran i_full find i(vom) at=6u
-meas tran v_iref find v(iref) at=6u
+meas tran i_ref find i(viref) at=6u
 meas tran v_bp find v(xdut.vbp) at=6u
-let fs_error = (i_full / (16 * 4u * min(1, v_iref / 0.05)) - 1) * 100
+let fs_error = (i_full / (16 * i_ref) - 1) * 100
 echo "fs_error_pct = $&fs_error"
 echo "vbp_v = $&v_bp"
 .endc
