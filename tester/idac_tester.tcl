@@ -11,10 +11,19 @@ package provide idac::tester 1.0
 namespace eval ::idac {
     namespace export read_measurement select alternating_order transfer \
         switched linearity rank_bits unused_rank reset_ranks stream \
-        compare_readback reading_errors
+        compare_readback reading_errors bin bin_exit windows
 
     # tester accuracy, amperes rms
     variable reading_rms 5e-9
+
+    # A reading above this is not a TEST current in amperes: the TEST-side
+    # NMOS of 1/0.13 um cannot pass it, and a file in uA or mA exceeds it.
+    variable reading_ceiling 1e-3
+
+    # rank register of the decoder
+    variable register_units 18
+    variable register_bits 4
+    variable register_used 15
 }
 
 # error helpers
@@ -49,6 +58,10 @@ proc ::idac::read_measurement {path {units 18} {bits 4}} {
     require_count $units "unit count" 1
     require_count $bits "bit count" 0
 
+    if {[file isdirectory $path]} {
+        return -code error -errorcode [list IDAC MEASUREMENT $path 0] \
+            "$path: is a directory, not a measurement file"
+    }
     if {[catch {open $path r} channel options]} {
         set reason $channel
         if {[lindex [dict get $options -errorcode] 0] eq "POSIX"} {
@@ -57,9 +70,14 @@ proc ::idac::read_measurement {path {units 18} {bits 4}} {
         return -code error -errorcode [list IDAC MEASUREMENT $path 0] \
             "$path: cannot open: $reason"
     }
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
 
+    # An editor's byte-order mark carries no meaning.
+    if {[string index $text 0] eq "\uFEFF"} {
+        set text [string range $text 1 end]
+    }
     if {[string index $text end] eq "\n"} {
         set text [string range $text 0 end-1]
     }
@@ -90,16 +108,23 @@ proc ::idac::read_measurement {path {units 18} {bits 4}} {
         if {![is_reading $value]} {
             fail $path $number "reading of $name is not a number: \"$value\""
         }
-        # A none reading near zero may read below it by the meter's error.
-        if {$name eq "none"} {
-            set floor [expr {-5.0 * $::idac::reading_rms}]
-            if {$value < $floor} {
+        if {$value > $::idac::reading_ceiling} {
+            fail $path $number "reading of $name is $value A, above\
+                [format %g [expr {1e3 * $::idac::reading_ceiling}]] mA, which\
+                no TEST reading reaches (readings are in amperes)"
+        }
+
+        # A reading near zero (none, a dead branch) may read below it by the
+        # meter's error.
+        set floor [expr {-5.0 * $::idac::reading_rms}]
+        if {$value < $floor} {
+            if {$name eq "none"} {
                 fail $path $number "reading of none is below\
                     [format %g [expr {1e9 * $floor}]] nA, five times the\
                     tester's error: $value"
             }
-        } elseif {$value < 0} {
-            fail $path $number "reading of $name is negative: $value"
+            fail $path $number "reading of $name is negative, below\
+                [format %g [expr {1e9 * $floor}]] nA: $value"
         }
         if {[info exists first($name)]} {
             fail $path $number "second reading of $name\
@@ -107,6 +132,11 @@ proc ::idac::read_measurement {path {units 18} {bits 4}} {
         }
         set first($name) $number
         set reading($name) [expr {double($value)}]
+    }
+
+    if {[array size reading] == 0} {
+        return -code error -errorcode [list IDAC MEASUREMENT $path 0] \
+            "$path: holds no readings"
     }
 
     # missing branches
@@ -121,6 +151,16 @@ proc ::idac::read_measurement {path {units 18} {bits 4}} {
         if {![info exists reading($name)]} {
             fail $path $number "end of file without a reading of $name"
         }
+    }
+    set zero 1
+    foreach name $names {
+        if {$reading($name) != 0} {
+            set zero 0
+        }
+    }
+    if {$zero} {
+        fail $path $number "every reading is 0 A, so the meter read no\
+            current"
     }
 
     # Each TEST reading carries the leakage of every dumped branch, so the
@@ -481,14 +521,28 @@ proc ::idac::lexically_lower {first second} {
     return 0
 }
 
-proc ::idac::select {measurement {count 15}} {
+# Units in the excluded list are left out of every subset and parked.
+proc ::idac::select {measurement {count 15} {excluded {}}} {
     set unitCurrents [dict get $measurement units]
     set bitCurrents [dict get $measurement bits]
     set units [llength $unitCurrents]
     require_count $count "used unit count" 1
-    if {$count > $units} {
+    foreach unit $excluded {
+        if {![string is entier -strict $unit] || $unit < 0
+                || $unit >= $units} {
+            return -code error -errorcode {IDAC VALUE} \
+                "excluded unit \"$unit\" is not one of the $units units"
+        }
+    }
+    set candidates {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        if {$unit ni $excluded} {
+            lappend candidates $unit
+        }
+    }
+    if {$count > [llength $candidates]} {
         return -code error -errorcode {IDAC VALUE} \
-            "cannot use $count of $units units"
+            "cannot use $count of [llength $candidates] units"
     }
     foreach current [concat $unitCurrents $bitCurrents] {
         require_number $current "branch current"
@@ -496,7 +550,12 @@ proc ::idac::select {measurement {count 15}} {
 
     set binary [binary_levels $bitCurrents]
     set lastCode [expr {[llength $binary] * ($count + 1) - 1}]
-    set descending [lindex [sorted_units $unitCurrents] 0]
+    set descending [lmap place [lindex [sorted_units [lmap unit $candidates {
+        lindex $unitCurrents $unit
+    }]] 0] {
+        lindex $candidates $place
+    }]
+    set units [llength $candidates]
     set sorted [lmap unit $descending {lindex $unitCurrents $unit}]
 
     # The search runs over places in the sorted list, where the rule is a
@@ -518,6 +577,7 @@ proc ::idac::select {measurement {count 15}} {
         lappend places $place
     }
     set bestInl Inf
+    set best {}
     set evaluated 0
     while 1 {
         set inl [peak_inl [lmap slot $interleave {
@@ -528,7 +588,8 @@ proc ::idac::select {measurement {count 15}} {
             set subset [lsort -integer [lmap place $places {
                 lindex $descending $place
             }]]
-            if {$inl < $bestInl || [lexically_lower $subset $best]} {
+            if {$inl < $bestInl || $best eq ""
+                    || [lexically_lower $subset $best]} {
                 set bestInl $inl
                 set best $subset
             }
@@ -555,7 +616,7 @@ proc ::idac::select {measurement {count 15}} {
     }
 
     set order [alternating_order $unitCurrents $best]
-    set ranks [ranks_of $order $units $count]
+    set ranks [ranks_of $order [llength $unitCurrents] $count]
     set currents [transfer $unitCurrents $ranks $bitCurrents $count]
     set result [linearity $currents]
     return [dict create subset $best order $order ranks $ranks \
@@ -609,4 +670,203 @@ proc ::idac::compare_readback {sent readback {width 4}} {
         rank_bit [expr {$width - 1 - $position % $width}] \
         sent [string index $sent $position] \
         read [string index $readback $position]]
+}
+
+# pass and fail bins
+
+namespace eval ::idac {
+    # bin name and exit code, in the order of the checks; 1 is an error
+    variable bins {pass 0 none 2 level 3 bits 4 units 5 monotonic 6 inl 7 dnl 8}
+
+    # Each window is 6 sigma wide plus the systematic offset. The sigmas are
+    # the larger of the tt and slow mismatch records, so they bound the
+    # process at 25 C, with the reading error added in quadrature.
+    variable window_sigmas 6
+    variable unit_nominal 4e-6
+    variable unit_sigma 0.00483
+    variable binary_sigma 0.00291
+    variable binary_offset 0.00141
+    variable branch_sigma 0.00798
+    variable level_sigma 0.00427
+    variable level_offset 0.008
+
+    # about 1 nA for each of the 21 off TEST-side gates at 125 C
+    variable none_leakage 21e-9
+
+    # The guard bands are 3 sigma of the predicted peak's error from the
+    # reading error, rounded to 0.01 LSB (tester/guard_band.tcl).
+    variable linearity_limit 0.5
+    variable inl_guard 0.13
+    variable dnl_guard 0.18
+}
+
+proc ::idac::bin_exit {name} {
+    variable bins
+    if {![dict exists $bins $name]} {
+        return -code error -errorcode {IDAC VALUE} "unknown bin \"$name\""
+    }
+    dict get $bins $name
+}
+
+proc ::idac::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
+}
+
+# Windows of one part. The units and bits are taken against the part's unit
+# median, which a dead or shorted unit does not move, and the median itself
+# against the nominal unit, since the reference and the mirror's process
+# spread move every branch together.
+proc ::idac::windows {units bits median} {
+    variable window_sigmas
+    variable unit_nominal
+    variable unit_sigma
+    variable binary_sigma
+    variable binary_offset
+    variable branch_sigma
+    variable level_sigma
+    variable level_offset
+    variable none_leakage
+    variable reading_rms
+    variable register_bits
+
+    # median against the unit mean, about 1.25 sigma over the square root
+    set medianSigma [expr {sqrt(acos(-1.0) / 2.0) * $unit_sigma / sqrt($units)}]
+
+    set unit [expr {$window_sigmas * hypot($unit_sigma, $reading_rms / $unit_nominal)}]
+    set level [expr {$window_sigmas * hypot($level_sigma, $medianSigma) + $level_offset}]
+
+    # A bit of the split holds 2**b of its 64 branches at 4 bits.
+    set low {}
+    set high {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set weight [expr {2.0 ** ($bit - $bits)}]
+        set branches [expr {2.0 ** ($bit + $register_bits - $bits)}]
+        set sigma [expr {sqrt($binary_sigma ** 2 + $branch_sigma ** 2 / $branches
+            + ($reading_rms / ($weight * $unit_nominal)) ** 2 + $medianSigma ** 2)}]
+        set width [expr {$window_sigmas * $sigma + $binary_offset}]
+        lappend low [expr {$weight * $median * (1.0 - $width)}]
+        lappend high [expr {$weight * $median * (1.0 + $width)}]
+    }
+
+    return [dict create \
+        unit_low [expr {$median * (1.0 - $unit)}] \
+        unit_high [expr {$median * (1.0 + $unit)}] \
+        level_low [expr {$unit_nominal * (1.0 - $level)}] \
+        level_high [expr {$unit_nominal * (1.0 + $level)}] \
+        bit_low $low bit_high $high \
+        none_low [expr {-5.0 * $reading_rms}] \
+        none_high [expr {$none_leakage + $window_sigmas * $reading_rms}]]
+}
+
+proc ::idac::microamperes {current} {
+    format "%.4f uA" [expr {1e6 * $current}]
+}
+
+proc ::idac::binned {name message {selection {}} {parked {}}} {
+    dict create bin $name exit [bin_exit $name] message $message \
+        selection $selection parked $parked
+}
+
+# Bins one part: the readings in their windows, at least count good units,
+# then the selection among the good units and its predicted transfer.
+proc ::idac::bin {measurement {count 15}} {
+    variable linearity_limit
+    variable inl_guard
+    variable dnl_guard
+
+    set unitCurrents [dict get $measurement units]
+    set bitCurrents [dict get $measurement bits]
+    set none [dict get $measurement none]
+    set units [llength $unitCurrents]
+    require_count $count "used unit count" 1
+    if {$count > $units} {
+        return -code error -errorcode {IDAC VALUE} \
+            "cannot use $count of $units units"
+    }
+    foreach current [concat $unitCurrents $bitCurrents $none] {
+        require_number $current "branch current"
+    }
+    set median [median $unitCurrents]
+    set window [windows $units [llength $bitCurrents] $median]
+
+    # none reading
+    if {$none > [dict get $window none_high]} {
+        return [binned none [format "none reading %.1f nA is above its window of\
+            %.1f nA" [expr {1e9 * $none}] [expr {1e9 * [dict get $window none_high]}]]]
+    }
+
+    # unit level
+    if {$median < [dict get $window level_low] || $median > [dict get $window level_high]} {
+        return [binned level "unit median [microamperes $median] is outside\
+            its window of [microamperes [dict get $window level_low]] to\
+            [microamperes [dict get $window level_high]]"]
+    }
+
+    # bits against the unit median
+    set bit 0
+    foreach current $bitCurrents low [dict get $window bit_low] high [dict get $window bit_high] {
+        if {$current < $low || $current > $high} {
+            return [binned bits "b$bit carries [microamperes $current], outside\
+                its window of [microamperes $low] to [microamperes $high]\
+                (against the unit median [microamperes $median])"]
+        }
+        incr bit
+    }
+
+    # good units
+    set parked {}
+    set described {}
+    set unit 0
+    foreach current $unitCurrents {
+        if {$current < [dict get $window unit_low] || $current > [dict get $window unit_high]} {
+            lappend parked $unit
+            lappend described "u$unit [microamperes $current]"
+        }
+        incr unit
+    }
+    set good [expr {$units - [llength $parked]}]
+    if {$good < $count} {
+        return [binned units "$good units in their window of\
+            [microamperes [dict get $window unit_low]] to\
+            [microamperes [dict get $window unit_high]], $count needed; outside:\
+            [join $described {, }]" {} $parked]
+    }
+
+    set selection [select $measurement $count $parked]
+    set transfer [dict get $selection transfer]
+
+    # predicted transfer
+    for {set code 1} {$code < [llength $transfer]} {incr code} {
+        set step [expr {[lindex $transfer $code] - [lindex $transfer $code-1]}]
+        if {$step <= 0} {
+            return [binned monotonic [format "predicted current changes by %+.1f nA\
+                from code %d to code %d" [expr {1e9 * $step}] [expr {$code - 1}] $code] \
+                $selection $parked]
+        }
+    }
+    set linearity [linearity $transfer]
+    foreach figure {inl dnl} guard [list $inl_guard $dnl_guard] {
+        set limit [expr {$linearity_limit - $guard}]
+        if {[dict get $linearity $figure] > $limit} {
+            return [binned $figure [format "predicted %s %.4f LSB at code %d is above\
+                %.2f LSB, the specification's %.1f LSB less a guard band of %.2f LSB" \
+                [string toupper $figure] [dict get $linearity $figure] \
+                [dict get $linearity ${figure}_code] $limit $linearity_limit $guard] \
+                $selection $parked]
+        }
+    }
+
+    set message [format "predicted INL %.4f LSB and DNL %.4f LSB, within %.2f and %.2f LSB" \
+        [dict get $linearity inl] [dict get $linearity dnl] \
+        [expr {$linearity_limit - $inl_guard}] [expr {$linearity_limit - $dnl_guard}]]
+    if {[llength $parked] > 0} {
+        append message "; parked outside the unit window: [join $described {, }]"
+    }
+    return [binned pass $message $selection $parked]
 }

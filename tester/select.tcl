@@ -30,17 +30,59 @@ proc parse_arguments {arguments} {
     if {$path eq ""} {
         error [usage]
     }
-    foreach {option minimum} {-n 1 -bits 0 -units 1} {
+    return [dict replace $options path $path]
+}
+
+proc output_paths {prefix} {
+    list $prefix.ranks $prefix.stream $prefix.ranks.partial $prefix.stream.partial
+}
+
+# Every output of the prefix is removed before anything is read, so a run
+# that fails or bins its part leaves none, old or new.
+proc clear_outputs {prefix measurement} {
+    if {$prefix eq ""} {
+        return
+    }
+    if {[string index $prefix end] eq "/" || [file isdirectory $prefix]} {
+        error "-out $prefix is a directory; PREFIX names files PREFIX.ranks and PREFIX.stream"
+    }
+    set folder [file dirname $prefix]
+    if {![file isdirectory $folder]} {
+        error "-out $prefix: folder $folder does not exist"
+    }
+    foreach path [output_paths $prefix] {
+        if {[file normalize $path] eq [file normalize $measurement]} {
+            error "-out $prefix would overwrite the measurement file $measurement"
+        }
+        if {[file isdirectory $path]} {
+            error "-out $prefix: $path is a directory"
+        }
+    }
+    foreach path [output_paths $prefix] {
+        file delete $path
+    }
+}
+
+proc check_counts {options} {
+    foreach {option minimum maximum} [list \
+            -n 1 $::idac::register_used \
+            -bits 0 $::idac::register_bits \
+            -units 1 $::idac::register_units] {
         set value [dict get $options $option]
         if {![string is entier -strict $value] || $value < $minimum} {
             error "$option needs an integer of at least $minimum, got \"$value\""
+        }
+        if {$value > $maximum} {
+            error "$option $value is beyond the rank register, which holds\
+                $::idac::register_units units of $::idac::register_bits-bit\
+                ranks with ranks 0 to [expr {$::idac::register_used - 1}] used\
+                ($option $maximum at most)"
         }
     }
     if {[dict get $options -n] > [dict get $options -units]} {
         error "cannot use [dict get $options -n] of [dict get $options -units]\
             units"
     }
-    return [dict replace $options path $path]
 }
 
 proc write_outputs {prefix contents} {
@@ -54,6 +96,7 @@ proc write_outputs {prefix contents} {
         }
         foreach {suffix text} $contents {
             file rename -force $prefix$suffix.partial $prefix$suffix
+            lappend written $prefix$suffix
         }
     } on error {message options} {
         foreach path $written {
@@ -65,11 +108,20 @@ proc write_outputs {prefix contents} {
 
 proc main {arguments} {
     set options [parse_arguments $arguments]
+    set prefix [dict get $options -out]
+    clear_outputs $prefix [dict get $options path]
+    check_counts $options
     set count [dict get $options -n]
     set units [dict get $options -units]
     set measurement [::idac::read_measurement [dict get $options path] \
         $units [dict get $options -bits]]
-    set result [::idac::select $measurement $count]
+
+    set part [::idac::bin $measurement $count]
+    if {[dict get $part bin] ne "pass"} {
+        puts "bin = [dict get $part bin]: [dict get $part message]"
+        return [dict get $part exit]
+    }
+    set result [dict get $part selection]
 
     # reset order for comparison
     set reset [::idac::linearity [::idac::transfer \
@@ -78,11 +130,11 @@ proc main {arguments} {
 
     set ranks [dict get $result ranks]
     set stream [::idac::stream $ranks [dict get $result rank_bits]]
-    if {[dict get $options -out] ne ""} {
-        write_outputs [dict get $options -out] \
-            [list .ranks $ranks .stream $stream]
+    if {$prefix ne ""} {
+        write_outputs $prefix [list .ranks $ranks .stream $stream]
     }
 
+    puts "bin = pass: [dict get $part message]"
     puts "subset = [dict get $result subset]"
     puts "order = [dict get $result order]"
     puts "ranks = $ranks"
@@ -91,9 +143,11 @@ proc main {arguments} {
     puts [format "inl_reset_lsb = %.4f" [dict get $reset inl]]
     puts [format "dnl_reset_lsb = %.4f" [dict get $reset dnl]]
     puts "stream = $stream"
+    return 0
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "select: [string map {\n { }} $message]"
+if {[catch {main $argv} status]} {
+    puts stderr "select: [string map {\n { }} $status]"
     exit 1
 }
+exit $status
