@@ -64,19 +64,23 @@ proc clear_outputs {prefix measurement} {
 }
 
 proc check_counts {options} {
-    foreach {option minimum maximum} [list \
-            -n 1 $::idac::register_used \
-            -bits 0 $::idac::register_bits \
-            -units 1 $::idac::register_units] {
+    set register [expr {$::idac::register_units * $::idac::register_bits}]
+    set parked [expr {(1 << $::idac::register_bits) - 1}]
+    foreach {option minimum maximum reason} [list \
+            -n 1 $::idac::register_used "the rank register's\
+                $::idac::register_bits-bit ranks hold 0 to\
+                [expr {$parked - 1}] for the units used and $parked for a\
+                parked unit" \
+            -bits 0 $::idac::register_bits "the DAC has\
+                $::idac::register_bits binary bits" \
+            -units 1 $::idac::register_units "the rank register holds\
+                $::idac::register_units units in $register bits"] {
         set value [dict get $options $option]
         if {![string is entier -strict $value] || $value < $minimum} {
             error "$option needs an integer of at least $minimum, got \"$value\""
         }
         if {$value > $maximum} {
-            error "$option $value is beyond the rank register, which holds\
-                $::idac::register_units units of $::idac::register_bits-bit\
-                ranks with ranks 0 to [expr {$::idac::register_used - 1}] used\
-                ($option $maximum at most)"
+            error "$option $value is too large: $reason ($option $maximum at most)"
         }
     }
     if {[dict get $options -n] > [dict get $options -units]} {

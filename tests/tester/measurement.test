@@ -96,4 +96,88 @@ test measurement-2.15 {none reading below five times the tester's error} -setup 
     removeFile far_none.meas
 } -returnCodes error -match glob -result {*far_none.meas:3: reading of none is below -25 nA, five times the tester's error: -2.6e-8}
 
+test measurement-3.1 {folder instead of a file} -body {
+    ::idac::read_measurement $caseDirectory
+} -returnCodes error -match glob -result {*tester: is a directory, not a measurement file}
+
+test measurement-3.2 {empty file} -body {
+    ::idac::read_measurement [case reject_empty.meas]
+} -returnCodes error -match glob -result {*reject_empty.meas: holds no readings}
+
+test measurement-3.3 {file of comments only} -setup {
+    set path [makeFile "# TEST readings\n\n# none selected" comments.meas]
+} -body {
+    ::idac::read_measurement $path 1 1
+} -cleanup {
+    removeFile comments.meas
+} -returnCodes error -match glob -result {*comments.meas: holds no readings}
+
+test measurement-3.4 {reading ceiling, either side} -setup {
+    set inside [makeFile "u0 1e-3\nb0 2.5e-7\nnone 0" inside.meas]
+    set outside [makeFile "u0 1.0001e-3\nb0 2.5e-7\nnone 0" outside.meas]
+} -body {
+    list [lindex [dict get [::idac::read_measurement $inside 1 1] units] 0] \
+        [catch {::idac::read_measurement $outside 1 1} message] $message
+} -cleanup {
+    removeFile inside.meas
+    removeFile outside.meas
+} -match glob -result {0.001 1 {*outside.meas:1: reading of u0 is 1.0001e-3 A, above 1 mA, *}}
+
+test measurement-3.5 {none reading above the ceiling} -setup {
+    set path [makeFile "u0 4e-6\nb0 2.5e-7\nnone 2" none_ampere.meas]
+} -body {
+    ::idac::read_measurement $path 1 1
+} -cleanup {
+    removeFile none_ampere.meas
+} -returnCodes error -match glob -result {*none_ampere.meas:3: reading of none is 2 A, above 1 mA, *}
+
+test measurement-3.6 {1e308 and 1e999} -body {
+    list [catch {::idac::read_measurement [case reject_1e308.meas]} first] \
+        [string match {*:6: reading of u4 is 1e308 A, above 1 mA*} $first] \
+        [catch {::idac::read_measurement [case reject_1e999.meas]} second] \
+        [string match {*:6: reading of u4 is 1e999 A, above 1 mA*} $second]
+} -result {1 1 1 1}
+
+test measurement-3.7 {every reading zero} -body {
+    ::idac::read_measurement [case reject_all_zero.meas]
+} -returnCodes error -match glob -result {*reject_all_zero.meas:26: every reading is 0 A, so the meter read no current}
+
+test measurement-3.8 {a dead branch may read a little below zero} -setup {
+    set path [makeFile "u0 -2.4e-8\nb0 2.5e-7\nnone 1e-9" dead.meas]
+} -body {
+    near [lindex [dict get [::idac::read_measurement $path 1 1] units] 0] -2.5e-8 1e-18
+} -cleanup {
+    removeFile dead.meas
+} -result 1
+
+test measurement-3.9 {CRLF, byte-order mark and tabs read as the plain file} -body {
+    set plain [::idac::read_measurement [case part_typical.meas]]
+    lmap name {accept_crlf.meas accept_bom.meas accept_tabs.meas} {
+        expr {[::idac::read_measurement [case $name]] eq $plain}
+    }
+} -result {1 1 1}
+
+test measurement-3.10 {a byte-order mark inside a name is not stripped} -setup {
+    set path [makeFile "u0 4e-6\nb\uFEFF0 2.5e-7\nnone 0" inner_mark.meas]
+} -body {
+    ::idac::read_measurement $path 1 1
+} -cleanup {
+    removeFile inner_mark.meas
+} -returnCodes error -match glob -result {*inner_mark.meas:2: expected NAME VALUE*}
+
+test measurement-3.11 {comma decimals} -body {
+    ::idac::read_measurement [case reject_comma.meas]
+} -returnCodes error -match glob -result {*reject_comma.meas:2: reading of u0 is not a number: "3,96908e-06"}
+
+test measurement-3.12 {inf} -body {
+    ::idac::read_measurement [case reject_inf.meas]
+} -returnCodes error -match glob -result {*reject_inf.meas:6: reading of u4 is not a number: "inf"}
+
+test measurement-3.13 {missing and extra units, duplicates} -body {
+    lmap name {reject_missing_unit.meas reject_extra_unit.meas reject_duplicate.meas} {
+        catch {::idac::read_measurement [case $name]} message
+        lindex [split $message :] 1
+    }
+} -result {25 20 20}
+
 cleanupTests
