@@ -3,20 +3,26 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here idac_tester.tcl]
 
-set parts 2000
-if {[llength $argv] > 0} {
-    set parts [lindex $argv 0]
-}
+lassign [concat $argv 2000 budget] parts sigmas
 if {![string is entier -strict $parts] || $parts < 2} {
     puts stderr "guard_band: part count must be an integer of at least 2, got \"$parts\""
     exit 1
 }
 
-# budgeted sigmas at 25 C, as in the synthetic study
+# the budgeted sigmas at 25 C, as in the synthetic study, or the mismatch record at tt
 set unitCurrent 4e-6
-set unitSigma 0.006
-set binarySigma 0.004
-set branchSigma 0.02
+switch -- $sigmas {
+    budget {
+        lassign {0.006 0.004 0.02} unitSigma binarySigma branchSigma
+    }
+    record {
+        lassign {0.00422 0.00252 0.00677} unitSigma binarySigma branchSigma
+    }
+    default {
+        puts stderr "guard_band: sigmas are budget or record, got \"$sigmas\""
+        exit 1
+    }
+}
 set bitBranches {1 2 4 8}
 set none 1.9e-9
 
@@ -89,7 +95,7 @@ for {set part 0} {$part < $parts} {incr part} {
     }
 }
 
-puts "true less predicted peak of the chosen order, $parts synthetic parts,\
+puts "true less predicted peak of the chosen order, $parts synthetic parts at the $sigmas sigmas,\
     [format %g [expr {1e9 * $::idac::reading_rms}]] nA rms on every reading, LSB"
 puts "| figure | mean | sigma | 3 sigma | lowest | highest | limit | parts above it | passed parts above 0.5 LSB |"
 puts "|---|---|---|---|---|---|---|---|---|"
