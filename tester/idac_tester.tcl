@@ -1,4 +1,4 @@
-# Unit selection, rank stream and linearity for keiselect-idac
+# Unit selection, pass and fail bins, rank stream and linearity for keiselect-idac
 #
 # The selection needs every TEST reading, the none reading included, good to
 # 5 nA rms (::idac::reading_rms). On 200 synthetic parts the median INL after
