@@ -3,7 +3,13 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here idac_tester.tcl]
 
-lassign [concat $argv 2000 budget] parts sigmas
+lassign $argv parts sigmas
+if {$parts eq ""} {
+    set parts 2000
+}
+if {$sigmas eq ""} {
+    set sigmas budget
+}
 if {![string is entier -strict $parts] || $parts < 2} {
     puts stderr "guard_band: part count must be an integer of at least 2, got \"$parts\""
     exit 1

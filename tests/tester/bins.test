@@ -221,7 +221,16 @@ test guard-band-1.1 {study runs on a few parts} -body {
         [regexp -line {^\| DNL \| [-+]0\.[0-9]{4} \| 0\.[0-9]{4} \|} $output]
 } -result {1 1}
 
-test guard-band-1.2 {study rejects a bad part count} -body {
+test guard-band-1.2 {study at the recorded sigmas} -body {
+    set output [exec [info nameofexecutable] [file join $topDirectory tester guard_band.tcl] 10 record]
+    string match {*at the record sigmas*} $output
+} -result 1
+
+test guard-band-1.4 {study rejects unknown sigmas} -body {
+    exec [info nameofexecutable] [file join $topDirectory tester guard_band.tcl] 10 measured
+} -returnCodes error -match glob -result {*sigmas are budget or record*}
+
+test guard-band-1.3 {study rejects a bad part count} -body {
     exec [info nameofexecutable] [file join $topDirectory tester guard_band.tcl] many
 } -returnCodes error -match glob -result {*part count must be an integer*}
 
