@@ -1,4 +1,5 @@
-# decoder flow: routing violations and slack at the slow and fast corners
+# decoder flow: routing violations, and slack of setup, hold and the reset's recovery and removal
+# at the slow and fast corners
 
 package require json
 
@@ -45,7 +46,7 @@ if {![string is integer -strict $violations] || $violations < 0} {
 foreach corner {slow fast} {
     set report $folder/timing_$corner.rpt
     set text [read_text $report]
-    foreach check {setup hold} {
+    foreach check {setup hold recovery removal} {
         if {![regexp -line "^${check}_slack (\\S+)$" $text -> value]
             || ![string is double -strict $value] || abs($value) > 1e6} {
             fail "$report has no finite $check slack"
@@ -56,7 +57,7 @@ foreach corner {slow fast} {
 
 # figures
 puts "route_violations = $violations"
-foreach check {setup hold} {
+foreach check {setup hold recovery removal} {
     puts "${check}_slack_ns = [expr {min($slack($check,slow), $slack($check,fast))}]"
     foreach corner {slow fast} {
         puts "${check}_slack_${corner}_ns = $slack($check,$corner)"

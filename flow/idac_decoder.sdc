@@ -10,11 +10,19 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # host inputs, launched on the rising edge
-set host_inputs [get_ports {rst_n code[*] test_en load sdi}]
+set host_inputs [get_ports {code[*] test_en load sdi}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $host_inputs
 # Half the period for the host's clock to output and wiring; the host holds its lines past the edge.
 set_input_delay -clock clk -max 20.0 $host_inputs
 set_input_delay -clock clk -min 0.0 $host_inputs
+
+# reset
+# RST_N is asynchronous and reaches only the synchroniser's clear pins, so it is not timed. The
+# synchronised reset is timed as a path from CLK, by the flops' recovery and removal checks.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+# The delay only gives the port a clock for check_setup; the false path keeps it out of timing.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
 
 # host outputs, taken on the next rising edge
 set host_outputs [get_ports {sdo order_ok}]

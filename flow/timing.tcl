@@ -28,6 +28,19 @@ set spef [file rootname $::env(TIMING_REPORT)].spef
 write_spef $spef
 read_spef $spef
 
+# Worst slack of one check of the synchronised reset, in ns, or none where no flop has it.
+proc reset_slack {delay role} {
+  set path_ends [find_timing_paths -path_group asynchronous -path_delay $delay]
+  if { [llength $path_ends] == 0 } {
+    return none
+  }
+  set path_end [lindex $path_ends 0]
+  if { [$path_end check_role] ne $role } {
+    return none
+  }
+  return [format %.4f [get_property $path_end slack]]
+}
+
 # reports
 set report $::env(TIMING_REPORT)
 set handle [open $report w]
@@ -36,7 +49,10 @@ puts $handle "liberty $::env(TIMING_LIBERTY)"
 puts $handle "parasitics $spef, resistance x $resistance, coupling x $coupling, ground x $ground"
 puts $handle "setup_slack [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts $handle "hold_slack [sta::format_time [sta::worst_slack_cmd min] 4]"
+puts $handle "recovery_slack [reset_slack max recovery]"
+puts $handle "removal_slack [reset_slack min removal]"
 close $handle
+report_check_types -recovery -removal >> $report
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \
   -fields {slew cap input net fanout} >> $report
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \

@@ -2,9 +2,10 @@
 
 // The decoder registers CODE and switches unit u to OUT when its rank is below CODE[7:4], while
 // CODE[3:0] drives the binary bits directly. The ranks sit in a 72-bit shift register that is
-// clocked through a clock gate only while LOAD is high and for the one edge after it falls. The
-// stream is checked rank by rank as it arrives, and when LOAD falls an order that does not hold
-// ranks 0 to 14 exactly once in the last 72-bit frame is replaced by the reset order.
+// clocked through a clock gate only while LOAD is high and for the one edge after it falls, and
+// when LOAD falls an order that does not hold ranks 0 to 14 exactly once in the last 72-bit frame
+// is replaced by the reset order. RST_N clears every flop at once but is released through two
+// flops on CLK, so the third rising edge after RST_N rises is the first that the decoder acts on.
 module idac_decoder (
     input  logic        clk,
     input  logic        rst_n,
@@ -36,10 +37,19 @@ module idac_decoder (
   logic [6:0]       count;
   logic [14:0]      seen;
   logic             repeated;
+  logic [1:0]       reset_sync;
+  logic             reset_n;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
 
   // input register
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       code_q    <= '0;
       test_en_q <= 1'b0;
     end else begin
@@ -82,8 +92,8 @@ module idac_decoder (
 `endif
 
   // load control and order check
-  always_ff @(posedge control_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge control_clk or negedge reset_n)
+    if (!reset_n) begin
       load_q   <= 1'b0;
       order_ok <= 1'b0;
       count    <= '0;
@@ -103,8 +113,8 @@ module idac_decoder (
     end
 
   // Past the fall of LOAD this register is clocked only for an order that failed the check.
-  always_ff @(posedge rank_clk or negedge rst_n)
-    if (!rst_n) rank <= RESET_ORDER;
+  always_ff @(posedge rank_clk or negedge reset_n)
+    if (!reset_n) rank <= RESET_ORDER;
     else if (load) rank <= {rank[FRAME-2:0], sdi};
     else rank <= RESET_ORDER;
 

@@ -16,6 +16,8 @@ module idac_decoder_tb;
   localparam real SAMPLE_DELAY = 38.0;
   localparam real TOLERANCE = 1e-9;
   localparam real TIME_LIMIT = 1e6;
+  // inside the recovery and removal window of the kit's flops at every corner
+  localparam real NEAR_EDGE = 0.05;
 
   logic       clk = 0;
   logic       rst_n = 1;
@@ -279,6 +281,51 @@ module idac_decoder_tb;
     check(order_ok === 1'b0, $sformatf("%s: ORDER_OK %b after reset", what, order_ok));
   endtask
 
+  // RST_N rises offset ns from a rising edge (negative before it) with CODE at full scale and
+  // LOAD low, and the outputs are read just after that edge and the four that follow. In RTL
+  // the synchroniser takes a release on the first edge after it, so the decoder acts on the
+  // third edge after RST_N rises: two edges after this one for a release just before it, three
+  // for a release just after. A flop inside its window in silicon can make either of the two.
+  task automatic reset_near_edge(input real offset, input string what);
+    logic [BRANCHES-1:0] full = branches_on(reset_ranks, 255);
+    int first = offset < 0.0 ? 2 : 3;
+    int unknown;
+    logic active;
+    @(negedge clk);
+    code = 8'd255;
+    test_en = 0;
+    load = 0;
+    sdi = 0;
+    #5;
+    rst_n = 0;
+    repeat (2) @(negedge clk);
+    #(PERIOD / 2 + offset);
+    rst_n = 1;
+    for (int edge_index = offset < 0.0 ? 0 : 1; edge_index <= 4; edge_index++) begin
+      @(posedge clk);
+      #1;
+      active = edge_index >= first;
+      unknown = unknown_bits(decoder_outputs(), decoder_outputs());
+      if (unknown > 0 && failures + reset_unknowns < SHOWN_FAILURES)
+        $display("UNKNOWN at %t: %s, edge %0d: %0d output bits", $time, what, edge_index,
+                 unknown);
+      reset_unknowns += unknown;
+      check({dut.decoder.bin, dut.decoder.unary} === (active ? full : '0),
+            $sformatf("%s, edge %0d: lines %b %b, expected %s", what, edge_index,
+                      dut.decoder.unary, dut.decoder.bin,
+                      active ? "the reset order at full scale" : "all at dump"));
+      check(dut.decoder.tsel === '0,
+            $sformatf("%s, edge %0d: test select %b", what, edge_index, dut.decoder.tsel));
+      check(order_ok === 1'b0,
+            $sformatf("%s, edge %0d: ORDER_OK %b", what, edge_index, order_ok));
+      check(sdo === (reset_stream[0] == "1"),
+            $sformatf("%s, edge %0d: SDO %b, expected the reset order's first bit", what,
+                      edge_index, sdo));
+    end
+    check_order(reset_ranks, {what, ", reset order"});
+    reload(reset_stream, what);
+  endtask
+
   // test select
   task automatic check_test_select(input string what);
     real expected;
@@ -364,6 +411,10 @@ module idac_decoder_tb;
     check_order(reset_ranks, "after reset in operation");
     reload(reset_stream, "after reset in operation");
     check_all_codes(ranks, "reload after reset");
+
+    // reset released near a rising edge
+    reset_near_edge(-NEAR_EDGE, "release just before an edge");
+    reset_near_edge(NEAR_EDGE, "release just after an edge");
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
