@@ -52,7 +52,7 @@ puts $handle "hold_slack [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts $handle "recovery_slack [reset_slack max recovery]"
 puts $handle "removal_slack [reset_slack min removal]"
 close $handle
-report_check_types -recovery -removal >> $report
+report_check_types -recovery -removal -format end >> $report
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \
   -fields {slew cap input net fanout} >> $report
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
