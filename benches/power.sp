@@ -28,8 +28,8 @@ set num_threads=1
 save i(v.xsup.va) i(v.xsup.vd)
 tran 1n $&stop_time 0 5n
 * The average starts after reset, at the first code's clock edge.
-meas tran i_analog avg i(v.xsup.va) from=80n to=$&stop_time
-meas tran i_digital avg i(v.xsup.vd) from=80n to=$&stop_time
+meas tran i_analog avg i(v.xsup.va) from=$&codes_start to=$&stop_time
+meas tran i_digital avg i(v.xsup.vd) from=$&codes_start to=$&stop_time
 let analog_mw = -i_analog * supply_a * 1e3
 let digital_mw = -i_digital * supply_d * 1e3
 echo "analog_mw = $&analog_mw"

@@ -24,6 +24,10 @@ set signals {RST_N TEST_EN LOAD SDI CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CO
 # Each code is read this long after its cycle starts, when OUT has settled.
 set sample_delay 58e-9
 
+# RST_N is low in cycle 0 and rises before the edge of cycle 1. The decoder's reset synchroniser
+# takes that edge and the next, so cycle 3 is the first whose inputs count.
+set ready 3
+
 # one cycle's input levels
 proc cycle {rst_n test_en load sdi code} {
     global levels signals
@@ -81,11 +85,14 @@ if {$mode eq "codes"} {
     }
     close $handle
     cycle 0 0 0 0 0
-    cycle 1 0 0 0 0
+    for {set cycle 1} {$cycle < $ready} {incr cycle} { cycle 1 0 0 0 0 }
     foreach code $codes { cycle 1 0 0 0 $code }
     write_stimulus [file join $outdir stimulus.sp] [file tail $input]
+    set handle [open [file join $outdir stimulus.sp] a]
+    puts $handle ".csparam codes_start=[time_text [expr {$ready * $period}]]"
+    close $handle
     set handle [open [file join $outdir plan.txt] w]
-    puts $handle "first 2"
+    puts $handle "first $ready"
     puts $handle "count [llength $codes]"
     puts $handle "period $period"
     close $handle
@@ -101,7 +108,7 @@ set stream [::idac::stream $ranks]
 # The demo skips test mode, which the ramp covers, and its codes cross the 127/128 carry.
 if {$mode eq "demo"} {
     set codes {0 15 16 17 47 48 100 127 128 129 200 255}
-    set load_first 2
+    set load_first $ready
     set codes_first [expr {$load_first + 72}]
     for {set cycle 0} {$cycle < $codes_first + [llength $codes]} {incr cycle} {
         set load [expr {$cycle >= $load_first && $cycle < $codes_first}]
@@ -122,9 +129,9 @@ if {$mode eq "demo"} {
 }
 
 # cycle plan: reset, test-mode codes 0 to 22, order load, ramp
-set test_first 2
-set load_first 25
-set ramp_first 100
+set test_first $ready
+set load_first [expr {$test_first + 23}]
+set ramp_first [expr {$load_first + 75}]
 for {set cycle 0} {$cycle < $ramp_first + 256} {incr cycle} {
     set test_en [expr {$cycle >= $test_first && $cycle < $load_first}]
     set load [expr {$cycle >= $load_first && $cycle < $load_first + 72}]

@@ -73,6 +73,8 @@ module idac_model_run;
 
     repeat (2) @(negedge clk);
     rst_n = 1;
+    // two edges through the decoder's reset synchroniser
+    repeat (2) @(negedge clk);
 
     // order load
     for (int index = 0; index < stream.len(); index++) begin

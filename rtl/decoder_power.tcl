@@ -99,7 +99,8 @@ module decoder_power_tb;
   initial begin
 @CODES@
     #(3 * @HALF@) rst_n = 1'b1;
-    @(negedge clk);
+    // two edges through the reset synchroniser, then the first edge that takes a code
+    repeat (3) @(negedge clk);
     $dumpfile("@VCD@");
     $dumpvars(2, dut);
     for (step = 0; step < @COUNT@; step = step + 1) begin
