@@ -4,8 +4,9 @@
 // CODE[3:0] drives the binary bits directly. The ranks sit in a 72-bit shift register that is
 // clocked through a clock gate only while LOAD is high and for the one edge after it falls, and
 // when LOAD falls an order that does not hold ranks 0 to 14 exactly once in the last 72-bit frame
-// is replaced by the reset order. RST_N clears every flop at once but is released through two
-// flops on CLK, so the third rising edge after RST_N rises is the first that the decoder acts on.
+// is replaced by the reset order. RST_N clears every flop at once, and its release passes
+// through two flops on CLK, so the third rising edge after RST_N rises is the first that the
+// decoder acts on.
 module idac_decoder (
     input  logic        clk,
     input  logic        rst_n,
