@@ -12,6 +12,10 @@ if {![info exists ::env(SIGNOFF_VHOLD)]} { fail "SIGNOFF_VHOLD is not set; run t
 # OUT is raised by this much for the second sweep of each order, to read the output conductance.
 set raise 0.08
 
+# OUT is settled to 0.5 LSB this long after the falling edge that starts a step at the worst
+# crossing of the specified ranges (doc/crossings.md), so the row samples it there.
+set settled_ns 22.5
+
 set choice [select_at_test]
 set selected [dict get $choice ranks]
 
@@ -143,11 +147,16 @@ close $handle
 set handle [open [file join $dir model.ranks] w]
 puts $handle $selected
 close $handle
-if {[catch {exec vvp -n $model +model_parameters=$parameters +stream=[file join $dir model.stream] \
-        +codes=[file join $dir model.codes] +samples=[file join $dir model.samples] \
-        > [file join $dir model.log] 2>@1} message]} {
-    fail "the model run failed: $message; see model.log"
+# The code is taken on the rising edge and its step starts on the falling edge half a clock later.
+proc run_model {name args} {
+    global model parameters dir
+    if {[catch {exec vvp -n $model +model_parameters=$parameters +stream=[file join $dir model.stream] \
+            +codes=[file join $dir $name.codes] +samples=[file join $dir $name.samples] {*}$args \
+            > [file join $dir $name.log] 2>@1} message]} {
+        fail "the model run failed: $message; see $name.log"
+    }
 }
+run_model model +sample_ns=[expr {20 + $settled_ns}]
 set samples {}
 set handle [open [file join $dir model.samples]]
 while {[gets $handle line] >= 0} {
@@ -165,6 +174,31 @@ set transistor_linearity [::idac::linearity $transistors]
 lassign [measured {::idac::track [dict get $model_linearity inl_list] [dict get $transistor_linearity inl_list]}] track track_code
 set spectrum [measured {::idac::spectrum [lrange $samples 256 end] $cycles}]
 
+# the model's full-scale step up and back against the transistors' step
+set handle [open [file join $dir step.codes] w]
+puts $handle [join {0 0 255 255 0 0} \n]
+close $handle
+run_model step +trace=[file join $dir step.trace]
+set model_up {}
+set model_down {}
+set handle [open [file join $dir step.trace]]
+while {[gets $handle line] >= 0} {
+    if {[llength $line] != 3} { fail "step.trace: '$line'" }
+    lassign $line index offset level
+    if {$index == 2} { lappend model_up [list [expr {1e-9 * $offset}] $level] }
+    if {$index == 4} { lappend model_down [list [expr {1e-9 * $offset}] $level] }
+}
+close $handle
+set lsb_volts [expr {($full_level - $zero_level) / 255}]
+set step_window 0.0
+set step_whole 0.0
+foreach edge [list $edge_up $edge_down] trace [list $model_up $model_down] {
+    set window [lindex [measured {::idac::trace_difference $times $out $edge $trace [expr {1e-9 * $settled_ns}] 40e-9}] 0]
+    set whole [lindex [measured {::idac::trace_difference $times $out $edge $trace 0 40e-9}] 0]
+    set step_window [expr {max($step_window, $window / $lsb_volts)}]
+    set step_whole [expr {max($step_whole, $whole / $lsb_volts)}]
+}
+
 set rout_min Inf
 foreach unit_conductance [lrange $conductances 0 17] {
     set rout [expr {$unit_conductance > 0 ? 1e-6 / $unit_conductance : Inf}]
@@ -180,5 +214,7 @@ puts "inl_transistors_lsb = [format %.4f [dict get $transistor_linearity inl]]"
 puts "inl_model_lsb = [format %.4f [dict get $model_linearity inl]]"
 puts "inl_track_code = $track_code"
 puts "inl_track_lsb = [format %.5f $track]"
+puts "step_window_lsb = [format %.4f $step_window]"
+puts "step_whole_lsb = [format %.3f $step_whole]"
 puts "sfdr_dbc = [format %.2f [dict get $spectrum sfdr]]"
 puts "sndr_db = [format %.2f [dict get $spectrum sndr]]"

@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
 // Drives the model at 25 MHz: reset, the rank stream from +stream=FILE, then each code of
-// +codes=FILE for one clock, writing OUT's current 58 ns after the code is taken to +samples=FILE.
+// +codes=FILE for one clock, writing OUT's current +sample_ns after the code is taken (58 ns
+// unless given) to +samples=FILE. With +trace=FILE it also writes OUT's voltage every 0.1 ns for
+// one clock from the falling edge that starts each code's step.
 module idac_model_run;
 
   localparam real PERIOD = 40.0;
-  localparam real SAMPLE_DELAY = 58.0;
+  localparam real TRACE_STEP = 0.1;
 
   logic       clk = 0;
   logic       rst_n = 0;
@@ -26,6 +28,8 @@ module idac_model_run;
   string stream;
   int    codes [$];
   int    samples;
+  int    trace = 0;
+  real   sample_delay = 58.0;
 
   task automatic read_inputs;
     string path;
@@ -59,12 +63,30 @@ module idac_model_run;
     if (!$value$plusargs("samples=%s", path)) $fatal(1, "idac_model_run: give +samples=FILE");
     samples = $fopen(path, "w");
     if (samples == 0) $fatal(1, "idac_model_run: cannot write %s", path);
+
+    if ($value$plusargs("sample_ns=%f", sample_delay) && (sample_delay <= 0.0 || sample_delay >= 2 * PERIOD))
+      $fatal(1, "idac_model_run: +sample_ns must lie between 0 and %.0f ns", 2 * PERIOD);
+    if ($value$plusargs("trace=%s", path)) begin
+      trace = $fopen(path, "w");
+      if (trace == 0) $fatal(1, "idac_model_run: cannot write %s", path);
+    end
   endtask
 
   task automatic sample(input int taken);
-    #(SAMPLE_DELAY);
+    #(sample_delay);
     // the step equation at the sample time, not the 0.1 ns refresh of i_out
     $fdisplay(samples, "%0d %.9e", taken, dut.level_at($realtime) / dut.r_load);
+  endtask
+
+  // index of the code, time since the falling edge in ns, OUT in V
+  task automatic trace_step(input int index);
+    real start;
+    @(negedge clk);
+    start = $realtime;
+    for (int point = 0; point < PERIOD / TRACE_STEP; point++) begin
+      $fdisplay(trace, "%0d %.3f %.9e", index, $realtime - start, dut.level_at($realtime));
+      #(TRACE_STEP);
+    end
   endtask
 
   // Inputs change on the falling edge, half a clock ahead of the edge that takes them.
@@ -91,10 +113,12 @@ module idac_model_run;
       code = codes[index];
       @(posedge clk);
       fork sample(codes[index]); join_none
+      if (trace != 0) fork trace_step(index); join_none
       @(negedge clk);
     end
     #(2 * PERIOD);
     $fclose(samples);
+    if (trace != 0) $fclose(trace);
     $finish;
   end
 

@@ -46,6 +46,47 @@ proc ::idac::step_fit {times values edge from to} {
     return [list $tau [expr {$low - $tau * log(1.25) - $edge}]]
 }
 
+# Largest difference between a waveform and a trace of (time since the edge, level) pairs, over
+# the pairs from from to to seconds after the edge; the waveform is interpolated linearly.
+# Returns the difference and the trace time where it is largest.
+proc ::idac::trace_difference {times values edge trace from to} {
+    require_list $times times 2
+    require_list $values values 2
+    if {[llength $times] != [llength $values]} {
+        return -code error -errorcode {IDAC VALUE} "[llength $times] times for [llength $values] values"
+    }
+    set worst -1.0
+    set worst_time {}
+    set index 1
+    set last [expr {[llength $times] - 1}]
+    foreach pair [lsort -real -index 0 $trace] {
+        if {[llength $pair] != 2} {
+            return -code error -errorcode {IDAC VALUE} "trace point \"$pair\" is not a time and a level"
+        }
+        lassign $pair offset level
+        require_list $pair "trace point" 2
+        if {$offset < $from || $offset >= $to} continue
+        set time [expr {$edge + $offset}]
+        while {$index < $last && [lindex $times $index] < $time} { incr index }
+        set time_before [lindex $times [expr {$index - 1}]]
+        set time_after [lindex $times $index]
+        if {$time < $time_before || $time > $time_after} {
+            return -code error -errorcode {IDAC VALUE} "trace time $offset s after the edge is outside the waveform"
+        }
+        set before [lindex $values [expr {$index - 1}]]
+        set after [lindex $values $index]
+        set value [expr {$time_after == $time_before ? $after : $before + ($after - $before) * ($time - $time_before) / ($time_after - $time_before)}]
+        if {abs($value - $level) > $worst} {
+            set worst [expr {abs($value - $level)}]
+            set worst_time $offset
+        }
+    }
+    if {$worst < 0} {
+        return -code error -errorcode {IDAC VALUE} "no trace point between $from and $to s after the edge"
+    }
+    return [list $worst $worst_time]
+}
+
 # largest difference between two INL lists, and its code
 proc ::idac::track {first second} {
     require_list $first "first INL list" 1

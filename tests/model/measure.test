@@ -40,6 +40,42 @@ test measure-1.4 {a step with no height is an error} -body {
     ::idac::step_fit {0 1 2} {0 0 0} 0 0.1 0.1
 } -returnCodes error -result {the step has no height}
 
+# model trace against the step: 0.1 ns points from the edge at 10 ns
+proc step_trace {tau delay from to} {
+    set trace {}
+    for {set point 0} {$point < 400} {incr point} {
+        set offset [expr {$point * 0.1e-9}]
+        set level [expr {$offset < $delay ? $from : $to + ($from - $to) * exp(-($offset - $delay) / $tau)}]
+        lappend trace [list $offset $level]
+    }
+    return $trace
+}
+
+test measure-5.1 {trace difference: the same step gives nothing, twice the tau gives its known gap} -body {
+    lassign [step_wave 2.9e-9 0.8e-9 0 0.16] times values
+    set same [lindex [::idac::trace_difference $times $values 10e-9 [step_trace 2.9e-9 0.8e-9 0 0.16] 0 40e-9] 0]
+    lassign [::idac::trace_difference $times $values 10e-9 [step_trace 5.8e-9 0.8e-9 0 0.16] 0 40e-9] slow at
+    # exp(-t/5.8) - exp(-t/2.9) peaks at t = 5.8 ln 2 = 4.02 ns, where it is 0.25
+    list [expr {$same < 1e-5}] [near $slow [expr {0.25 * 0.16}] 2e-4] [near $at 4.8e-9 0.11e-9]
+} -result {1 1 1}
+
+test measure-5.2 {trace difference: only the window counts, in either order of the trace} -body {
+    lassign [step_wave 2.9e-9 0.8e-9 0.16 0] times values
+    set trace [step_trace 5.8e-9 0.8e-9 0.16 0]
+    set late [lindex [::idac::trace_difference $times $values 10e-9 $trace 20e-9 40e-9] 0]
+    set reversed [lindex [::idac::trace_difference $times $values 10e-9 [lreverse $trace] 20e-9 40e-9] 0]
+    set expected [expr {0.16 * (exp(-19.2 / 5.8) - exp(-19.2 / 2.9))}]
+    list [near $late $expected 2e-5] [expr {$late == $reversed}]
+} -result {1 1}
+
+test measure-5.3 {trace difference: a window with no point, a garbled point or a trace past the waveform is an error} -body {
+    lassign [step_wave 2.9e-9 0.8e-9 0 0.16] times values
+    list [catch {::idac::trace_difference $times $values 10e-9 [step_trace 2.9e-9 0.8e-9 0 0.16] 50e-9 60e-9}] \
+        [catch {::idac::trace_difference $times $values 10e-9 {{1e-9 0.1} {2e-9 x}} 0 40e-9}] \
+        [catch {::idac::trace_difference $times $values 10e-9 {{1e-9}} 0 40e-9}] \
+        [catch {::idac::trace_difference $times $values 55e-9 [step_trace 2.9e-9 0.8e-9 0 0.16] 0 40e-9}]
+} -result {1 1 1 1}
+
 test measure-2.1 {tracking: the largest difference and its code, both orders} -body {
     set first {0 0.1 -0.2 0.05}
     set second {0 0.12 0.1 0.05}

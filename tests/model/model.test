@@ -29,7 +29,8 @@ proc reverse_ranks {} {
 }
 
 # Runs the model on a parameter list (or file text), an order and codes; returns the samples.
-proc run_model {parameters ranks codes} {
+# Options go to the harness as they are (+sample_ns=..., +trace=...).
+proc run_model {parameters ranks codes args} {
     if {[llength $parameters] % 2 == 0} {
         set text {}
         foreach {name value} $parameters { append text "$name $value\n" }
@@ -42,7 +43,7 @@ proc run_model {parameters ranks codes} {
     set sampleFile [file join [temporaryDirectory] model.samples]
     file delete $sampleFile
     exec vvp -n $::model +model_parameters=$parameterFile +stream=$streamFile \
-        +codes=$codeFile +samples=$sampleFile
+        +codes=$codeFile +samples=$sampleFile {*}$args
     set channel [open $sampleFile]
     set samples {}
     while {[gets $channel line] >= 0} {
@@ -115,6 +116,38 @@ test model-2.2 {settling: the sample 58 ns after the code follows the first-orde
     set samples [run_model [with [nominal] tau_ns 20] [::idac::reset_ranks 18 15] {0 0 255}]
     near [lindex $samples 2] [expr {63.75e-6 * (1 - exp(-37.7 / 20))}] 1e-12
 } -result 1
+
+# A sample 42.5 ns after the code is 22.5 ns after the falling edge, 22.2 ns into the step.
+test model-2.4 {the sample instant follows +sample_ns} -body {
+    set samples [run_model [with [nominal] tau_ns 20] [::idac::reset_ranks 18 15] {0 0 255} +sample_ns=42.5]
+    near [lindex $samples 2] [expr {63.75e-6 * (1 - exp(-22.2 / 20))}] 1e-12
+} -result 1
+
+# The trace starts at the falling edge: flat through the 0.3 ns delay, then the step up, and
+# the step down from full scale on the next code.
+test model-2.5 {the trace follows each code's first-order step from its falling edge} -body {
+    set traceFile [file join [temporaryDirectory] model.trace]
+    file delete $traceFile
+    run_model [nominal] [::idac::reset_ranks 18 15] {0 255 0} +trace=$traceFile
+    set full [expr {63.75e-6 * 2500}]
+    set channel [open $traceFile]
+    set checks {}
+    while {[gets $channel line] >= 0} {
+        lassign $line index time level
+        if {$index == 1 && $time in {0.200 3.200 20.000}} {
+            set expected [expr {$time < 0.3 ? 0 : $full * (1 - exp(-($time - 0.3) / 2.9))}]
+            lappend checks [near $level $expected 1e-9]
+        }
+        if {$index == 2 && $time == 10.300} {
+            set start [expr {$full * (1 - exp(-39.7 / 2.9))}]
+            lappend checks [near $level [expr {$start * exp(-10.0 / 2.9)}] 1e-9]
+        }
+    }
+    close $channel
+    set checks
+} -cleanup {
+    file delete $traceFile
+} -result {1 1 1 1}
 
 test model-2.3 {test mode is not reached by a normal load: TEST carries the none reading} -body {
     set samples [run_model [with [nominal] i_none 1e-9] [::idac::reset_ranks 18 15] {0}]
