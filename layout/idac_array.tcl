@@ -6,12 +6,13 @@ set cas_w 5;   set cas_l 0.4;  set cas_nf 2  ;# unit cascode
 set spl_w 6;   set spl_l 5                   ;# split cascode branch
 set dmp_w 4;   set dmp_l 0.3;  set dmp_nf 16 ;# dump holder
 
-# split branches, row 0 at the bottom: bits 3 to 0, D for dump
+# split branches, row 0 at the bottom: bits 3 to 0, D for dump. The rows next to the tap ring
+# hold dump branches only; bits 3 to 1 are point-symmetric about the centre, bit 0 beside it.
 set split_map {
-    {D D 3 D D 2 D D D D 2 D D 3 D D}
-    {D D D D 3 D D 1 0 D D 3 D D D D}
-    {D D D D 3 D D D 1 D D 3 D D D D}
-    {D D 3 D D 2 D D D D 2 D D 3 D D}
+    {D D D D D D D D D D D D D D D D}
+    {D D 3 D 2 3 D 1 0 D 3 2 D 3 D D}
+    {D D 3 D 2 3 D D 1 D 3 2 D 3 D D}
+    {D D D D D D D D D D D D D D D D}
 }
 
 # Row 0 holds the first halves of units 0 to 17 and then of the split's four sources;
