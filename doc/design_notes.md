@@ -2,6 +2,18 @@
 
 Each entry is a failure met while building the DAC: what failed, why, and what we changed. Figures name the run that gave them.
 
+## Full scale follows VDD through the reference
+
+The bias takes the cascode gates from the IREF pin, where the reference cascode is diode-connected, so the pin sits about 0.82 V below VDD (0.27 V at slow) and follows it one for one. Every bench now feeds IREF from the same transistor reference, an NMOS mirror of 10/5 um fed a clean 4 uA (benches/fixture.sp), and the supply bench moves VDD and VDDD together from 1.08 to 1.32 V with the reference on its own supply. Full scale then moves 7.25 % at tt, 8.95 % at slow and 5.39 % at fast, all of it the reference's own current (`signoff sim signoff/idac.toml supply --corner C`), against 0.1 % for the project row. A cascoded sink does not fit in 0.27 V, so the fix has to come from the bias.
+
+We tried three input stages of the bias's own, in a hand-written deck of the bias with one unit at a fixed drain of 0.6 V, fed by a cascoded PMOS mirror from its own supply at tt, slow and fast. In each the reference sources 4 uA into an NMOS diode at the pin, which then sits at 0.2 to 0.6 V whatever VDD does, and an NMOS mirror pulls the reference current out of the PMOS stack.
+
+1. The NMOS mirror (4/4 um) with a cascode gated from the pin, pulling from VBP, with the reference cascode's drain moved to VBP. Full scale moved 0.61 %, 0.50 % and 0.94 % at tt, slow and fast, and at fast the reference cascode sat 56 mV inside triode, because VBP is only 0.105 V below the cascode's source there.
+2. The sink moved to a node 0.13 V below VBP through an rppd carried by the diode pair's current, and VBC made by a replica of the diode pair, an rppd and its own NMOS sink. The reference cascode then kept 139 mV at fast, but full scale still moved 0.30 %, 0.47 % and 0.22 %, and the output NMOS kept only 3 mV of margin.
+3. The same with the VBC sink cascoded and the mirror in weak inversion (40/10 um) for headroom. VBC then tracked VBP within 0.7 mV across the supply range, but full scale moved 0.50 %, 0.63 % and 0.43 %, the sink alone 0.41 %, 0.50 % and 0.37 %, and at fast the unit current ran 17 % above IREF, because the input leg's cascode fell 0.15 V into triode and the mirror's two devices sat at different drain voltages.
+
+The limit is the kit's NMOS. A 40/10 um device at 4 uA and 0.25 V has an Early voltage of 2.6 V, and a cascode of two such devices gives 20 to 33 MOhm (hand decks at tt), where 0.24 V in 0.1 % of 4 uA needs 600 MOhm. A second cascode would give enough, but at slow VBP is 0.49 V above VSS, and the stack then needs about 0.43 V while the reference cascode needs the sink 0.1 V below VBP at fast. The bias is therefore unchanged, the supply row is open with its figures in signoff/pending, and the next attempt is a regulated cascode in the bias with its loop's stability shown.
+
 ## No VBC window at the fast corner
 
 The first unit stack (source device 4/2.5 um, cascode 4/0.5 um) left no value of VBC that kept the source device, the unit cascode and the reference cascode all 50 mV into saturation at ff, 1.32 V, 125 C. The reference cascode's drain sits at the IREF pin, so its room is the source device's Vsg less both saturation voltages, and the PSP saturation voltage of a W/L = 8 cascode at 4 uA and 125 C is about 0.2 V. We widened the cascode to 10/0.4 um (two fingers) and moved the source device to 5/2 um, which keeps 10 um2 of gate for the unit sigma. At fast the reference cascode still reads about 30 mV below the model's saturation voltage, but the unit current then differs from IREF by only -0.5 % (hand sweep of VBC on the unit stack at each corner), which the full-scale row covers.
