@@ -25,7 +25,7 @@ set lines [list "* idac core at dc" \
     "" \
     "VA VDD 0 \{vdd\}" \
     "VD VDDD 0 \{vddd\}" \
-    "VR VREF 0 \{vdd\}" \
+    "VR VREF 0 \{vref\}" \
     "VIREF IREF IRP 0" \
     "XREF IRP VREF 0 idac_reference" \
     "VHD HD 0 \{vhold\}" \

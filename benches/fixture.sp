@@ -8,11 +8,15 @@ XN1 GR GR VSS VSS sg13_lv_nmos w=10u l=5u ng=1
 XN2 IREF GR VSS VSS sg13_lv_nmos w=10u l=5u ng=1
 .ends
 
-* VIREF reads the pin current; the reference keeps its own supply at the corner's value
+* The reference's own supply is the corner's VDD unless a crossing sets vref; sign-off writes a
+* corner's parameters again after the deck, so its vref wins over this default.
+.param vref = {vdd}
+
+* VIREF reads the pin current
 .subckt idac_supplies VDD VDDD VSS IREF DUMP TEST
 VA VDD VSS {vdd}
 VD VDDD VSS {vddd}
-VR VREF VSS {vdd}
+VR VREF VSS {vref}
 VIREF IREF IRP 0
 XREF IRP VREF VSS idac_reference
 * DUMP and TEST holders, 10 Ohm source resistance

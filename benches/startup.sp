@@ -5,7 +5,7 @@
 
 VA VDD 0 PWL(0 0 1u {vdd})
 VD VDDD 0 PWL(0 0 1u {vddd})
-VR VREF 0 {vdd}
+VR VREF 0 {vref}
 VIREF IREF IRP 0
 XREF IRP VREF 0 idac_reference
 VHD HD 0 {vhold}

@@ -5,7 +5,7 @@
 
 VA VDD 0 {vdd}
 VD VDDD 0 {vddd}
-VR VREF 0 {vdd}
+VR VREF 0 {vref}
 VIREF IREF IRP 0
 XREF IRP VREF 0 idac_reference
 VHD HD 0 {vhold}
