@@ -2,13 +2,19 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_slice.sp
 
 XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDUT VDD VDDD 0 IREF OUT DUMP TEST CLK ULO ULO ULO DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO idac_core
 XLOAD OUT 0 idac_row_load
 
-* Hold CLK low, so every driver latch is transparent.
-XBCK CLK 0 VDDD 0 sg13g2_buf_4
+* Code 255 is loaded with a falling CLK edge: a DC sweep of LOAD takes CLK high, so that the
+* drivers' first latches take their lines, then low in steps of 0.025 of the supply, so that
+* each point converges from the one before; the margins are read at its last point.
+VLOAD LOAD 0 0
+BCK CKS 0 V = {vddd} * (v(LOAD) < 0.5 ? 1 : (v(LOAD) > 11.5 ? 0 : 0.625 - 0.025 * v(LOAD)))
+RCK CKS CKI 50
+XBCK CLK CKI VDDD 0 sg13g2_buf_4
 RDH VDDD DHS 50
 XBDH DHI DHS VDDD 0 sg13g2_buf_4
 XBLO ULO 0 VDDD 0 sg13g2_buf_1
@@ -67,10 +73,30 @@ XRLD DUMP 0 SD VDD sg13_lv_pmos w=64u l=0.3u ng=16
 
 .control
 set num_threads=1
-op
-let vdd = v(vdd)
-echo "iref_pin_v = $&v(iref)"
-echo "vbp_v = $&v(xdut.vbp)"
+dc vload 0 12 1
+let vdd = v(vdd)[12]
+let vddd = v(vddd)[12]
+
+* every switch in the state of code 255, or no margin figure
+let wrong = 0
+foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
+  let gate = v(xdut.xslice{$branch}.xdrv.gon)[12]
+  if gate gt 0.3 * vddd
+    let wrong = wrong + 1
+  end
+end
+foreach branch 15 16 17
+  let gate = v(xdut.xslice{$branch}.xdrv.gon)[12]
+  if gate lt 0.7 * vddd
+    let wrong = wrong + 1
+  end
+end
+echo "switches_wrong = $&wrong"
+
+let iref_pin = v(iref)[12]
+let vbp = v(xdut.vbp)[12]
+echo "iref_pin_v = $&iref_pin"
+echo "vbp_v = $&vbp"
 let worst = 1
 
 * bias; MB1 is the upper half of a series pair and runs in triode by design
@@ -85,12 +111,12 @@ end
 * units, source device and cascode
 let source_vdss = @n.xrs.nsg13_lv_pmos[vdss]
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let m = vdd - v(su{$unit}) - source_vdss
+  let m = vdd - v(su{$unit})[12] - source_vdss
   echo "margin_unit{$unit}_ms_v = $&m"
   if m lt worst
     let worst = m
   end
-  let m = v(su{$unit}) - v(xdut.c{$unit}) - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
+  let m = v(su{$unit})[12] - v(xdut.c{$unit})[12] - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
   echo "margin_unit{$unit}_mc_v = $&m"
   if m lt worst
     let worst = m
@@ -98,25 +124,25 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
 end
 
 * split section: source devices, bit and dump cascodes, dump holder
-let m = vdd - v(ss) - source_vdss
+let m = vdd - v(ss)[12] - source_vdss
 echo "margin_split_ms_v = $&m"
 if m lt worst
   let worst = m
 end
 let cascode_vdss = @n.xrsc.nsg13_lv_pmos[vdss]
 foreach bit 0 1 2 3
-  let m = v(ss) - v(xdut.cb{$bit}) - cascode_vdss
+  let m = v(ss)[12] - v(xdut.cb{$bit})[12] - cascode_vdss
   echo "margin_split_bit{$bit}_v = $&m"
   if m lt worst
     let worst = m
   end
 end
-let m = v(ss) - v(sd) - cascode_vdss
+let m = v(ss)[12] - v(sd)[12] - cascode_vdss
 echo "margin_split_dump_v = $&m"
 if m lt worst
   let worst = m
 end
-let m = v(sd) - v(dump) - @n.xrld.nsg13_lv_pmos[vdss]
+let m = v(sd)[12] - v(dump)[12] - @n.xrld.nsg13_lv_pmos[vdss]
 echo "margin_split_mld_v = $&m"
 if m lt worst
   let worst = m
@@ -124,23 +150,25 @@ end
 
 * conducting switch of each branch: OUT side for units 0 to 14 and the bits, dump side for 15 to 17
 foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
-  let m = abs(@n.xdut.xdrv{$branch}.xso.nsg13_lv_pmos[vds]) - @n.xdut.xdrv{$branch}.xso.nsg13_lv_pmos[vdss]
+  let m = abs(@n.xdut.xslice{$branch}.xdrv.xso.nsg13_lv_pmos[vds]) - @n.xdut.xslice{$branch}.xdrv.xso.nsg13_lv_pmos[vdss]
   echo "margin_switch{$branch}_out_v = $&m"
   if m lt worst
     let worst = m
   end
 end
 foreach branch 15 16 17
-  let m = abs(@n.xdut.xdrv{$branch}.xsd.nsg13_lv_pmos[vds]) - @n.xdut.xdrv{$branch}.xsd.nsg13_lv_pmos[vdss]
+  let m = abs(@n.xdut.xslice{$branch}.xdrv.xsd.nsg13_lv_pmos[vds]) - @n.xdut.xslice{$branch}.xdrv.xsd.nsg13_lv_pmos[vdss]
   echo "margin_switch{$branch}_dump_v = $&m"
   if m lt worst
     let worst = m
   end
 end
-echo "margin_min_v = $&worst"
+if wrong eq 0
+  echo "margin_min_v = $&worst"
+end
 
 * Mux pass gates of a dumped branch are in triode by design: their drop only, for the record.
-let drop = abs(@n.xdut.xmux17.xdn.nsg13_lv_nmos[vds])
+let drop = abs(@n.xdut.xslice17.xmux.xdn.nsg13_lv_nmos[vds])
 echo "drop_mux17_dump_gate_v = $&drop"
 .endc
 .end

@@ -2,6 +2,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_slice.sp
 .include $ROOT/spice/idac_decoder_cosim.sp
 .include $ROOT/build/demo/stimulus.sp
 
@@ -21,11 +22,11 @@ XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-save i(v.xload.vr) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon)
+save i(v.xload.vr) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
 tran 1n $&stop_time 0 5n
-linearize i(v.xload.vr) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon)
+linearize i(v.xload.vr) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
 set wr_singlescale
 set wr_vecnames
-wrdata demo.txt i(v.xload.vr) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon)
+wrdata demo.txt i(v.xload.vr) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
 .endc
 .end

@@ -22,7 +22,7 @@ read_waveform [file join $dir demo.txt] 100
 set out_column [column {i(v.xload.vr)}]
 set order_ok_column [column {v(order_ok)}]
 for {set branch 0} {$branch < 22} {incr branch} {
-    lappend gate_columns [column "v(xdut.xdrv$branch.gon)"]
+    lappend gate_columns [column "v(xdut.xslice$branch.xdrv.gon)"]
 }
 
 # units in their loaded switching order

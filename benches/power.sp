@@ -2,6 +2,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_slice.sp
 .include $ROOT/spice/idac_decoder_cosim.sp
 .include $ROOT/build/power/stimulus.sp
 

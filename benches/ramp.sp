@@ -2,6 +2,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_slice.sp
 .include $ROOT/spice/idac_decoder_cosim.sp
 * The stimulus also holds the stop lines: the run ends at the first unit out of the state that
 * its loaded rank gives, and ramp_post.tcl counts that stop as a state miss.
@@ -27,13 +28,13 @@ XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon) v(xdut.xmux0.tselb) v(xdut.xmux1.tselb) v(xdut.xmux2.tselb) v(xdut.xmux3.tselb) v(xdut.xmux4.tselb) v(xdut.xmux5.tselb) v(xdut.xmux6.tselb) v(xdut.xmux7.tselb) v(xdut.xmux8.tselb) v(xdut.xmux9.tselb) v(xdut.xmux10.tselb) v(xdut.xmux11.tselb) v(xdut.xmux12.tselb) v(xdut.xmux13.tselb) v(xdut.xmux14.tselb) v(xdut.xmux15.tselb) v(xdut.xmux16.tselb) v(xdut.xmux17.tselb) v(xdut.xmux18.tselb) v(xdut.xmux19.tselb) v(xdut.xmux20.tselb) v(xdut.xmux21.tselb)
+save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon) v(xdut.xslice0.xmux.tselb) v(xdut.xslice1.xmux.tselb) v(xdut.xslice2.xmux.tselb) v(xdut.xslice3.xmux.tselb) v(xdut.xslice4.xmux.tselb) v(xdut.xslice5.xmux.tselb) v(xdut.xslice6.xmux.tselb) v(xdut.xslice7.xmux.tselb) v(xdut.xslice8.xmux.tselb) v(xdut.xslice9.xmux.tselb) v(xdut.xslice10.xmux.tselb) v(xdut.xslice11.xmux.tselb) v(xdut.xslice12.xmux.tselb) v(xdut.xslice13.xmux.tselb) v(xdut.xslice14.xmux.tselb) v(xdut.xslice15.xmux.tselb) v(xdut.xslice16.xmux.tselb) v(xdut.xslice17.xmux.tselb) v(xdut.xslice18.xmux.tselb) v(xdut.xslice19.xmux.tselb) v(xdut.xslice20.xmux.tselb) v(xdut.xslice21.xmux.tselb)
 tran 1n $&stop_time 0 5n
 let ramp_end = time[length(time) - 1]
 echo "ramp_end_time $&ramp_end"
-linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon) v(xdut.xmux0.tselb) v(xdut.xmux1.tselb) v(xdut.xmux2.tselb) v(xdut.xmux3.tselb) v(xdut.xmux4.tselb) v(xdut.xmux5.tselb) v(xdut.xmux6.tselb) v(xdut.xmux7.tselb) v(xdut.xmux8.tselb) v(xdut.xmux9.tselb) v(xdut.xmux10.tselb) v(xdut.xmux11.tselb) v(xdut.xmux12.tselb) v(xdut.xmux13.tselb) v(xdut.xmux14.tselb) v(xdut.xmux15.tselb) v(xdut.xmux16.tselb) v(xdut.xmux17.tselb) v(xdut.xmux18.tselb) v(xdut.xmux19.tselb) v(xdut.xmux20.tselb) v(xdut.xmux21.tselb)
+linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon) v(xdut.xslice0.xmux.tselb) v(xdut.xslice1.xmux.tselb) v(xdut.xslice2.xmux.tselb) v(xdut.xslice3.xmux.tselb) v(xdut.xslice4.xmux.tselb) v(xdut.xslice5.xmux.tselb) v(xdut.xslice6.xmux.tselb) v(xdut.xslice7.xmux.tselb) v(xdut.xslice8.xmux.tselb) v(xdut.xslice9.xmux.tselb) v(xdut.xslice10.xmux.tselb) v(xdut.xslice11.xmux.tselb) v(xdut.xslice12.xmux.tselb) v(xdut.xslice13.xmux.tselb) v(xdut.xslice14.xmux.tselb) v(xdut.xslice15.xmux.tselb) v(xdut.xslice16.xmux.tselb) v(xdut.xslice17.xmux.tselb) v(xdut.xslice18.xmux.tselb) v(xdut.xslice19.xmux.tselb) v(xdut.xslice20.xmux.tselb) v(xdut.xslice21.xmux.tselb)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xdrv0.gon) v(xdut.xdrv1.gon) v(xdut.xdrv2.gon) v(xdut.xdrv3.gon) v(xdut.xdrv4.gon) v(xdut.xdrv5.gon) v(xdut.xdrv6.gon) v(xdut.xdrv7.gon) v(xdut.xdrv8.gon) v(xdut.xdrv9.gon) v(xdut.xdrv10.gon) v(xdut.xdrv11.gon) v(xdut.xdrv12.gon) v(xdut.xdrv13.gon) v(xdut.xdrv14.gon) v(xdut.xdrv15.gon) v(xdut.xdrv16.gon) v(xdut.xdrv17.gon) v(xdut.xdrv18.gon) v(xdut.xdrv19.gon) v(xdut.xdrv20.gon) v(xdut.xdrv21.gon) v(xdut.xmux0.tselb) v(xdut.xmux1.tselb) v(xdut.xmux2.tselb) v(xdut.xmux3.tselb) v(xdut.xmux4.tselb) v(xdut.xmux5.tselb) v(xdut.xmux6.tselb) v(xdut.xmux7.tselb) v(xdut.xmux8.tselb) v(xdut.xmux9.tselb) v(xdut.xmux10.tselb) v(xdut.xmux11.tselb) v(xdut.xmux12.tselb) v(xdut.xmux13.tselb) v(xdut.xmux14.tselb) v(xdut.xmux15.tselb) v(xdut.xmux16.tselb) v(xdut.xmux17.tselb) v(xdut.xmux18.tselb) v(xdut.xmux19.tselb) v(xdut.xmux20.tselb) v(xdut.xmux21.tselb)
+wrdata ramp.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon) v(xdut.xslice0.xmux.tselb) v(xdut.xslice1.xmux.tselb) v(xdut.xslice2.xmux.tselb) v(xdut.xslice3.xmux.tselb) v(xdut.xslice4.xmux.tselb) v(xdut.xslice5.xmux.tselb) v(xdut.xslice6.xmux.tselb) v(xdut.xslice7.xmux.tselb) v(xdut.xslice8.xmux.tselb) v(xdut.xslice9.xmux.tselb) v(xdut.xslice10.xmux.tselb) v(xdut.xslice11.xmux.tselb) v(xdut.xslice12.xmux.tselb) v(xdut.xslice13.xmux.tselb) v(xdut.xslice14.xmux.tselb) v(xdut.xslice15.xmux.tselb) v(xdut.xslice16.xmux.tselb) v(xdut.xslice17.xmux.tselb) v(xdut.xslice18.xmux.tselb) v(xdut.xslice19.xmux.tselb) v(xdut.xslice20.xmux.tselb) v(xdut.xslice21.xmux.tselb)
 .endc
 .end

@@ -2,6 +2,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_slice.sp
 
 VA VDD 0 PWL(0 0 1u {vdd})
 VD VDDD 0 PWL(0 0 1u {vddd})
