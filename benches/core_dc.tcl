@@ -284,7 +284,9 @@ proc test_readings {} {
     return $readings
 }
 
-spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter"
+# Dynamic gmin stepping starts at 1e-2 S over gminfactor, which at the default factor of 10 pulls
+# every node to ground hard enough to upset the latches that hold; from 1e-6 S they keep their state.
+spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter gminfactor=10000"
 
 # Test-mode readings at 25 C and 1.2 V with the tester's error on every reading, none included,
 # seeded from the run's sample (a run without a sample takes seed 0), then the selection. The
