@@ -158,8 +158,9 @@ proc spice {commands} {
 }
 
 # A DC sweep that fails to converge at some point, or whose rows the accept command rejects, is
-# run again from the other end, because the trouble is with the starting solution; the rows come
-# back in rising order either way. The inner sweep, if any, is {source first last step}, and pick
+# run again from the other end, because the trouble is with the starting solution, then with
+# gmin stepping started from 3e-6 and 3e-7 S, because a point that needs it can still upset a
+# latch that holds; the rows come back in rising order either way. The inner sweep, if any, is {source first last step}, and pick
 # keeps the rows that are read.
 proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}} {pick {}}} {
     set count [expr {int(round(($last - $first) / double($step))) + 1}]
@@ -168,7 +169,9 @@ proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}} {p
         lassign $inner inner_source inner_first inner_last inner_step
         set block [expr {int(round(($inner_last - $inner_first) / double($inner_step))) + 1}]
     }
-    foreach range [list "$first $last $step" "$last $first -$step"] {
+    foreach {factor range} [list 10000 "$first $last $step" 10000 "$last $first -$step" \
+            3000 "$first $last $step" 30000 "$first $last $step"] {
+        spice "option gminfactor=$factor"
         if {$inner eq ""} {
             set sweep "dc $source $range"
         } else {
@@ -187,11 +190,11 @@ proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}} {p
             if {$accept eq ""} { return $rows }
             set problem [{*}$accept $rows]
             if {$problem eq ""} { return $rows }
-            puts $::log "sweep of $source from [lindex $range 0]: $problem"
+            puts $::log "sweep of $source from [lindex $range 0], gminfactor $factor: $problem"
         }
     }
     if {[info exists problem]} { fail $problem }
-    fail "the DC sweep of $source failed from both ends; see core_dc.log"
+    fail "the DC sweep of $source failed in every attempt; see core_dc.log"
 }
 
 # rows at the integer points of a clocked sweep: from index first, every steps, count of them
@@ -285,7 +288,8 @@ proc test_readings {} {
 }
 
 # Dynamic gmin stepping starts at 1e-2 S over gminfactor, which at the default factor of 10 pulls
-# every node to ground hard enough to upset the latches that hold; from 1e-6 S they keep their state.
+# every node to ground hard enough to upset the latches that hold; from 1e-6 S they mostly keep
+# their state, and check_states catches a sweep where one did not.
 spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter gminfactor=10000"
 
 # Test-mode readings at 25 C and 1.2 V with the tester's error on every reading, none included,

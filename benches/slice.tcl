@@ -105,10 +105,13 @@ proc run {move} {
     }
     close $handle
     if {[llength $rows] < 100} { fail "run at $move s holds [llength $rows] points" }
+    set first [crossing $rows 1 $half 1e-9 -1]
     set rise [crossing $rows 1 $half 10e-9 1]
     set fall [crossing $rows 1 $half 30e-9 -1]
     set line [crossing $rows 2 $half 1e-9 -1]
-    if {$rise eq "" || $fall eq "" || $line eq ""} { fail "run at $move s: clock or line edge not found" }
+    if {$first eq "" || $rise eq "" || $fall eq "" || $line eq ""} {
+        fail "run at $move s: clock or line edge not found"
+    }
     # gate: highest between the first capture and the next falling edge, and after that edge
     set before 0
     set after {}
@@ -118,7 +121,7 @@ proc run {move} {
         if {$after eq "" && $time > $fall + 4e-9} { set after $gate }
     }
     if {$after eq ""} { fail "run at $move s ends too early" }
-    return [dict create rise $rise fall $fall line $line before $before after $after]
+    return [dict create first $first rise $rise fall $fall line $line before $before after $after]
 }
 
 spice "set num_threads=1"
@@ -144,6 +147,7 @@ while {$late - $early > 10e-12} {
 }
 set rise [dict get $result rise]
 set hold [expr {$rise + 0.5e-9 - $safe_line}]
+set hold_time [expr {$safe_line - [dict get $result first]}]
 
 # Setup: the latest move time whose new value is taken at the falling edge, so the gate is high
 # 4 ns after it.
@@ -174,5 +178,6 @@ close $log
 puts "clock_rise_ns = [format %.4f [expr {1e9 * $rise}]]"
 puts "clock_fall_ns = [format %.4f [expr {1e9 * $fall}]]"
 puts "setup_time_ns = [format %.4f [expr {1e9 * $setup}]]"
+puts "hold_time_ns = [format %.4f [expr {1e9 * $hold_time}]]"
 puts "hold_ns = [format %.4f [expr {1e9 * $hold}]]"
 puts "setup_ns = [format %.4f [expr {2 - 1e9 * $setup}]]"
