@@ -1,11 +1,11 @@
 * bench fixture: supplies, reference, holds and the row load
 
-* The accelerator's row reference: an NMOS mirror that sinks IREF from the pin, fed a clean
-* 4 uA from its own supply. It stays in saturation down to the pin's 0.26 V at slow.
+* The accelerator's row reference: an NMOS mirror of 4/10 um that sinks IREF from the pin, fed a
+* clean 4 uA from its own supply.
 .subckt idac_reference IREF VREF VSS
 IIN VREF GR 4u
-XN1 GR GR VSS VSS sg13_lv_nmos w=10u l=5u ng=1
-XN2 IREF GR VSS VSS sg13_lv_nmos w=10u l=5u ng=1
+XN1 GR GR VSS VSS sg13_lv_nmos w=4u l=10u ng=1
+XN2 IREF GR VSS VSS sg13_lv_nmos w=4u l=10u ng=1
 .ends
 
 * The reference's own supply is the corner's VDD unless a crossing sets vref; sign-off writes a

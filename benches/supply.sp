@@ -2,6 +2,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/spice/idac_array.sp
 .include $ROOT/spice/idac_core.sp
+.include $ROOT/spice/idac_slice.sp
 
 VA VDD 0 {vdd}
 VD VDDD 0 {vddd}
@@ -23,7 +24,7 @@ VCK1 CK1 0 PULSE(0 {vddd} 200n 0.1n 0.1n 19.9n 40n 4)
 VCK2 CKS CK1 PULSE(0 {vddd} 600n 0.1n 0.1n 19.9n 40n 4)
 RCK CKS CKI 50
 XBCK CLK CKI VDDD 0 sg13g2_buf_4
-BDH DHS 0 V = v(VDDD) * (time < 550n)
+VDH DHS 0 PWL(0 {vddd} 550n {vddd} 550.1n 0)
 RDH DHS DHR 50
 XBDH DHI DHR VDDD 0 sg13g2_buf_4
 XBLO ULO 0 VDDD 0 sg13g2_buf_1
