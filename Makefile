@@ -50,20 +50,36 @@ mismatch: all
 crossings: all
 	tclsh benches/record.tcl crossings doc/crossings.md
 
-# first run: one synthetic part through the tester procedure, then its order in the whole DAC
+# first run: the whole DAC at tt with mismatch seed 1 reads its own branches at TEST, the tester
+# procedure bins and selects that part, and the same seed loads the order and converts 12 codes.
+# signoff sim takes 2 samples at the least, so seed 2 runs beside seed 1 and is not read.
 DEMO := build/demo
+DEMO_RUN := build/signoff/idac.sim.demo/spec/demo/tt_sample_1
+
+# runs signoff sim on the demo deck, printing the elapsed time while ngspice works
+define demo_sim
+	@signoff sim signoff/idac.toml demo --corner tt --samples 2 -j 2 > $(DEMO)/$(1).log 2>&1 & run=$$!; \
+	seconds=0; while kill -0 $$run 2>/dev/null; do sleep 15; seconds=$$((seconds + 15)); \
+	  kill -0 $$run 2>/dev/null && echo "   ngspice running, $$seconds s"; done; \
+	wait $$run || { tail -5 $(DEMO)/$(1).log; echo "demo: the $(1) run failed; see $(DEMO)/$(1).log"; exit 1; }
+	@cat $(DEMO_RUN)/post.log
+endef
 
 demo: all
-	@echo "== TEST readings of a synthetic part"
 	@mkdir -p $(DEMO)
-	tclsh benches/demo_part.tcl $(DEMO)/part.meas
-	@echo "== selection of 15 units and their ranks, INL and DNL in LSB before (reset order) and after"
-	tclsh tester/select.tcl $(DEMO)/part.meas -out $(DEMO)/part
-	@echo "== stimulus: reset, the 72-bit load of that stream, then 12 codes"
-	tclsh benches/stimulus.tcl demo $(DEMO)/part.meas $(DEMO)
-	@echo "== whole DAC at tt, decoder co-simulated, about 4 CPU minutes"
-	signoff sim signoff/idac.toml demo --corner tt
-	@cat build/signoff/idac.sim.demo/spec/demo/tt/post.log
+	@rm -f $(DEMO)/readings_seed1.meas $(DEMO)/part.ranks $(DEMO)/part.stream
+	@echo "== TEST readings of every branch: whole DAC at tt, mismatch seed 1, about 3 minutes"
+	@tclsh benches/stimulus.tcl readings - $(DEMO)
+	$(call demo_sim,readings)
+	@echo "== tester procedure: bin, then 15 units and their ranks, INL and DNL in LSB before (reset order) and after"
+	@tclsh tester/select.tcl $(DEMO)/readings_seed1.meas -out $(DEMO)/part || \
+	  { echo "demo: the part failed the tester's bins, so no order was loaded"; exit 1; }
+	@echo "== the same seed: reset, the 72-bit load of that stream, then 12 codes, about 4 minutes"
+	@tclsh benches/stimulus.tcl demo $(DEMO)/readings_seed1.meas $(DEMO)
+	$(call demo_sim,codes)
+	@grep -q '^state_misses = 0$$' $(DEMO_RUN)/post.log && grep -q '^order_ok = 1$$' $(DEMO_RUN)/post.log || \
+	  { echo "demo: the part passed the tester's bins, but the DAC did not convert with its loaded order"; exit 1; }
+	@echo "demo: the part passed the tester's bins and the DAC converted all 12 codes in its loaded order, within $$(sed -n 's/^error_max_lsb = //p' $(DEMO_RUN)/post.log) LSB of its own readings"
 
 # whole-DAC ramp at tt, about 21 CPU minutes
 ramp: all

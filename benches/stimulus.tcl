@@ -2,6 +2,7 @@
 #   tclsh benches/stimulus.tcl ramp MEASUREMENT OUTDIR   selection, order load and ramp
 #   tclsh benches/stimulus.tcl codes CODES OUTDIR        reset order, then the listed codes
 #   tclsh benches/stimulus.tcl demo MEASUREMENT OUTDIR   selection, order load and a few codes
+#   tclsh benches/stimulus.tcl readings - OUTDIR         test mode, each branch and none in turn
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tester idac_tester.tcl]
@@ -11,8 +12,8 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 3 || [lindex $argv 0] ni {ramp codes demo}} {
-    fail "usage: tclsh benches/stimulus.tcl ramp|codes|demo INPUT OUTDIR"
+if {[llength $argv] != 3 || [lindex $argv 0] ni {ramp codes demo readings}} {
+    fail "usage: tclsh benches/stimulus.tcl ramp|codes|demo|readings INPUT OUTDIR"
 }
 lassign $argv mode input outdir
 
@@ -70,6 +71,26 @@ proc write_stimulus {path source} {
 }
 
 file mkdir $outdir
+
+# Test mode with CODE selecting each branch (0 to 21) and then none (22), three cycles each; TEST
+# is read 1 ns before the end of each select's third cycle.
+if {$mode eq "readings"} {
+    set hold 3
+    cycle 0 0 0 0 0
+    for {set cycle 1} {$cycle < $ready} {incr cycle} { cycle 1 0 0 0 0 }
+    set read_times {}
+    for {set select 0} {$select <= 22} {incr select} {
+        for {set count 0} {$count < $hold} {incr count} { cycle 1 1 0 0 $select }
+        lappend read_times [time_text [expr {($ready + $hold * ($select + 1)) * $period - 1e-9}]]
+    }
+    write_stimulus [file join $outdir stimulus.sp] "test-mode selects"
+    set handle [open [file join $outdir plan.txt] w]
+    puts $handle "mode readings"
+    puts $handle "read_times $read_times"
+    close $handle
+    exit 0
+}
+
 if {$mode eq "codes"} {
     set handle [open $input]
     set codes {}
@@ -118,6 +139,8 @@ if {$mode eq "demo"} {
     }
     write_stimulus [file join $outdir stimulus.sp] [file tail $input]
     set handle [open [file join $outdir plan.txt] w]
+    puts $handle "mode codes"
+    puts $handle "readings [file normalize $input]"
     puts $handle "ranks $ranks"
     puts $handle "stream $stream"
     puts $handle "codes $codes"
