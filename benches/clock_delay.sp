@@ -27,9 +27,9 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 set num_threads=1
 save v(clk) v(xdut.ck) v(xdut.xslice0.xdrv.ckb) v(xdut.xslice21.xdrv.ckb) v(vddd)
 * The kit's slow Liberty is at 125 C and its fast at -40 C; run at slow and at fast for ss and ff.
-foreach temp 125 -40
-  option temp=$temp
-  tran 10p 90n
+foreach celsius 125 -40
+  option temp=$celsius
+  tran 0.1n 90n
   let half = v(vddd)[0]/2
   let low = v(vddd)[0]*0.2
   let high = v(vddd)[0]*0.8
@@ -43,7 +43,7 @@ foreach temp 125 -40
   let far_ns = far_fall_delay*1e9
   let transition_ns = ck_fall_time*1e9
   let pin_ns = pin_fall_time*1e9
-  if $temp lt 0
+  if $celsius lt 0
     echo "fall_delay_m40c_ns = $&fall_ns"
     echo "rise_delay_m40c_ns = $&rise_ns"
     echo "ckb_fall_delay_m40c_ns = $&far_ns"
