@@ -9,28 +9,28 @@ XCKBUF CLK CK VDDD VSS idac_clkbuf
 
 * switch slices, units then binary bits; branch 18 is bit 0
 * Unit switches are 4 um (1 um a uA); the bits take 2 um a uA.
-XSLICE0 C0 CK U0 T0 DMP0 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE1 C1 CK U1 T1 DMP1 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE2 C2 CK U2 T2 DMP2 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE3 C3 CK U3 T3 DMP3 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE4 C4 CK U4 T4 DMP4 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE5 C5 CK U5 T5 DMP5 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE6 C6 CK U6 T6 DMP6 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE7 C7 CK U7 T7 DMP7 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE8 C8 CK U8 T8 DMP8 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE9 C9 CK U9 T9 DMP9 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE10 C10 CK U10 T10 DMP10 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE11 C11 CK U11 T11 DMP11 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE12 C12 CK U12 T12 DMP12 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE13 C13 CK U13 T13 DMP13 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE14 C14 CK U14 T14 DMP14 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE15 C15 CK U15 T15 DMP15 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE16 C16 CK U16 T16 DMP16 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE17 C17 CK U17 T17 DMP17 OUT DUMP TEST VDD VDDD VSS idac_slice
-XSLICE18 CB0 CK B0 T18 DMP18 OUT DUMP TEST VDD VDDD VSS idac_slice sw=0.5u
-XSLICE19 CB1 CK B1 T19 DMP19 OUT DUMP TEST VDD VDDD VSS idac_slice sw=1u
-XSLICE20 CB2 CK B2 T20 DMP20 OUT DUMP TEST VDD VDDD VSS idac_slice sw=2u
-XSLICE21 CB3 CK B3 T21 DMP21 OUT DUMP TEST VDD VDDD VSS idac_slice sw=4u
+XSLICE0 C0 CK U0 T0 DMP0 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE1 C1 CK U1 T1 DMP1 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE2 C2 CK U2 T2 DMP2 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE3 C3 CK U3 T3 DMP3 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE4 C4 CK U4 T4 DMP4 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE5 C5 CK U5 T5 DMP5 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE6 C6 CK U6 T6 DMP6 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE7 C7 CK U7 T7 DMP7 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE8 C8 CK U8 T8 DMP8 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE9 C9 CK U9 T9 DMP9 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE10 C10 CK U10 T10 DMP10 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE11 C11 CK U11 T11 DMP11 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE12 C12 CK U12 T12 DMP12 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE13 C13 CK U13 T13 DMP13 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE14 C14 CK U14 T14 DMP14 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE15 C15 CK U15 T15 DMP15 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE16 C16 CK U16 T16 DMP16 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE17 C17 CK U17 T17 DMP17 OUT DUMP TEST VDDD VSS idac_slice
+XSLICE18 CB0 CK B0 T18 DMP18 OUT DUMP TEST VDDD VSS idac_slice sw=0.5u
+XSLICE19 CB1 CK B1 T19 DMP19 OUT DUMP TEST VDDD VSS idac_slice sw=1u
+XSLICE20 CB2 CK B2 T20 DMP20 OUT DUMP TEST VDDD VSS idac_slice sw=2u
+XSLICE21 CB3 CK B3 T21 DMP21 OUT DUMP TEST VDDD VSS idac_slice sw=4u
 
 * routing estimates
 CWOUT OUT VSS 40f
