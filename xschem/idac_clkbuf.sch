@@ -8,9 +8,9 @@ T {drivers' clock buffer} -20 -230 0 0 0.4 0.4 {}
 T {about 5 fF at the CLK pin} 180 -130 0 0 0.25 0.25 {layer=4}
 T {about 5 fF at the CLK pin} 180 10 0 0 0.25 0.25 {layer=4}
 T {22 drivers' clock inputs and their net,
-about 0.16 pF: fanout 4 from the first stage} 180 230 0 0 0.25 0.25 {layer=4}
+about 0.2 pF: fanout 4 from the first stage} 180 230 0 0 0.25 0.25 {layer=4}
 T {22 drivers' clock inputs and their net,
-about 0.16 pF: fanout 4 from the first stage} 180 370 0 0 0.25 0.25 {layer=4}
+about 0.2 pF: fanout 4 from the first stage} 180 370 0 0 0.25 0.25 {layer=4}
 T {wire estimate, between stages (not a device)} 180 550 0 0 0.25 0.25 {layer=4}
 N 20 -130 20 -150 {lab=CKI}
 N 20 -70 20 -50 {lab=VSS}
