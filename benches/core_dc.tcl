@@ -53,45 +53,24 @@ for {set unit 0} {$unit < 18} {incr unit} {
     }
 }
 
-# The drivers capture on the falling CLK edge, so every DC sweep loads each code with a clock
-# edge. Between integer values of the swept control, in steps of 1/32, CLK rises through levels
-# 0.025 of the supply apart, the code's lines move at the half step with CLK high, and CLK
-# falls the same way; the integer points, with CLK low, are read. A sweep starts half a step
-# early, with CLK high, so that its first code is loaded, and ends with CLK high again, so that
-# a sweep run from its other end loads its last code the same way.
-# A clock edge taken in one step moves every clock node, a latch and its switches at once, and
-# the gmin stepping that such a point needs upsets the latches that hold; in small steps each
-# point converges from the one before.
-# With step_response set, a transient gets a clock and a full-scale step up and back instead:
-# the code changes while CLK is high and reaches OUT on the falling edges at 20 and 100 ns, after
-# a first falling edge at 1 ns loads code 0. Thermometer level 15 turns on ranks 0 to 14 and Gray
-# index 10 every bit, which is code 255.
-lappend lines "BMC MC 0 V = floor(v(MSB) + 0.501)" "BLC LC 0 V = floor(v(LSB) + 0.501)"
-set clock_steps 32
-proc clock_level {control} {
-    set distance "abs(v($control) - floor(v($control) + 0.001) - 0.5)"
-    return "($distance > 0.40625 ? 0 : ($distance < 0.09375 ? 1 : 0.35 + 0.8 * (0.40625 - $distance)))"
-}
+# Hold CLK low through every sweep, so each driver latch is transparent. With step_response
+# set, a transient also gets a clock and a full-scale step up and back: the code changes while
+# CLK is high and reaches OUT on the falling edges at 20 and 100 ns. Thermometer level 15 turns on
+# ranks 0 to 14 and Gray index 10 every bit, which is code 255.
 if {[info exists step_response]} {
     set lines [lreplace $lines [lsearch $lines "VMSB *"] [lsearch $lines "VLSB *"] \
         "VMSB MSB 0 DC 0 PWL(0 0 5n 0 5.1n 15 85n 15 85.1n 0)" \
         "VLSB LSB 0 DC 0 PWL(0 0 5n 0 5.1n 10 85n 10 85.1n 0)"]
-    lappend lines "" "VCK CKS 0 PWL(0 \{vddd\} 1n \{vddd\} 1.1n 0 2n 0 2.1n \{vddd\} 20n \{vddd\}\
-        20.1n 0 80n 0 80.1n \{vddd\} 100n \{vddd\} 100.1n 0)" "RCK CKS CLK 50" ""
+    lappend lines "" "VCK CKS 0 DC 0 PULSE(0 \{vddd\} 0 0.1n 0.1n 19.9n 80n)" "RCK CKS CLK 50" ""
 } else {
-    # Test-mode sweeps of TSEL, in quarter steps, load their code below -0.25 and above 22.25.
-    set t "v(TSEL)"
-    set edges "($t < -2.625 ? 1 : ($t < -0.375 ? 0.35 + 0.125 * (-0.5 - $t) :\
-        ($t < 22.375 ? 0 : ($t < 24.625 ? 0.35 + 0.125 * ($t - 22.5) : 1))))"
-    lappend lines "" "BCK CKS 0 V = \{vddd\} * min(1, [clock_level MSB] + [clock_level LSB] + $edges)" \
-        "RCK CKS CLK 50" ""
+    lappend lines "" "VCK CKS 0 0" "RCK CKS CLK 50" ""
 }
 
 # Two sweeps: the thermometer codes (MSB) with the bits off, and the binary codes (LSB) in
 # Gray order with every unit off, so one line changes a step and fewer points need gmin stepping.
 for {set bit 0} {$bit < 4} {incr bit} {
-    set this "(floor(v(LC) / [expr {1 << $bit}] + 0.001) - 2 * floor(v(LC) / [expr {2 << $bit}] + 0.001))"
-    set next "(floor(v(LC) / [expr {2 << $bit}] + 0.001) - 2 * floor(v(LC) / [expr {4 << $bit}] + 0.001))"
+    set this "(floor(v(LSB) / [expr {1 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {2 << $bit}] + 0.001))"
+    set next "(floor(v(LSB) / [expr {2 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {4 << $bit}] + 0.001))"
     lappend lines "BG$bit G$bit 0 V = $this + $next - 2 * $this * $next"
 }
 
@@ -101,7 +80,7 @@ proc drive {line level} {
     lappend ::lines "B$line ${line}S 0 V = \{vddd\} * $level" "R$line ${line}S $line 50"
 }
 for {set unit 0} {$unit < 18} {incr unit} {
-    drive U$unit "(1 - v(MODE)) * (v(MC) > v(R$unit) + 0.5)"
+    drive U$unit "(1 - v(MODE)) * (v(MSB) > v(R$unit) + 0.5)"
 }
 for {set bit 0} {$bit < 4} {incr bit} {
     drive B$bit "(1 - v(MODE)) * (v(G$bit) > 0.5)"
@@ -158,24 +137,19 @@ proc spice {commands} {
 }
 
 # A DC sweep that fails to converge at some point, or whose rows the accept command rejects, is
-# run again from the other end, because the trouble is with the starting solution, then with
-# gmin stepping started from 3e-6 and 3e-7 S, because a point that needs it can still upset a
-# latch that holds; the rows come back in rising order either way. The inner sweep, if any, is {source first last step}, and pick
-# keeps the rows that are read.
-proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}} {pick {}}} {
+# run again from the other end, because the trouble is with the starting solution; the rows come
+# back in rising order either way.
+proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}}} {
     set count [expr {int(round(($last - $first) / double($step))) + 1}]
     set block 1
     if {$inner ne ""} {
-        lassign $inner inner_source inner_first inner_last inner_step
-        set block [expr {int(round(($inner_last - $inner_first) / double($inner_step))) + 1}]
+        set block [expr {[lindex $inner 2] - [lindex $inner 1] + 1}]
     }
-    foreach {factor range} [list 10000 "$first $last $step" 10000 "$last $first -$step" \
-            3000 "$first $last $step" 30000 "$first $last $step"] {
-        spice "option gminfactor=$factor"
+    foreach range [list "$first $last $step" "$last $first -$step"] {
         if {$inner eq ""} {
             set sweep "dc $source $range"
         } else {
-            set sweep "dc $inner_source $inner_first $inner_last $inner_step $source $range"
+            set sweep "dc [lindex $inner 0] [lindex $inner 1] [lindex $inner 2] 1 $source $range"
         }
         if {[spice_ok "$sweep\nwrdata $path $vectors"]} {
             set rows [read_columns $path [expr {$count * $block}]]
@@ -186,32 +160,14 @@ proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}} {p
                 }
                 set rows $reordered
             }
-            if {$pick ne ""} { set rows [{*}$pick $rows] }
             if {$accept eq ""} { return $rows }
             set problem [{*}$accept $rows]
             if {$problem eq ""} { return $rows }
-            puts $::log "sweep of $source from [lindex $range 0], gminfactor $factor: $problem"
+            puts $::log "sweep of $source from [lindex $range 0]: $problem"
         }
     }
     if {[info exists problem]} { fail $problem }
-    fail "the DC sweep of $source failed in every attempt; see core_dc.log"
-}
-
-# rows at the integer points of a clocked sweep: from index first, every steps, count of them
-proc integer_points {first steps count rows} {
-    set kept {}
-    for {set index $first} {[llength $kept] < $count && $index < [llength $rows]} {incr index $steps} {
-        lappend kept [lindex $rows $index]
-    }
-    return $kept
-}
-
-# A code sweep of MSB or LSB from first to last, each code loaded by a falling CLK edge; returns
-# the rows at the codes.
-proc clocked_sweep {source first last path vectors {accept {}}} {
-    set step [expr {1.0 / $::clock_steps}]
-    dc_sweep $source [expr {$first - 0.5}] [expr {$last + 0.5 - $step}] $path $vectors {} $step $accept \
-        [list integer_points [expr {$::clock_steps / 2}] $::clock_steps [expr {$last - $first + 1}]]
+    fail "the DC sweep of $source failed from both ends; see core_dc.log"
 }
 
 proc finish {} {
@@ -258,39 +214,32 @@ proc sweep {name source ranks codes} {
     spice $commands
     set gates {}
     for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xslice$branch.xdrv.gon)" }
-    set rows [clocked_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates" [list check_states $ranks $codes]]
+    set rows [dc_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates" {} 1 [list check_states $ranks $codes]]
     set currents {}
     foreach row $rows { lappend currents [lindex $row 0] }
     return $currents
 }
 
 # Test-mode readings: TEST current with each branch selected, then with none (code 22), read at
-# the integer points of a quarter-step sweep, which loads the dumped state of every branch with
-# the CLK edges below TSEL 0 and above 22; the switch gates are checked at every reading.
+# the integer points of a quarter-step sweep.
 proc test_readings {} {
     global dir
     spice "alter vmode dc=1"
-    set gates {}
-    for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xslice$branch.xdrv.gon)" }
-    set dumped [lrepeat 18 15]
-    set rows [dc_sweep vtsel -3 25 [file join $dir test.txt] "v(tsel) $gates i(vht)" {} 0.25 \
-        [list check_states $dumped [lrepeat 23 0]] [list integer_points 12 4 23]]
     set readings {}
     set point 0
-    foreach row $rows {
-        set select [lindex $row 0]
-        if {abs($select - $point) > 1e-6} { fail "test sweep point $point at TSEL $select" }
-        lappend readings [lindex $row end]
+    foreach row [dc_sweep vtsel 0 22 [file join $dir test.txt] "v(tsel) i(vht)" {} 0.25] {
+        if {$point % 4 == 0} {
+            lassign $row select reading
+            if {abs($select - $point / 4) > 1e-6} { fail "test sweep point $point at TSEL $select" }
+            lappend readings $reading
+        }
         incr point
     }
     spice "alter vmode dc=0"
     return $readings
 }
 
-# Dynamic gmin stepping starts at 1e-2 S over gminfactor, which at the default factor of 10 pulls
-# every node to ground hard enough to upset the latches that hold; from 1e-6 S they mostly keep
-# their state, and check_states catches a sweep where one did not.
-spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter gminfactor=10000"
+spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter"
 
 # Test-mode readings at 25 C and 1.2 V with the tester's error on every reading, none included,
 # seeded from the run's sample (a run without a sample takes seed 0), then the selection. The

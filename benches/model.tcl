@@ -34,8 +34,7 @@ set thermometer_raised [thermometer_sweep selected_raised $selected]
 spice "alter vom dc=0"
 
 # load resistance, from OUT at the top thermometer code
-# The sweep walks up from code 0, so that each step loads one more unit.
-lassign [lindex [clocked_sweep vmsb 0 15 [file join $dir load.txt] "v(out) i(vom)"] end] out_level out_current
+lassign [lindex [dc_sweep vmsb 15 15 [file join $dir load.txt] "v(out) i(vom)"] 0] out_level out_current
 set r_load [expr {$out_level / $out_current}]
 
 # Output conductance of what is on at a code: the current lost as OUT rises, over the rise.

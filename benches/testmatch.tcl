@@ -7,12 +7,10 @@ set lsb 250e-9
 set readings [test_readings]
 set none [lindex $readings 22]
 
-# Sweep the unit outermost, so each unit steps from 7 to 8 units on with it eighth; the inner
-# sweep loads each code with a CLK edge and is read at 7 and 8.
+# Sweep the unit outermost, so each unit steps from 7 to 8 units on with it eighth.
 set gates {}
 for {set unit 0} {$unit < 18} {incr unit} { lappend gates "v(xdut.xslice$unit.xdrv.gon)" }
-set rows [dc_sweep vunit 0 17 [file join $dir steps.txt] "i(vom) $gates" [list vmsb 6.5 [expr {8.5 - 1.0 / $clock_steps}] [expr {1.0 / $clock_steps}]] 1 {} \
-    [list integer_points [expr {$clock_steps / 2}] $clock_steps 36]]
+set rows [dc_sweep vunit 0 17 [file join $dir steps.txt] "i(vom) $gates" {vmsb 7 8}]
 finish
 
 set worst 0
