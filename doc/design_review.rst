@@ -145,7 +145,9 @@ were timed with cost levers, and a test layout cell was taken through Magic and 
        pass the TEST match row.
      - serious
      - The row is judged over 5 seeds at every corner.
-     - Row ``test_match``; planted fault ``dmp_lines_swapped``.
+     - Row ``test_match``; planted fault ``test_select_swapped`` (two slices take each other's
+       test-select line), which replaced the swapped DMP lines once driver and mux became one
+       slice.
    * - T3
      - The selection assumed exact readings; at 10 nA rms the median INL after selection rises
        from 0.160 to 0.206 LSB.
@@ -171,7 +173,7 @@ were timed with cost levers, and a test layout cell was taken through Magic and 
      - Test match at fast read 0.032 LSB with 15 nA in the none reading.
      - minor
      - The TEST-side NMOS gate current under R5.
-     - Row ``test_match_corners`` over 5 seeds (0.0083 LSB at fast on the extracted array).
+     - Row ``test_match`` over 5 seeds at every corner.
    * - T7
      - PWL times written with four digits give zero-width edges after 1 us.
      - minor
@@ -252,3 +254,87 @@ and the datasheet were added.
      - The demo runs the selection on one synthetic part and loads its order into the whole DAC
        for 12 codes (about 4 CPU minutes); the full ramp is ``make ramp``.
      - ``make demo``.
+
+Boundaries of the finished first design
+---------------------------------------
+
+The finished first design was read again at device level, with two short runs at the slow corner
+and the tester procedure tried on files made for the purpose. The cases below are what it found,
+and what this project did with each. Entries marked *open* are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The IREF pin is the reference cascode's diode node, 0.82 V below VDD and following it. Every
+       bench fed it from a behavioural sink, and from a plain NMOS mirror full scale moves by
+       several percent across the supply range at slow.
+     - fatal for the full-scale row with a real reference
+     - Every bench now takes IREF from one transistor reference, an NMOS mirror fed a clean 4 uA
+       from its own supply, and full scale is judged against the pin's own current. The bias's own
+       input stage is *open*: three were tried, and the kit's NMOS output resistance held each
+       above 0.2 % across the supply (design notes).
+     - Rows ``full_scale`` and ``startup`` with that reference; project row
+       ``supply_rejection`` (*open*, 7 to 9 %); two crossings with the reference's supply at its
+       extremes.
+   * - D2
+     - The drivers' latch closes on the rising edge that launches the decoder's lines, a hold race
+       whose margin rests on bench buffers.
+     - serious
+     - *Open.* A falling-edge register with the IP's own clock buffer was built and held a line
+       for 20.6 ns on the slice bench, but the DC benches could not load codes through it, so the
+       single latch is back (design notes). Each branch's driver and mux channel now form one
+       slice, the cell that will be drawn.
+     - Project rows ``slice_hold`` (*open*, 0.52 ns against 10 ns) and ``slice_setup`` at every
+       corner; ``flow_hold``.
+   * - D3
+     - The model's only independent figure was test match: it was sampled 58 ns after the code,
+       where tau, the delay and the latch never show.
+     - serious
+     - The model's ramp is sampled 22.5 ns after the falling edge, where OUT is settled at the
+       worst crossing, and its full-scale step is traced against the transistors' step.
+     - Project row ``model_step`` at every corner, with the whole step's difference printed;
+       model tests of the trace and the sample instant.
+   * - D4
+     - The split section's rows beside the tap ring held half of bit 3 and all of bit 2, which an
+       edge shift turns into DNL at every x011 to x100 carry.
+     - serious
+     - The edge rows hold dump branches only; bits 3 to 1 stay point-symmetric about the centre
+       and bit 0 beside it.
+     - The layout picture; DRC and LVS of signoff/idac_array.toml.
+   * - D5
+     - The datasheet's sampling window came from the cold slow corner, its glitch area held the
+       first-order response, and its figures named older runs.
+     - serious for an integrator
+     - The window from the worst crossing, the glitch as the excess over the first-order step of
+       the fitted tau at every corner, every figure from the last CI run.
+     - doc/datasheet.md, its run list; the glitch bench.
+   * - D6
+     - The tester procedure wrote a loadable stream for parts far outside the specification and
+       accepted impossible readings.
+     - serious for production
+     - Pass and fail bins with their own exit codes and one line each, reading windows from the
+       corners and the mismatch records, INL and DNL limits less a guard band for the reading
+       error, monotonicity, and errors for impossible readings and arguments; a failed run leaves
+       no output.
+     - Tester tests (``make tester-test``) with a case for each bin and error.
+   * - D7
+     - RST_N released asynchronously with no synchroniser, and the datasheet had no power-up,
+       reset or digital timing section.
+     - serious for an integrator
+     - Asynchronous assertion and release through two flops on CLK; recovery and removal timed
+       in the flow; the datasheet sections.
+     - Decoder bench case releasing RST_N 50 ps before and after an edge; project rows
+       ``flow_recovery`` and ``flow_removal``.
+   * - D8
+     - The OUT switches' n-wells sit on VDDD, which the decoder shares.
+     - minor
+     - Measured both ways on the register's slice: a 50 mV VDDD step moved OUT by 1.61 LSB with
+       the wells on VDDD and 1.57 LSB on VDD, so they stay on VDDD.
+     - doc/design_notes.md (a copy of the settling deck at tt, not committed).
