@@ -9,15 +9,15 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
        +------------------VBC-->
                                           | 22 branch currents
  CLK  --+                                 v
- CODE --+-> idac_decoder --U[17:0]--> idac_driver x22 ---------------> OUT (2.5 kOhm || 1 pF)
+ CODE --+-> idac_decoder --U[17:0]--> idac_slice x22: idac_driver ------> OUT (2.5 kOhm || 1 pF)
  LOAD --+   (SystemVerilog) --B[3:0]-> latch (open while CLK is low),
  SDI  --+                              low-crossing stage, PMOS switch pair
- RST_N -+                                 | DMP[21:0]
- TEST_EN+   --T[21:0]--------------> idac_tgmux x22 --> DUMP (held at 80 mV)
+ RST_N -+                                 | DMP
+ TEST_EN+   --T[21:0]-------------->    idac_tgmux -----------> DUMP (held at 80 mV)
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-The bias takes the cascode gates straight from the IREF pin, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners and at the crossings of the specified ranges (doc/bias_margins.md, doc/crossings.md). The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0.
+The bias takes the cascode gates straight from the IREF pin, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners and at the crossings of the specified ranges (doc/bias_margins.md, doc/crossings.md). The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), the cell that is to be drawn under the array's columns. Every bench takes IREF from the same transistor reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Because the pin follows VDD, full scale then follows the reference's own output resistance across the supply range; the bias's own input stage that would stop this is not built (signoff/pending, doc/design_notes.md).
 
 The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The other blocks are simulated from their schematics, which carry junction areas through the kit's device subcircuits and estimated wire loads as plain capacitors.
 

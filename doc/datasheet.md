@@ -9,7 +9,7 @@ keiselect-idac is an 8-bit current-steering DAC for one row input of an analog i
        +------------------VBC-->
                                           | 22 branch currents
  CLK  --+                                 v
- CODE --+-> idac_decoder --U[17:0]--> idac_driver x22 ---------------> OUT (2.5 kOhm || 1 pF)
+ CODE --+-> idac_decoder --U[17:0]--> idac_slice x22 ----------------> OUT (2.5 kOhm || 1 pF)
  LOAD --+   (SystemVerilog) --B[3:0]-> latch (open while CLK is low),
  SDI  --+                              low-crossing stage, PMOS switch pair
  RST_N -+                                 | DMP[21:0]
@@ -17,7 +17,7 @@ keiselect-idac is an 8-bit current-steering DAC for one row input of an analog i
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-Every unit is always on. A unit that the present code does not switch to OUT is steered to DUMP, which the system holds at 80 mV, the middle of the output range, so a unit sees nearly the same drain voltage in both states. The cascode gates sit at the IREF pin, where the reference cascode is diode-connected, and VBP is set 0.2 V above them by an rppd resistor carried by half of the reference current.
+Every unit is always on. A unit that the present code does not switch to OUT is steered to DUMP, which the system holds at 80 mV, the middle of the output range, so a unit sees nearly the same drain voltage in both states. The cascode gates sit at the IREF pin, where the reference cascode is diode-connected, and VBP is set 0.2 V above them by an rppd resistor carried by half of the reference current. Each branch's switch driver and test-mux channel form one slice (idac_slice), the cell that will be drawn under the array's columns.
 
 ## Pins
 
@@ -26,12 +26,12 @@ Every unit is always on. A unit that the present code does not switch to OUT is 
 | VDD | supply | 1.08 to 1.32 V for the sources and bias |
 | VDDD | supply | 1.08 to 1.32 V for the drivers, test mux and decoder |
 | VSS | ground | |
-| IREF | input | 4 uA drawn out of the pin by the reference |
+| IREF | input | 4 uA drawn out of the pin by the reference; the pin sits about 0.82 V below VDD (see Reference input) |
 | OUT | output | 0 to 63.75 uA into the row input |
 | DUMP | inout | held at 80 mV by the system, takes every branch not switched to OUT |
 | TEST | output | held at 80 mV by the tester, carries one branch in test mode |
 | CLK | input | 25 MHz |
-| RST_N | input | asynchronous reset, active low |
+| RST_N | input | reset, active low, asserted asynchronously and released through two flops on CLK |
 | CODE[7:0] | input | sampled on the rising CLK edge |
 | TEST_EN | input | test mode, sampled on the rising CLK edge |
 | LOAD | input | shift enable for the rank register |
@@ -46,114 +46,148 @@ Every unit is always on. A unit that the present code does not switch to OUT is 
 | VDD, VDDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 25 | 125 | C |
 | IREF | | 4 | | uA |
-| DUMP, TEST (held) | | 80 | | mV |
+| DUMP, TEST (held) | 0 | 80 | 160 | mV |
+| OUT | 0 | | 0.25 | V |
 | CLK | | 25 | | MHz |
+| CLK duty cycle | | 50 | | % |
 | row load | | 2.5 kOhm rppd in parallel with 1 pF | | |
+
+The figures below hold at 25 MHz and a 50 % duty cycle, which is what every bench uses; other frequencies and duty cycles were not simulated.
 
 ## Electrical characteristics
 
-The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias, drivers and mux from their schematics, *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
+The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias, slices and decoder from their schematics, *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
 
-| parameter | specification | tt | slow | fast | source | run |
-|---|---|---|---|---|---|---|
-| resolution | | 8 | | | | |
-| full scale, nominal | 63.75 uA | | | | | |
-| INL after selection, worst of 20 seeds | 0.5 LSB max | 0.196 | 0.225 | 0.193 | extracted | A |
-| INL after selection, median of 20 seeds | | 0.103 | 0.122 | 0.099 | extracted | A |
-| DNL after selection, worst of 20 seeds | 0.5 LSB max | 0.158 | 0.187 | 0.183 | extracted | A |
-| INL in the reset order, median of 20 seeds | | 0.202 | 0.232 | 0.183 | extracted | A |
-| INL improvement from selection, median | 3 x min (stretch, unmet) | 1.98 | 1.94 | 1.66 | extracted | A |
-| full scale against 16 x IREF, every seed | within 4 % | -0.97 to +0.61 % | -1.30 to +0.50 % | -0.66 to +0.66 % | extracted | A |
-| settling to 0.5 LSB, full-scale step, from the falling CLK edge | 25 ns max | 18.2 ns | 21.6 ns | 15.3 ns | extracted | A |
-| unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0002 | 0.0016 | 0.0083 | extracted | A |
-| TEST reading with no branch selected | | 0.04 nA | 0.004 nA | 7.0 nA | extracted | A |
-| full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.25 % | -0.48 % | -0.04 % | extracted | A |
-| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 97 mV | 99 mV | 69 mV | extracted | A |
-| INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.022 | 0.025 | 0.042 | extracted | A |
-| power at 25 MS/s | 0.3 mW max | 0.166 mW | | | extracted and OpenSTA | A |
-| model INL against the transistors', largest difference over the codes, nominal devices | 0.15 LSB max | 0.0007 LSB | 0.0023 LSB | 0.0093 LSB | model | B |
-| SFDR, 1 MHz full-scale sine at 25 MS/s, 16384 samples, nominal devices | 50 dBc min (stretch) | 68.8 dBc | 68.8 dBc | 68.9 dBc | model | B |
-| SNDR, same sine | | 50.0 dB | 50.0 dB | 50.0 dB | model | B |
-| OUT time constant into the row load, the larger of rising and falling | 3.5 ns max (project row, at slow) | 2.75 ns | 3.29 ns | 2.28 ns | extracted | B |
-| glitch at the major carry, net area of OUT less its final value over 40 ns, 127 to 128 and back | | +5.6 and -5.8 LSB ns | | | extracted | C |
-| largest excursion of OUT from its final value at the major carry, 127 to 128 and back | | 3.7 and 4.8 LSB | | | extracted | C |
+{{TABLE}}
 
 Runs:
 
-- A: CI run (`.ci/run` on a fresh clone) of commit e0d56d7. The benches and netlists behind these rows have not changed since; a linearity run of the same seed at tt on the present commit gave the same figures to the printed digits.
-- B: `make model-records` on commit 00a4cac, which runs the model bench at each corner with nominal devices (`signoff sim signoff/idac.toml model --corner C --samples 0`) and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md).
-- C: `signoff sim signoff/idac.toml glitch --corner tt` on commit 90af379.
-- D: `signoff sim signoff/idac.toml flow` on commit 7cc95e9, and `signoff sim signoff/idac.toml decoder` on commit 6660fca.
+{{RUNS}}
 
-The model's spectrum is set by the 8-bit quantization, because the same 16384 codes taken as ideal levels give 68.8 dBc and 50.0 dB (`::idac::spectrum` on the codes themselves). Over 200 seeds at tt the model gives a median INL after selection of 0.110 LSB and a worst of 0.224 LSB, and the 1,024-sample SFDR that CI measures stays above 63.6 dBc for every seed (doc/model_records.md).
+The model's spectrum is set by the 8-bit quantization, because the same 16384 codes taken as ideal levels give 68.8 dBc and 50.0 dB (`::idac::spectrum` on the codes themselves, run B). Over 200 seeds at tt, the model gave a median INL after selection of 0.110 LSB and a worst of 0.224 LSB, and the 1,024-sample SFDR that CI measures stayed above 63.6 dBc for every seed (doc/model_records.md, made on the first driver and bias before the reference and the model's sampling instant changed).
 
 ## Timing
 
-The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Every driver latch is transparent while CLK is low, so all of them open together on the falling edge, and OUT starts to move half a clock after the code was taken, without the decoder's glitches. OUT begins its step about 0.8 ns after the falling edge and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, about -30 mV for under 1 ns on a full-scale step at tt (the step plot below), which the settling figures include.
+The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Every driver latch is transparent while CLK is low, so all of them open together on the falling edge, and OUT starts to move half a clock after the code was taken, without the decoder's glitches. The latches close again on the next rising edge, the same edge that launches the decoder's next lines, so the drivers rely on the decoder's clock-to-line delay for hold (flow_hold below); a falling-edge register that would remove this race is not in the design yet. OUT begins its step about 0.8 ns after the falling edge and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, which the settling figures include.
 
-| event, from the rising edge that takes code k | tt | slow | fast |
+| event, from the rising edge that takes code k | tt | slow | fast | worst crossing |
+|---|---|---|---|---|
+| OUT starts toward code k (falling edge) | 20 ns | 20 ns | 20 ns | 20 ns |
+| OUT within 0.5 LSB of code k, full-scale step | {{T_TT}} | {{T_SLOW}} | {{T_FAST}} | {{T_CROSS}} |
+| OUT leaves code k (next falling edge) | 60 ns | 60 ns | 60 ns | 60 ns |
+
+The worst case inside the specified ranges is {{CROSS_NAME}} (doc/crossings.md), where OUT settles {{CROSS_SETTLE}} after the falling edge. OUT therefore holds code k, settled, from {{WINDOW_START}} after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 22.5 ns after the falling edge, the start of that window rounded up.
+
+The model's OUT follows the transistors' within {{STEP_WINDOW}} inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge the two differ by up to {{STEP_WHOLE}}, most of it in the first nanoseconds, where the transistors' switching kick and their step's start differ from the model's first-order step.
+
+The major carry, 127 to 128 and back, leaves this much on OUT beyond the first-order step of the time constant fitted on a 0 to 127 step in the same run (glitch bench, run C):
+
+| glitch at the major carry | tt | slow | fast |
 |---|---|---|---|
-| OUT starts toward code k (falling edge) | 20 ns | 20 ns | 20 ns |
-| OUT within 0.5 LSB of code k, full-scale step | 38.2 ns | 41.6 ns | 35.3 ns |
-| OUT leaves code k (next falling edge) | 60 ns | 60 ns | 60 ns |
+| net area beyond the step, 127 to 128 | +9.0 LSB ns | +9.5 LSB ns | +9.4 LSB ns |
+| net area beyond the step, 128 to 127 | -9.3 LSB ns | -10.3 LSB ns | -9.3 LSB ns |
+| largest excursion beyond the step, 127 to 128 | 2.7 LSB | 2.3 LSB | 4.0 LSB |
+| largest excursion beyond the step, 128 to 127 | 5.8 LSB | 4.4 LSB | 7.8 LSB |
+| time constant fitted on the 0 to 127 step | 2.73 ns | 3.27 ns | 2.26 ns |
 
-OUT therefore holds code k, settled, from 1.6 ns after the next rising edge until the next falling edge at every corner, a window of at least 18.4 ns. A row integrator that samples on the high phase of CLK, 2 ns or more after the rising edge, sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock.
+## Digital timing
+
+The host's inputs are constrained in the decoder's flow at 20 ns after the rising edge that launches them and held to that edge, and its outputs are due 20 ns after the rising edge (flow/idac_decoder.sdc). The flow meets these at its slow and fast corners with a 5 % derate (run A).
+
+| parameter | min | max | unit | note |
+|---|---|---|---|---|
+| CLK period | 40 | | ns | 25 MHz; duty cycle 50 % |
+| setup of CODE, TEST_EN, LOAD, SDI to the rising CLK edge | 20 | | ns | constrained; the flow's setup slack is {{SETUP_SLACK}} on top |
+| hold of CODE, TEST_EN, LOAD, SDI after the rising CLK edge | 0 | | ns | hold slack {{HOLD_SLACK}} |
+| SDO and ORDER_OK valid after the rising CLK edge | | 20 | ns | |
+| SDO and ORDER_OK held after the rising CLK edge | 0 | | ns | |
+| RST_N low pulse | 1 | | CLK period | asserted asynchronously |
+| first rising edge that takes inputs after RST_N rises | 3rd | | | recovery slack {{RECOVERY}}, removal {{REMOVAL}} |
+
+## Power-up and reset
+
+VDD and VDDD may ramp together or in either order. IREF must flow from the reference by the time both supplies are up; with IREF flowing, full scale is within the specification 5 us after both supplies ramp from 0 V in 1 us (row startup). RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
+
+The rank register is made of flops and loses the order at every power-down and reset. The host keeps each row's 72-bit stream, which the tester wrote at production test, and after every power-up or reset it:
+
+1. waits for the third rising CLK edge after RST_N rises;
+2. holds LOAD high for 72 rising edges while presenting the stream on SDI, unit 17 first;
+3. sets LOAD low, and checks that ORDER_OK is high after the next rising edge;
+4. loads the same 72 bits again while reading SDO before each rising edge, and compares what comes out with the stream (doc/tester_procedure.md, Read-back).
+
+In a chain of rows, the streams are sent farthest row first, and LOAD stays high for 72 edges a row.
+
+## Rank register
+
+| stream bits | content |
+|---|---|
+| 0 to 3 | rank of unit 17, MSB first |
+| 4 to 7 | rank of unit 16 |
+| ... | ... |
+| 4 (17 - u) to 4 (17 - u) + 3 | rank of unit u |
+| 68 to 71 | rank of unit 0 |
+
+| rank | meaning |
+|---|---|
+| 0 to 14 | switching order: unit u is switched to OUT when its rank is below CODE[7:4]; each rank appears exactly once |
+| 15 | parked: the unit is never switched to OUT (three units) |
+
+A load that does not hold ranks 0 to 14 exactly once leaves ORDER_OK low and the reset order in place.
+
+## Reference input
+
+IREF is a current drawn out of the pin. The pin is the reference cascode's diode node, about 0.82 V below VDD, and it follows VDD one for one:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| IREF pin at the corner's VDD (bias bench, run D) | {{PIN_TT}} | {{PIN_SLOW}} | {{PIN_FAST}} |
+
+The reference must therefore sink 4 uA with its output between 0.25 V and 0.70 V over the ranges, and follow a 0.24 V change of VDD with its current unchanged to the accuracy that full scale needs. With the benches' NMOS mirror, full scale moves by {{SUPPLY}} as VDD and VDDD go from 1.08 to 1.32 V (project row supply_rejection, open), all of it the reference's own current. A full-scale shift of 0.1 % across that range needs an output resistance of about 600 MOhm at the pin, which a sink in the kit's devices cannot give in 0.25 V; the bias's own input stage that would take the pin off VDD is not in the design yet (doc/design_notes.md).
+
+## DUMP, TEST and OUT
+
+DUMP takes every branch that the code does not switch to OUT, 88 uA less OUT's current at nominal currents: 88 uA at code 0, 56.0 uA at code 128 and 24.25 uA at code 255 (the three parked units and the split section's 49 dump branches are always there). In test mode DUMP takes every branch but the selected one. TEST carries the selected branch, at most 4 uA, and the none reading, under 10 nA at 125 C.
+
+A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least {{ROUT}} at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.2 nA, 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
 
 ## Row-to-row matching
 
-Each row has its own DAC and its own reference mirror, so neighbouring rows differ in full scale by the mirror's mismatch. Over the 20 seeds of run A, the full scale against 16 x IREF is:
+Each row has its own DAC and its own reference mirror, so neighbouring rows differ in full scale by the mirror's mismatch. Over the 20 seeds of run A, full scale against the pin's own current is:
 
-| corner | mean | sigma | lowest | highest | range in LSB |
-|---|---|---|---|---|---|
-| tt | -0.33 % | 0.36 % | -0.97 % | +0.61 % | 4.0 |
-| slow | -0.57 % | 0.41 % | -1.30 % | +0.50 % | 4.6 |
-| fast | -0.12 % | 0.30 % | -0.66 % | +0.66 % | 3.4 |
+{{MATCH}}
 
-The 0.39 % offset of 255/256 is part of the mean. Rows that must match more closely than about 1 % need a gain trim at the system level, which this IP does not provide.
+The 0.39 % offset of 255/256 is part of the mean. The reference that feeds each row adds its own mismatch: the benches' NMOS mirror of 4/10 um has a sigma of about 0.9 % by the kit's mismatch coefficients (arithmetic on its area and gm over I, not simulated), so a system that wants rows to match must feed them from a better-matched reference or trim them. This IP has no trim yet.
 
 ## Power
 
-Power at 1.2 V, 25 C and 25 MS/s, with alternating and random codes (run A):
-
-| supply or block | power |
-|---|---|
-| VDD: bias and unit array | 0.111 mW |
-| VDDD: drivers, test mux and the bench's stdcell buffers | 0.019 mW |
-| decoder, OpenSTA on its mapped netlist with the same codes | 0.036 mW |
-| total | 0.166 mW |
+{{POWER}}
 
 ## Decoder
 
-The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on the kit's sg13g2_stdcell library. Synthesis in the stock OpenROAD flow gives 530 cells (9,133 um2 of cells), which the flow places and routes in a 170 x 170 um block with its power ring. Its rank register is clocked through the kit's clock gate only while LOAD is high, so it costs no power in conversion.
+The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on the kit's sg13g2_stdcell library. Its rank register is clocked through the kit's clock gate only while LOAD is high, so it costs no power in conversion, and RST_N releases it through two flops on CLK.
 
-| figure | slow | fast | row |
-|---|---|---|---|
-| routing violations | 0 | | flow_routing |
-| worst setup slack, 5 % derate | 16.7 ns | 18.7 ns | flow_setup |
-| worst hold slack, 5 % derate | 0.33 ns | 0.13 ns | flow_hold |
-| outputs unknown after reset | 0 | | decoder_reset |
-| self-checking bench failures | 0 (21,547 checks) | | decoder_bench |
+{{DECODER}}
 
-The lines to the drivers are constrained to be settled at the falling CLK edge at the drivers and unchanged until the rising edge there, with the drivers' clock 0.02 to 0.14 ns behind the decoder's. The host's inputs have half a clock, and SDO and ORDER_OK are taken by the host on the next rising edge. The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect (run D).
+The lines to the drivers are constrained to be settled at the falling CLK edge at the drivers and unchanged until the rising edge there, with the drivers' clock 0.02 to 0.14 ns behind the decoder's; these figures come from kit buffers in front of both, not from the IP's own netlist, and are open with the drivers' register. The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect.
 
 ## Plots
 
 ![INL and DNL before and after selection](linearity_tt.png)
 
-INL and DNL of one part (seed 1 at tt, run A) in the reset order and in the order that the selection chose.
+INL and DNL of one part (seed 1 at tt) in the reset order and in the order that the selection chose, from the CI run of the first design (commit e0d56d7), before the reference and the slices changed.
 
 ![INL over the seeds at each corner](inl_seeds.png)
 
-INL of each of the 20 seeds at each corner (run A), in the reset order and after selection.
+INL of each of the 20 seeds at each corner in the reset order and after selection, from the same earlier run.
 
 ![full-scale step](settling_step.png)
 
-A full-scale step at tt from the model bench (run B), with the model's first-order step of the fitted time constant.
+A full-scale step at tt from the model bench of the earlier design, with the model's first-order step of the fitted time constant.
 
 ![model spectrum](model_spectrum.png)
 
-The model's spectrum for a 1 MHz full-scale sine of 16384 samples at tt, from `make model-records` (doc/model_records.md).
+The model's spectrum for a 1 MHz full-scale sine of 16384 samples at tt, from `make model-records` (doc/model_records.md) on the earlier design.
 
 ![idac_array layout](idac_array_layout.png)
 
-The unit array as drawn by layout/idac_array.tcl, 221 x 40 um.
+The unit array as drawn by layout/idac_array.tcl, 221 x 40 um, with the split section's edge rows holding dump branches only.

@@ -131,7 +131,7 @@ The stream holds the rank of every unit in 4 bits, unit 17 first and each rank M
 4. Set LOAD low before the 73rd rising edge.
 5. Check that ORDER_OK is high after the first rising edge that sees LOAD low.
 
-While LOAD is high every branch is steered to DUMP, so OUT carries no current, and ORDER_OK keeps its old value. When LOAD falls, the decoder checks that ranks 0 to 14 each appear exactly once in the last 72 bits, and sets ORDER_OK if they do. A load that is not a whole number of 72-bit frames fails the check. An order that fails is replaced by the reset order, so the output stays monotonic. The ramp bench (benches/ramp.sp) loads the stream of part_outliers.meas in this way, and the whole DAC then converts its ramp with that order. `make demo` does the same for one synthetic part with a short code sequence, and prints the units that each code switches on.
+While LOAD is high every branch is steered to DUMP, so OUT carries no current, and ORDER_OK keeps its old value. When LOAD falls, the decoder checks that ranks 0 to 14 each appear exactly once in the last 72 bits, and sets ORDER_OK if they do. A load that is not a whole number of 72-bit frames fails the check. An order that fails is replaced by the reset order, so the output stays monotonic. The ramp bench (benches/ramp.sp) loads the stream of part_outliers.meas in this way, and the whole DAC then converts its ramp with that order. `make demo` reads the branches of one simulated part at TEST (the whole DAC at tt with mismatch seed 1), runs this procedure on those readings, loads the stream into the same part and converts 12 codes, printing the units that each code switches on and OUT against what the readings predict.
 
 Where several rows are chained through SDO and SDI, LOAD stays high for 72 edges a row and the stream of the row farthest along the chain is sent first. Each row checks the 72 bits that stay in it.
 
@@ -160,7 +160,7 @@ When a load has failed the check, the register holds the reset order, and the re
 
 ## Power-up and reset
 
-Reset clears ORDER_OK and puts the reset order into the register, and the flops lose the order at power-down. The stored stream must therefore be loaded, read back and checked after every power-up and every reset, in production test and in the system. Test mode does not change the loaded order or ORDER_OK.
+RST_N low clears ORDER_OK and puts the reset order into the register at once, and the flops lose the order at power-down. The release passes through two flops on CLK, so the decoder takes its first input on the third rising edge after RST_N rises, and the load must start there or later. The stored stream must therefore be loaded, read back and checked after every power-up and every reset, in production test and in the system. Test mode does not change the loaded order or ORDER_OK.
 
 ## Bins
 
