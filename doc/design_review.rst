@@ -281,7 +281,7 @@ and what this project did with each. Entries marked *open* are on the pending li
        input stage is *open*: three were tried, and the kit's NMOS output resistance held each
        above 0.2 % across the supply (design notes).
      - Rows ``full_scale`` and ``startup`` with that reference; project row
-       ``supply_rejection`` (*open*, 7 to 9 %); two crossings with the reference's supply at its
+       ``supply_rejection`` (*open*, 2.7 to 4.6 %); two crossings with the reference's supply at its
        extremes.
    * - D2
      - The drivers' latch closes on the rising edge that launches the decoder's lines, a hold race

@@ -4,7 +4,7 @@ Each entry is a failure met while building the DAC: what failed, why, and what w
 
 ## Full scale follows VDD through the reference
 
-The bias takes the cascode gates from the IREF pin, where the reference cascode is diode-connected, so the pin sits about 0.82 V below VDD (0.27 V at slow) and follows it one for one. Every bench now feeds IREF from the same transistor reference, an NMOS mirror of 10/5 um fed a clean 4 uA (benches/fixture.sp), and the supply bench moves VDD and VDDD together from 1.08 to 1.32 V with the reference on its own supply. Full scale then moves 7.25 % at tt, 8.95 % at slow and 5.39 % at fast, all of it the reference's own current (`signoff sim signoff/idac.toml supply --corner C`), against 0.1 % for the project row. A cascoded sink does not fit in 0.27 V, so the fix has to come from the bias.
+The bias takes the cascode gates from the IREF pin, where the reference cascode is diode-connected, so the pin sits about 0.82 V below VDD (0.27 V at slow) and follows it one for one. Every bench now feeds IREF from the same transistor reference, an NMOS mirror fed a clean 4 uA (benches/fixture.sp), and the supply bench moves VDD and VDDD together from 1.08 to 1.32 V with the reference on its own supply. With a mirror of 10/5 um full scale moved 7.25 % at tt, 8.95 % at slow and 5.39 % at fast, all of it the reference's own current (`signoff sim signoff/idac.toml supply --corner C`), against 0.1 % for the project row. A mirror of 4/10 um, which the benches now use, brings the reference within 4 % of 4 uA at every corner and the shift to 3.64 %, 4.58 % and 2.68 % (the same bench on commit 7923604). A cascoded sink does not fit in 0.27 V, so the fix has to come from the bias.
 
 We tried three input stages of the bias's own, in a hand-written deck of the bias with one unit at a fixed drain of 0.6 V, fed by a cascoded PMOS mirror from its own supply at tt, slow and fast. In each the reference sources 4 uA into an NMOS diode at the pin, which then sits at 0.2 to 0.6 V whatever VDD does, and an NMOS mirror pulls the reference current out of the PMOS stack.
 
