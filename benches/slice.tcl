@@ -125,25 +125,33 @@ proc run {move} {
 
 spice "set num_threads=1"
 
+# Bisects the line's move time to 10 ps between an early time at which test fails and a late
+# time at which it holds, or the other way round with late_holds 0; returns the run nearest the
+# boundary on the side where test holds.
+proc bisect {early late test late_holds} {
+    set good [run [expr {$late_holds ? $late : $early}]]
+    if {![{*}$test $good]} { fail "the bisection's [expr {$late_holds ? {late} : {early}}] end fails" }
+    if {[{*}$test [run [expr {$late_holds ? $early : $late}]]]} {
+        fail "the bisection's [expr {$late_holds ? {early} : {late}}] end holds"
+    }
+    while {$late - $early > 10e-12} {
+        set middle [expr {($early + $late) / 2}]
+        set result [run $middle]
+        if {[{*}$test $result] == $late_holds} {
+            set late $middle
+        } else {
+            set early $middle
+        }
+        if {[{*}$test $result]} { set good $result }
+    }
+    return $good
+}
+
 # Hold: the line must not reach its switch before the falling edge at 45 ns, so the gate stays
 # low until then; the earliest move time that keeps it so, against 0.5 ns after the rising edge.
 proc held {result} { expr {[dict get $result before] < $::half} }
-set early 3e-9
-set late 44e-9
-if {[held [run $early]]} { fail "a line moving at 3 ns, before the first capture, is held" }
-set result [run $late]
-if {![held $result]} { fail "a line moving at 44 ns reaches its switch before the falling edge" }
+set result [bisect 3e-9 44e-9 held 1]
 set safe_line [dict get $result line]
-while {$late - $early > 10e-12} {
-    set middle [expr {($early + $late) / 2}]
-    set result [run $middle]
-    if {[held $result]} {
-        set late $middle
-        set safe_line [dict get $result line]
-    } else {
-        set early $middle
-    }
-}
 set rise [dict get $result rise]
 set hold [expr {$rise + 0.5e-9 - $safe_line}]
 set hold_time [expr {$safe_line - [dict get $result first]}]
@@ -151,24 +159,9 @@ set hold_time [expr {$safe_line - [dict get $result first]}]
 # Setup: the latest move time whose new value is taken at the falling edge, so the gate is high
 # 4 ns after it.
 proc taken {result} { expr {[dict get $result after] > $::half} }
-set early 30e-9
-set late 50e-9
-set result [run $early]
-if {![taken $result]} { fail "a line moving at 30 ns is not taken at 45 ns" }
-set taken_line [dict get $result line]
-if {[taken [run $late]]} { fail "a line moving at 50 ns is taken at 45 ns" }
-while {$late - $early > 10e-12} {
-    set middle [expr {($early + $late) / 2}]
-    set result [run $middle]
-    if {[taken $result]} {
-        set early $middle
-        set taken_line [dict get $result line]
-    } else {
-        set late $middle
-    }
-}
+set result [bisect 30e-9 50e-9 taken 0]
 set fall [dict get $result fall]
-set setup [expr {$fall - $taken_line}]
+set setup [expr {$fall - [dict get $result line]}]
 
 puts $spice quit
 catch {close $spice}
