@@ -25,51 +25,61 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-The transistor rows below are from the CI run of commit e0d56d7 (`.ci/run` on a fresh clone), whose benches and netlists have not changed since, and the model, decoder and flow rows from `signoff sim signoff/idac.toml BENCH` runs (the model bench over its 5 seeds at each corner on commit 8865879, the decoder bench on 6660fca, the flow on 7cc95e9). The source column says what was simulated. *Extracted* runs take idac_array from its extracted layout (signoff's run folders hold the extracted netlist) and the bias, drivers, test mux and stdcell buffers from their schematics; signoff's own table labels these rows "schematic" because not every block is drawn. *Model* rows come from the real-number model with its parameters from block runs of the extracted netlists at the same corner and seed. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+Every figure below is from the CI run of commit 824b99d (`.ci/run` on a fresh clone beside the shared folder, with an empty HOME), except where a record names its own run. The source column says which netlists were simulated: the drawn array runs from its extracted layout (signoff's run folders hold the extracted netlist), and the bias, the 22 slices (driver and test-mux channel) and the benches' kit buffers from their schematics, with the decoder's RTL co-simulated in the whole-DAC transients, so signoff's own table labels these rows "schematic". *Model* rows come from the real-number model with its parameters from block runs of the same netlists at the same corner and seed. IREF comes from the benches' transistor reference, an NMOS mirror fed a clean 4 uA from its own supply. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
 | row | specification | tt | slow | fast | seeds | source |
 |---|---|---|---|---|---|---|
-| INL after selection (inl) | at most 0.5 LSB | 0.196 | 0.225 | 0.193 | 20 | extracted |
-| DNL after selection (dnl) | at most 0.5 LSB | 0.158 | 0.187 | 0.183 | 20 | extracted |
-| full scale against 16 x IREF (full_scale) | within 4 % | -0.97 % | -1.30 % | +0.66 % | 20 | extracted |
-| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted |
-| settling, signoff/idac_array.toml (array alone extracted) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted |
-| unit at TEST against its step at mid-scale (test_match, test_match_corners) | at most 0.05 LSB | 0.0002 | 0.0016 | 0.0083 | 5 | extracted |
-| start-up, full scale 5 us after the supplies (startup) | within 4 % | -0.25 % | -0.48 % | -0.04 % | | extracted |
-| power at 25 MS/s (power) | at most 0.3 mW | 0.166 mW | | | | extracted, decoder from OpenSTA |
-| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | 0.022 | 0.025 | 0.042 | | extracted, decoder in d_cosim |
-| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0021 | 0.0057 | 0.0101 | 5 | model |
-| decoder self-checking bench, failures (decoder_bench) | 0 | 0 (21,547 checks) | | | | RTL and model in Icarus |
+| INL after selection (inl) | at most 0.5 LSB | 0.197 | 0.228 | 0.181 | 20 | extracted array |
+| DNL after selection (dnl) | at most 0.5 LSB | 0.180 | 0.215 | 0.188 | 20 | extracted array |
+| full scale against 16 x IREF (full_scale) | within 4 % | -0.59 to +0.86 % | -0.90 to +0.77 % | -0.33 to +0.90 % | 20 | extracted array |
+| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted array |
+| settling, signoff/idac_array.toml (the array's own configuration) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted array |
+| unit at TEST against its step at mid-scale (test_match) | at most 0.05 LSB | 0.0024 | 0.0002 | 0.0053 | 5 | extracted array |
+| start-up, full scale 5 us after the supplies (startup) | within 4 % | -0.26 % | -0.51 % | -0.04 % | | extracted array |
+| power at 25 MS/s (power) | at most 0.3 mW | 0.170 mW | | | | extracted array, decoder from OpenSTA |
+| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | 0.021 | 0.018 | 0.043 | | extracted array, decoder in d_cosim |
+| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0015 | 0.0039 | 0.0099 | 5 | model |
+| decoder self-checking bench, failures (decoder_bench) | 0 | 0 (23,411 checks) | | | | RTL and model in Icarus |
 | decoder outputs unknown after reset (decoder_reset) | 0 | 0 | | | | RTL in Icarus |
 | decoder routing violations (flow_routing) | 0 | 0 | | | | routed decoder |
-| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | 16.74 ns (fast 18.69 ns) | | | | routed decoder |
-| decoder hold slack, worst of slow and fast, 5 % derate (flow_hold) | at least 0 | 0.133 ns (slow 0.332 ns) | | | | routed decoder |
-| smallest saturation margin (project row saturation_margin) | at least 50 mV | 97 mV | 99 mV | 69 mV | | extracted |
-| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | 3.29 ns | | | extracted, model bench |
-| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | 1.98 x | | | 20 | extracted |
-| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | 65.6 dBc | 65.6 dBc | 65.5 dBc | 5 | model |
+| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | 16.90 ns (fast 18.73 ns) | | | | routed decoder |
+| decoder hold slack, worst of slow and fast, 5 % derate (flow_hold) | at least 0 | 0.100 ns (slow 0.300 ns) | | | | routed decoder |
+| reset recovery slack (project row flow_recovery) | at least 0 | 37.97 ns (fast 39.19 ns) | | | | routed decoder |
+| reset removal slack (project row flow_removal) | at least 0 | 0.153 ns (slow 0.433 ns) | | | | routed decoder |
+| smallest saturation margin (project row saturation_margin) | at least 50 mV | 98 mV | 110 mV | 74 mV | | extracted array |
+| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | 3.29 ns | | | extracted array, model bench |
+| model against the transistors over a full-scale step, settled window (project row model_step) | at most 0.15 LSB | 0.022 | 0.035 | 0.101 | | model and extracted array |
+| a line's hold at the slice (project row slice_hold) | at least 10 ns | 0.52 ns | 0.55 ns | 0.52 ns | | slice schematic, open |
+| a line's setup at the slice (project row slice_setup) | at least 0 ns | 5.64 ns | 5.49 ns | 5.71 ns | | slice schematic |
+| full-scale change from VDD 1.08 to 1.32 V (project row supply_rejection) | at most 0.1 % | 3.64 % | 4.58 % | 2.68 % | | extracted array, open |
+| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | 1.76 x | 1.57 x | 1.51 x | 20 | extracted array |
+| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | 65.5 dBc | 65.5 dBc | 65.4 dBc | 5 | model |
 
-Power divides into the bias and array on VDD (0.111 mW), the drivers, mux and the bench's stdcell buffers on VDDD (0.019 mW) and the decoder from OpenSTA (0.036 mW). The drawn array (signoff/idac_array.toml) passes DRC with no error and LVS with 68 devices and 27 ports matched, and its planted layout fault (a second source half left off its channel track) fails LVS. Each planted fault fails its row: tgmux_dump_gate_tied and dmp_lines_swapped fail test_match, stream_bit_order stops its ramp and leaves function_tt unmeasured, unit_switch_width (a unit switch pair ten times too wide) raises the model's time constant past time_constant, and repeated_rank_accepted (the order check ignores a repeated rank) fails decoder_bench.
+The whole DAC's configuration ends SIGNOFF OPEN: every row passes but supply_rejection and slice_hold, which are on the pending list with their figures, and the stretch row inl_improvement is unmet (median 1.76 x at tt over 20 seeds, 0.96 to 4.38 x per seed). The array's configuration ends SIGNOFF PASS: DRC with no error, LVS with 68 devices and 27 ports matched, and settling on the extracted array. Power divides into the bias and array on VDD (0.111 mW), the slices and the bench's stdcell buffers on VDDD (0.019 mW) and the decoder from OpenSTA (0.040 mW).
 
-The stretch row for INL improvement is unmet: selection roughly halves the INL but does not divide it by 3 (median 1.98 x over the 20 seeds at tt; doc/synthetic_selection.md gives 1.9 x on 1,000 synthetic parts at the earlier unit sigma, and doc/model_records.md gives 1.78 x over 200 seeds). The rows still open, each with its reason, are listed in signoff/pending, which CI prints.
+Each planted fault fails its row in that run: tgmux_dump_gate_tied fails test_match (6.6 LSB) and test_select_swapped, two slices taking each other's test-select line, fails it too (0.24 LSB); stream_bit_order stops its ramp and leaves function_tt unmeasured; unit_switch_width, a unit switch pair ten times too wide, raises the model's time constant to 4.93 ns against time_constant's 3.5 ns; repeated_rank_accepted fails decoder_bench with 84 failures; and second_halves_open, a second source half left off its channel track, fails the array's LVS.
 
-doc/datasheet.md gives the electrical table, the timing, the row-to-row matching of full scale, the power by supply and the plots. doc/tester_procedure.md is the production-test procedure.
+The rows still open, each with its reason and figure, are listed in signoff/pending, which CI prints: the supply row and the bias input stage that it needs, the slice hold row and the falling-edge register that it needs, their two planted faults, and the drawn slice with its configuration.
 
-Records made outside CI, each by its own make target on the same netlists as the CI run:
+doc/datasheet.md gives the electrical table, the timing and the sampling window, the digital timing, power-up and reset, the rank register, the reference input, row-to-row matching and power. doc/tester_procedure.md is the production-test procedure with its bins.
 
-| record | make target | contents |
+Records made outside CI, each by its own make target or command:
+
+| record | how | contents |
 |---|---|---|
 | doc/bias_margins.md | `make margins` | saturation margin of every bias, unit, cascode and switch device at tt, slow and fast |
-| doc/mismatch.md | `make mismatch` | unit, binary, split-branch and reference sigmas over 20 seeds at tt and slow |
-| doc/crossings.md | `make crossings` | each block's shortest bench at the nine crossings of benches/crossings.toml (slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V with high passives, passives against transistors, VDD and VDDD apart), no misses |
+| doc/mismatch.md | `make mismatch` | unit, binary, split-branch and reference sigmas over 20 seeds at tt and slow (made on the earlier design) |
+| doc/crossings.md | `make crossings` | each block's shortest bench at the eleven crossings of benches/crossings.toml (slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V with high passives, passives against transistors, VDD and VDDD apart, the reference's own supply at its extremes), no misses |
 | doc/synthetic_selection.md | `make synthetic` | the selection on 1,000 synthetic parts |
-| doc/model_records.md | `make model-records` | the model's full-length spectra at tt, slow and fast, and its INL, DNL and SFDR over 200 seeds at tt |
-| the datasheet's plots (doc/*.png) | `make plots` after a whole `signoff run` and `make model-records` | INL and DNL of one seed, INL over the seeds, the full-scale step, the model's spectrum |
-| the datasheet's glitch row | `signoff sim signoff/idac.toml glitch --corner tt` | the major carry's glitch, 127 to 128 and back |
+| doc/tester_procedure.md, INL and DNL limits | `make guard-band` | the guard bands of the tester's INL and DNL bins, from 2,000 synthetic parts with the reading error |
+| doc/model_records.md | `make model-records` | the model's full-length spectra and its INL, DNL and SFDR over 200 seeds at tt (made on the earlier design) |
+| the datasheet's plots (doc/*.png) | `make plots` after a whole `signoff run` and `make model-records` | INL and DNL of one seed, INL over the seeds, the full-scale step, the model's spectrum (made on the earlier design) |
+| the datasheet's glitch rows | `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` | the major carry's excess over the first-order step, 127 to 128 and back |
+| the datasheet's power over the corners | `signoff sim signoff/idac.toml power --corner slow,fast` | power by supply at the slow and fast corners |
 
 ## The model
 
-model/idac_model.sv is the whole DAC in real numbers around the decoder's own RTL: 22 branch currents, each branch's output conductance, the load's resistance and a first-order step of time constant tau that starts a fixed delay after the drivers' latches open. The model bench (benches/model.tcl) reads every parameter from block runs in one ngspice session at the corner and seed: the branch currents from the TEST readings at the corner less the none reading, the conductances from the selected order swept at OUT and at OUT raised by 80 mV, tau and the delay from a full-scale step up and back into the row load. In the same session it sweeps the selected order, and it prints the largest difference between the model's INL and the transistors' over the 256 codes, and the model's SFDR and SNDR for a 1 MHz sine of 1,024 samples. `make model-test` runs the model's known-answer tests, and `make model-records` runs full-length spectra and the INL over 200 seeds (doc/model_records.md).
+model/idac_model.sv is the whole DAC in real numbers around the decoder's own RTL: 22 branch currents, each branch's output conductance, the load's resistance and a first-order step of time constant tau that starts a fixed delay after the drivers' latches open. The model bench (benches/model.tcl) reads every parameter from block runs in one ngspice session at the corner and seed: the branch currents from the TEST readings at the corner less the none reading, the conductances from the selected order swept at OUT and at OUT raised by 80 mV, tau and the delay from a full-scale step up and back into the row load. In the same session it sweeps the selected order. The model samples its ramp 22.5 ns after the falling edge that starts each step, where OUT is settled at the worst crossing, and traces its own full-scale step every 0.1 ns against the transistors'. The bench prints the largest difference between the model's INL and the transistors' over the 256 codes, the largest difference between the two steps inside the settled window and over the whole step, and the model's SFDR and SNDR for a 1 MHz sine of 1,024 samples. `make model-test` runs the model's known-answer tests, and `make model-records` runs full-length spectra and the INL over 200 seeds (doc/model_records.md).
 
 ## Running it
 
@@ -77,7 +87,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds everything, runs the tester procedure (doc/tester_procedure.md) on one synthetic part and prints the chosen order with its INL and DNL before and after selection, then simulates the whole DAC at tt through reset, the serial load of that order and 12 codes, printing OUT and the units switched on at each code. It took 4 min 22 s on one core from a clean build (259 CPU seconds, `/usr/bin/time make demo` after `make clean`) |
+| `make demo` | builds everything, simulates the whole DAC at tt with mismatch seed 1 in test mode and writes its TEST readings, runs the tester procedure (doc/tester_procedure.md) on them and prints the bin, the chosen order and its INL and DNL before and after selection, then simulates the same part through reset, the serial load of that order and 12 codes, printing OUT, what the readings predict and the error in LSB at each code, and ends with one line that says whether the part passed and the DAC converted. It prints the elapsed time while ngspice runs. It took 5 min 45 s of wall time on two cores (10 min 46 s of CPU) on commit fd4eb76, where the drivers still held the falling-edge register; the run counts two seeds because signoff sim takes at least two samples, and only seed 1 is read |
 | `make ramp` | builds everything and converts the full code ramp with the whole DAC at tt (decoder co-simulated), about 21 CPU minutes |
 | `make test` | builds everything from source, runs the tester and model tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` beside it, and prints the array's log after the whole DAC's |
 | `bash .ci/run` | installs what is missing and calls `make test` |
@@ -86,14 +96,14 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost (R4 and T1 of the design review): one linearity run takes 71 s at tt and 107 s at slow on the extracted array (`signoff sim signoff/idac.toml linearity --corner C --samples 0 -j 1`), against 190 s before the DC benches dropped their line buffers and moved the test-select lines in quarter steps. One ramp run takes 1,242 CPU seconds (21 minutes) at tt on the extracted array (`signoff sim signoff/idac.toml ramp --corner tt -j 1`), against 33 CPU minutes on the schematic before xtrtol=7 and reltol=1e-3. The ramp stops at the first unit out of the state that its loaded rank gives, so the planted stream fault's ramp ends at code 15 after 369 CPU seconds; a ramp that converts runs to the end (1,174 CPU seconds in the same comparison). One model bench run takes about 2.5 CPU minutes at tt and fast and 4 to 5 at slow, where the DC points at -40 C need more gmin stepping (`signoff sim signoff/idac.toml model --corner C`), the decoder's flow 4 min 40 s on two cores and the decoder's bench 6 s. The whole CI run of commit 65e740e took 33 minutes on 8 cores; the model bench, the flow and the decoder's bench add about 70 CPU minutes to it (the figures above), most of it in the 15 model runs.
+CPU cost: the CI run of commit 824b99d took 35 min 54 s on 8 cores from a fresh clone (`/usr/bin/time -v bash .ci/run`, rc 0), 1,341 s of it in the whole DAC's rows and 806 s in its faults, with the array's configuration beside it. That is within the 45 minutes CI allows the project and 6 minutes over its 30-minute aim. Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15. The new benches are short: the supply deck took 35 CPU seconds at tt and the slice bench 17 to 20 s a corner (`signoff sim signoff/idac.toml BENCH --corner C`), and the model bench's step trace adds one short Icarus run.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: idac_bias, idac_unit, idac_split, idac_driver, idac_tgmux |
-| spice/ | idac_array and idac_core, and the decoder's co-simulation wrapper |
+| spice/ | idac_array, idac_slice and idac_core, and the decoder's co-simulation wrapper |
 | rtl/ | the selection decoder in SystemVerilog, its synthesis and power script |
 | model/ | the real-number model, its run harness, its measurements, the records script |
 | flow/ | the decoder's OpenROAD flow: configuration, constraints and run script |

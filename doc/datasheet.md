@@ -56,13 +56,42 @@ The figures below hold at 25 MHz and a 50 % duty cycle, which is what every benc
 
 ## Electrical characteristics
 
-The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias, slices and decoder from their schematics, *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
+The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias and slices from their schematics (the decoder as RTL where it runs), *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
 
-{{TABLE}}
+| parameter | specification | tt | slow | fast | source | run |
+|---|---|---|---|---|---|---|
+| resolution | | 8 | | | | |
+| full scale, nominal | 63.75 uA | | | | | |
+| IREF from the benches' reference, median of 20 seeds | 4 uA | 4.01 uA | 3.85 uA | 4.13 uA | extracted | A |
+| INL after selection, worst of 20 seeds | 0.5 LSB max | 0.197 | 0.228 | 0.181 | extracted | A |
+| INL after selection, median of 20 seeds | | 0.099 | 0.121 | 0.113 | extracted | A |
+| DNL after selection, worst of 20 seeds | 0.5 LSB max | 0.180 | 0.215 | 0.188 | extracted | A |
+| INL in the reset order, median of 20 seeds | | 0.201 | 0.232 | 0.171 | extracted | A |
+| INL improvement from selection, median | 3 x min (stretch, unmet) | 1.76 | 1.57 | 1.51 | extracted | A |
+| full scale against 16 x IREF, every seed | within 4 % | -0.59 to +0.86 % | -0.90 to +0.77 % | -0.33 to +0.90 % | extracted | A |
+| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row, open) | 3.64 % | 4.58 % | 2.68 % | extracted | A |
+| settling to 0.5 LSB, full-scale step, from the falling CLK edge | 25 ns max | 18.2 ns | 21.6 ns | 15.3 ns | extracted | A |
+| unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0024 | 0.0002 | 0.0053 | extracted | A |
+| TEST reading with no branch selected, median of 5 seeds | | 0.04 nA | 0.004 nA | 7.0 nA | extracted | A |
+| full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.26 % | -0.51 % | -0.04 % | extracted | A |
+| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 98 mV | 110 mV | 74 mV | extracted | A |
+| INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.021 | 0.018 | 0.043 | extracted | A |
+| power at 25 MS/s | 0.3 mW max | 0.170 mW | 0.151 mW | 0.196 mW | extracted and OpenSTA | A, D |
+| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0039 LSB | 0.0099 LSB | model | A |
+| model OUT against the transistors' in the settled window, full-scale step | 0.15 LSB max (project row) | 0.022 LSB | 0.035 LSB | 0.101 LSB | model | A |
+| SFDR, 1 MHz full-scale sine at 25 MS/s, 1,024 samples, worst of 5 seeds | 50 dBc min (stretch) | 65.5 dBc | 65.5 dBc | 65.4 dBc | model | A |
+| SFDR, same sine, 16384 samples, nominal devices | | 68.8 dBc | 68.8 dBc | 68.9 dBc | model | B |
+| SNDR, 16384 samples | | 50.0 dB | 50.0 dB | 50.0 dB | model | B |
+| OUT time constant into the row load, the larger of rising and falling | 3.5 ns max (project row, at slow) | 2.75 ns | 3.29 ns | 2.28 ns | extracted | A |
+| smallest unit output resistance, from the model's conductances | | 8,190 MOhm | 5,510 MOhm | 1,950 MOhm | extracted | A |
 
 Runs:
 
-{{RUNS}}
+- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 824b99d, which printed SIGNOFF OPEN for the whole DAC (the two open rows) and SIGNOFF PASS for the array.
+- B: `make model-records` on commit 00a4cac, on the first design, which ran the model bench at each corner with nominal devices and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md). It was not made again after the reference and the model's sampling instant changed.
+- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 4b24a44, whose circuits and benches are those of run A.
+- D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 4b24a44; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
+- E: `signoff sim signoff/idac.toml bias --corner tt,slow,fast` (the IREF pin's voltage) and `make crossings` (doc/crossings.md) on commit 4b24a44.
 
 The model's spectrum is set by the 8-bit quantization, because the same 16384 codes taken as ideal levels give 68.8 dBc and 50.0 dB (`::idac::spectrum` on the codes themselves, run B). Over 200 seeds at tt, the model gave a median INL after selection of 0.110 LSB and a worst of 0.224 LSB, and the 1,024-sample SFDR that CI measures stayed above 63.6 dBc for every seed (doc/model_records.md, made on the first driver and bias before the reference and the model's sampling instant changed).
 
@@ -73,12 +102,12 @@ The decoder registers CODE on the rising CLK edge, and its lines settle during t
 | event, from the rising edge that takes code k | tt | slow | fast | worst crossing |
 |---|---|---|---|---|
 | OUT starts toward code k (falling edge) | 20 ns | 20 ns | 20 ns | 20 ns |
-| OUT within 0.5 LSB of code k, full-scale step | {{T_TT}} | {{T_SLOW}} | {{T_FAST}} | {{T_CROSS}} |
+| OUT within 0.5 LSB of code k, full-scale step | 38.2 ns | 41.6 ns | 35.3 ns | 42.1 ns |
 | OUT leaves code k (next falling edge) | 60 ns | 60 ns | 60 ns | 60 ns |
 
-The worst case inside the specified ranges is {{CROSS_NAME}} (doc/crossings.md), where OUT settles {{CROSS_SETTLE}} after the falling edge. OUT therefore holds code k, settled, from {{WINDOW_START}} after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 22.5 ns after the falling edge, the start of that window rounded up.
+The worst case inside the specified ranges is ss at 125 C and 1.08 V with the passives at their high corner (doc/crossings.md), where OUT settles 22.13 ns after the falling edge. OUT therefore holds code k, settled, from 2.2 ns after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 22.5 ns after the falling edge, the start of that window rounded up.
 
-The model's OUT follows the transistors' within {{STEP_WINDOW}} inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge the two differ by up to {{STEP_WHOLE}}, most of it in the first nanoseconds, where the transistors' switching kick and their step's start differ from the model's first-order step.
+The model's OUT follows the transistors' within 0.022, 0.035 and 0.101 LSB at tt, slow and fast inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge they differ by up to 50, 39 and 62 LSB. That difference lies before the settled window, where the model's first-order step leaves out the transistors' switching kick and the shape of their step's start; the bench prints its size, not where it falls.
 
 The major carry, 127 to 128 and back, leaves this much on OUT beyond the first-order step of the time constant fitted on a 0 to 127 step in the same run (glitch bench, run C):
 
@@ -97,12 +126,12 @@ The host's inputs are constrained in the decoder's flow at 20 ns after the risin
 | parameter | min | max | unit | note |
 |---|---|---|---|---|
 | CLK period | 40 | | ns | 25 MHz; duty cycle 50 % |
-| setup of CODE, TEST_EN, LOAD, SDI to the rising CLK edge | 20 | | ns | constrained; the flow's setup slack is {{SETUP_SLACK}} on top |
-| hold of CODE, TEST_EN, LOAD, SDI after the rising CLK edge | 0 | | ns | hold slack {{HOLD_SLACK}} |
+| setup of CODE, TEST_EN, LOAD, SDI to the rising CLK edge | 20 | | ns | constrained; the flow's setup slack is 16.9 ns on top |
+| hold of CODE, TEST_EN, LOAD, SDI after the rising CLK edge | 0 | | ns | hold slack 0.10 ns |
 | SDO and ORDER_OK valid after the rising CLK edge | | 20 | ns | |
 | SDO and ORDER_OK held after the rising CLK edge | 0 | | ns | |
 | RST_N low pulse | 1 | | CLK period | asserted asynchronously |
-| first rising edge that takes inputs after RST_N rises | 3rd | | | recovery slack {{RECOVERY}}, removal {{REMOVAL}} |
+| first rising edge that takes inputs after RST_N rises | 3rd | | | recovery slack 38.0 ns, removal 0.15 ns |
 
 ## Power-up and reset
 
@@ -140,33 +169,56 @@ IREF is a current drawn out of the pin. The pin is the reference cascode's diode
 
 | | tt | slow | fast |
 |---|---|---|---|
-| IREF pin at the corner's VDD (bias bench, run D) | {{PIN_TT}} | {{PIN_SLOW}} | {{PIN_FAST}} |
+| IREF pin at the corner's VDD (bias bench, run E) | 0.459 V | 0.276 V | 0.676 V |
 
-The reference must therefore sink 4 uA with its output between 0.25 V and 0.70 V over the ranges, and follow a 0.24 V change of VDD with its current unchanged to the accuracy that full scale needs. With the benches' NMOS mirror, full scale moves by {{SUPPLY}} as VDD and VDDD go from 1.08 to 1.32 V (project row supply_rejection, open), all of it the reference's own current. A full-scale shift of 0.1 % across that range needs an output resistance of about 600 MOhm at the pin, which a sink in the kit's devices cannot give in 0.25 V; the bias's own input stage that would take the pin off VDD is not in the design yet (doc/design_notes.md).
+The reference must therefore sink 4 uA with its output between 0.25 V and 0.70 V over the ranges, and follow a 0.24 V change of VDD with its current unchanged to the accuracy that full scale needs. With the benches' NMOS mirror, full scale moves by 3.64, 4.58 and 2.68 % at tt, slow and fast (run A) as VDD and VDDD go from 1.08 to 1.32 V (project row supply_rejection, open), all of it the reference's own current. A full-scale shift of 0.1 % across that range needs an output resistance of about 600 MOhm at the pin, which a sink in the kit's devices cannot give in 0.25 V; the bias's own input stage that would take the pin off VDD is not in the design yet (doc/design_notes.md).
 
 ## DUMP, TEST and OUT
 
 DUMP takes every branch that the code does not switch to OUT, 88 uA less OUT's current at nominal currents: 88 uA at code 0, 56.0 uA at code 128 and 24.25 uA at code 255 (the three parked units and the split section's 49 dump branches are always there). In test mode DUMP takes every branch but the selected one. TEST carries the selected branch, at most 4 uA, and the none reading, under 10 nA at 125 C.
 
-A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least {{ROUT}} at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.2 nA, 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
+A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least 1,950 MOhm at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.2 nA, 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
 
 ## Row-to-row matching
 
 Each row has its own DAC and its own reference mirror, so neighbouring rows differ in full scale by the mirror's mismatch. Over the 20 seeds of run A, full scale against the pin's own current is:
 
-{{MATCH}}
+| corner | mean | sigma | lowest | highest | range in LSB |
+|---|---|---|---|---|---|
+| tt | -0.15 % | 0.33 % | -0.59 % | +0.86 % | 3.7 |
+| slow | -0.40 % | 0.38 % | -0.90 % | +0.77 % | 4.3 |
+| fast | +0.04 % | 0.28 % | -0.33 % | +0.90 % | 3.1 |
 
 The 0.39 % offset of 255/256 is part of the mean. The reference that feeds each row adds its own mismatch: the benches' NMOS mirror of 4/10 um has a sigma of about 0.9 % by the kit's mismatch coefficients (arithmetic on its area and gm over I, not simulated), so a system that wants rows to match must feed them from a better-matched reference or trim them. This IP has no trim yet.
 
 ## Power
 
-{{POWER}}
+Power at 25 MS/s with alternating and random codes, by supply (runs A and D):
+
+| supply or block | tt | slow | fast |
+|---|---|---|---|
+| VDD: bias and unit array | 0.111 mW | 0.096 mW | 0.126 mW |
+| VDDD: slices and the bench's stdcell buffers | 0.019 mW | 0.015 mW | 0.030 mW |
+| decoder, OpenSTA on its mapped netlist with the same codes | 0.040 mW | 0.040 mW | 0.040 mW |
+| total | 0.170 mW | 0.151 mW | 0.196 mW |
+
+The largest over the corners is 0.196 mW at fast, against the specification's 0.3 mW at typical.
 
 ## Decoder
 
 The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on the kit's sg13g2_stdcell library. Its rank register is clocked through the kit's clock gate only while LOAD is high, so it costs no power in conversion, and RST_N releases it through two flops on CLK.
 
-{{DECODER}}
+| figure | slow | fast | row |
+|---|---|---|---|
+| routing violations | 0 | | flow_routing |
+| worst setup slack, 5 % derate | 16.90 ns | 18.73 ns | flow_setup |
+| worst hold slack, 5 % derate | 0.300 ns | 0.100 ns | flow_hold |
+| recovery slack of the synchronised reset | 37.97 ns | 39.19 ns | flow_recovery |
+| removal slack of the synchronised reset | 0.433 ns | 0.153 ns | flow_removal |
+| outputs unknown after reset | 0 | | decoder_reset |
+| self-checking bench failures | 0 (23,411 checks) | | decoder_bench |
+
+All of these are from run A.
 
 The lines to the drivers are constrained to be settled at the falling CLK edge at the drivers and unchanged until the rising edge there, with the drivers' clock 0.02 to 0.14 ns behind the decoder's; these figures come from kit buffers in front of both, not from the IP's own netlist, and are open with the drivers' register. The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect.
 
