@@ -135,7 +135,7 @@ The host's inputs are constrained in the decoder's flow at 20 ns after the risin
 
 ## Power-up and reset
 
-VDD and VDDD may ramp together or in either order. IREF must flow from the reference by the time both supplies are up; with IREF flowing, full scale is within the specification 5 us after both supplies ramp from 0 V in 1 us (row startup). RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
+The startup bench ramps VDD and VDDD together from 0 V in 1 us with IREF already flowing, and full scale is then within the specification 5 us later at every corner (row startup); other supply orders were not simulated, so the supplies should come up together and IREF should flow by the time they are up. RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
 
 The rank register is made of flops and loses the order at every power-down and reset. The host keeps each row's 72-bit stream, which the tester wrote at production test, and after every power-up or reset it:
 
