@@ -96,7 +96,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost: the CI run of commit 824b99d took 35 min 54 s on 8 cores from a fresh clone (`/usr/bin/time -v bash .ci/run`, rc 0), 1,341 s of it in the whole DAC's rows and 806 s in its faults, with the array's configuration beside it. That is within the 45 minutes CI allows the project and 6 minutes over its 30-minute aim. Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15. The new benches are short: the supply deck took 35 CPU seconds at tt and the slice bench 17 to 20 s a corner (`signoff sim signoff/idac.toml BENCH --corner C`), and the model bench's step trace adds one short Icarus run.
+CPU cost: the CI run of commit 824b99d took 35 min 54 s on 8 cores from a fresh clone (`/usr/bin/time -v bash .ci/run`, rc 0), 1,341 s of it in the whole DAC's rows and 806 s in its faults, with the array's configuration beside it. A second CI run, of commit 91712fc with nothing else on the machine, took 28 min 23 s (rc 0), and every one of its 280 row figures equals the first run's. Both are within the 45 minutes that the project allows CI, and the second is inside the 30-minute aim. Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15. The new benches are short: the supply deck took 35 CPU seconds at tt and the slice bench 17 to 20 s a corner (`signoff sim signoff/idac.toml BENCH --corner C`), and the model bench's step trace adds one short Icarus run.
 
 ## Layout of the repository
 
