@@ -55,19 +55,12 @@ set period [dict get $plan period]
 set sample_delay [dict get $plan sample_delay]
 set codes_first [dict get $plan codes_first]
 
-# expected OUT from the part's own readings, none reading subtracted
+# expected OUT from the part's own readings, none reading subtracted, in the loaded order
 if {[catch {::idac::read_measurement [dict get $plan readings]} part]} { fail $part }
-set branch_currents [concat [dict get $part units] [dict get $part bits]]
-proc expected {code} {
-    set sum 0.0
-    for {set branch 0} {$branch < 22} {incr branch} {
-        if {[::idac::switched $::ranks $code $branch]} {
-            set sum [expr {$sum + [lindex $::branch_currents $branch]}]
-        }
-    }
-    return $sum
+if {[catch {::idac::transfer [dict get $part units] $ranks [dict get $part bits]} predicted]} {
+    fail $predicted
 }
-set lsb [expr {[expected 255] / 255.0}]
+set lsb [expr {[lindex $predicted 255] / 255.0}]
 
 # units in their loaded switching order
 proc unit_text {units} {
@@ -112,12 +105,13 @@ foreach code [dict get $plan codes] {
         }
     }
     set out [sample $time $out_column]
-    set error [expr {($out - [expected $code]) / $lsb}]
+    set expected_out [lindex $predicted $code]
+    set error [expr {($out - $expected_out) / $lsb}]
     set worst [expr {max($worst, abs($error))}]
     set expected_bits [format %04b [expr {$code & 15}]]
     set mark [expr {$gate_units eq $rank_units && $bits eq $expected_bits ? "" : "   differs"}]
     puts [format "%5d %9.4f %9.4f %8.3f  %-4s  %s / %s%s" $code [expr {1e6 * $out}] \
-        [expr {1e6 * [expected $code]}] $error $bits [unit_text $gate_units] [unit_text $rank_units] $mark]
+        [expr {1e6 * $expected_out}] $error $bits [unit_text $gate_units] [unit_text $rank_units] $mark]
     incr cycle
 }
 puts ""

@@ -147,7 +147,6 @@ close $handle
 set handle [open [file join $dir model.ranks] w]
 puts $handle $selected
 close $handle
-# The code is taken on the rising edge and its step starts on the falling edge half a clock later.
 proc run_model {name args} {
     global model parameters dir
     if {[catch {exec vvp -n $model +model_parameters=$parameters +stream=[file join $dir model.stream] \
@@ -156,6 +155,7 @@ proc run_model {name args} {
         fail "the model run failed: $message; see $name.log"
     }
 }
+# The code is taken on the rising edge and its step starts on the falling edge half a clock later.
 run_model model +sample_ns=[expr {20 + $settled_ns}]
 set samples {}
 set handle [open [file join $dir model.samples]]

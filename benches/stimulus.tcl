@@ -126,7 +126,7 @@ if {[catch {::idac::select [::idac::read_measurement $input]} choice]} {
 set ranks [dict get $choice ranks]
 set stream [::idac::stream $ranks]
 
-# The demo skips test mode, which the ramp covers, and its codes cross the 127/128 carry.
+# The demo's codes skip test mode, which its readings run covers, and cross the 127/128 carry.
 if {$mode eq "demo"} {
     set codes {0 15 16 17 47 48 100 127 128 129 200 255}
     set load_first $ready
