@@ -48,27 +48,27 @@ BSD SD 0 V = v(xdut.xarray.xsplit_ds)
 
 * source device halves: gate VBP, source VDD
 XRS 0 xdut.vbp VDD VDD sg13_lv_pmos w=4.2u l=3.36u ng=1
-* unit cascodes: gate at the IREF pin, source at the unit's S node
-XRC0 0 IREF SU0 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC1 0 IREF SU1 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC2 0 IREF SU2 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC3 0 IREF SU3 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC4 0 IREF SU4 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC5 0 IREF SU5 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC6 0 IREF SU6 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC7 0 IREF SU7 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC8 0 IREF SU8 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC9 0 IREF SU9 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC10 0 IREF SU10 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC11 0 IREF SU11 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC12 0 IREF SU12 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC13 0 IREF SU13 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC14 0 IREF SU14 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC15 0 IREF SU15 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC16 0 IREF SU16 VDD sg13_lv_pmos w=10u l=0.4u ng=2
-XRC17 0 IREF SU17 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+* unit cascodes: gate at VBC, source at the unit's S node
+XRC0 0 xdut.vbc SU0 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC1 0 xdut.vbc SU1 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC2 0 xdut.vbc SU2 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC3 0 xdut.vbc SU3 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC4 0 xdut.vbc SU4 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC5 0 xdut.vbc SU5 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC6 0 xdut.vbc SU6 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC7 0 xdut.vbc SU7 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC8 0 xdut.vbc SU8 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC9 0 xdut.vbc SU9 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC10 0 xdut.vbc SU10 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC11 0 xdut.vbc SU11 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC12 0 xdut.vbc SU12 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC13 0 xdut.vbc SU13 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC14 0 xdut.vbc SU14 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC15 0 xdut.vbc SU15 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC16 0 xdut.vbc SU16 VDD sg13_lv_pmos w=10u l=0.4u ng=2
+XRC17 0 xdut.vbc SU17 VDD sg13_lv_pmos w=10u l=0.4u ng=2
 * split cascode and the dump holder
-XRSC 0 IREF SS VDD sg13_lv_pmos w=6u l=5u ng=1
+XRSC 0 xdut.vbc SS VDD sg13_lv_pmos w=6u l=5u ng=1
 XRLD DUMP 0 SD VDD sg13_lv_pmos w=64u l=0.3u ng=16
 
 .control
@@ -94,14 +94,23 @@ end
 echo "switches_wrong = $&wrong"
 
 let iref_pin = v(iref)[12]
+let vbc = v(xdut.vbc)[12]
 let vbp = v(xdut.vbp)[12]
 echo "iref_pin_v = $&iref_pin"
+echo "vbc_v = $&vbc"
 echo "vbp_v = $&vbp"
 let worst = 1
 
 * bias; MB1 is the upper half of a series pair and runs in triode by design
-foreach device xmr xmrc xmb2
+foreach device xmr xmrc xmb2 xmgc xmt xmpa xmpb
   let m = abs(@n.xdut.xbias.{$device}.nsg13_lv_pmos[vds]) - @n.xdut.xbias.{$device}.nsg13_lv_pmos[vdss]
+  echo "margin_bias_{$device}_v = $&m"
+  if m lt worst
+    let worst = m
+  end
+end
+foreach device xmcg xmn2
+  let m = @n.xdut.xbias.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xbias.{$device}.nsg13_lv_nmos[vdss]
   echo "margin_bias_{$device}_v = $&m"
   if m lt worst
     let worst = m

@@ -1,11 +1,12 @@
 * bench fixture: supplies, reference, holds and the row load
 
-* The accelerator's row reference: an NMOS mirror of 4/10 um that sinks IREF from the pin, fed a
-* clean 4 uA from its own supply.
+* The accelerator's row reference: an NMOS mirror of 30/20 um that sinks IREF from the pin, fed a
+* clean 4 uA from its own supply. It runs in weak inversion, so it stays saturated down to the
+* pin's 0.13 V at slow.
 .subckt idac_reference IREF VREF VSS
 IIN VREF GR 4u
-XN1 GR GR VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-XN2 IREF GR VSS VSS sg13_lv_nmos w=4u l=10u ng=1
+XN1 GR GR VSS VSS sg13_lv_nmos w=30u l=20u ng=1
+XN2 IREF GR VSS VSS sg13_lv_nmos w=30u l=20u ng=1
 .ends
 
 * The reference's own supply is the corner's VDD unless a crossing sets vref; sign-off writes a

@@ -83,11 +83,15 @@ if {$what eq "margins"} {
     }
     # label, figures (glob), lowest of them
     set rows {
-        {{IREF pin (cascode gates), V} iref_pin_v}
+        {{IREF pin, V} iref_pin_v}
+        {{VBC (cascode gates), V} vbc_v}
         {{VBP, V} vbp_v}
         {{bias MR, cascoded reference} margin_bias_xmr_v}
         {{bias MRC, reference cascode (diode)} margin_bias_xmrc_v}
         {{bias MB2, diode pair, lower device} margin_bias_xmb2_v}
+        {{input stage MCG, common gate} margin_bias_xmcg_v}
+        {{input stage MGC, set point copy cascode} margin_bias_xmgc_v}
+        {{input stage amplifier, tail, pair and output, lowest} {margin_bias_xmt_v margin_bias_xmpa_v margin_bias_xmpb_v margin_bias_xmn2_v}}
         {{unit source devices, lowest of 18} margin_unit*_ms_v}
         {{unit cascodes, lowest of 18} margin_unit*_mc_v}
         {{split source devices} margin_split_ms_v}

@@ -29,13 +29,15 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(vom) i(va) i(vd) i(viref) v(iref) v(xdut.vbp)
+save i(vom) i(va) i(vd) i(viref) v(iref) v(xdut.vbp) v(xdut.vbc)
 tran 5n 6u
 meas tran i_full find i(vom) at=6u
 meas tran i_ref find i(viref) at=6u
 meas tran v_bp find v(xdut.vbp) at=6u
+meas tran v_pin find v(iref) at=6u
 let fs_error = (i_full / (16 * i_ref) - 1) * 100
 echo "fs_error_pct = $&fs_error"
 echo "vbp_v = $&v_bp"
+echo "iref_pin_v = $&v_pin"
 .endc
 .end

@@ -32,7 +32,7 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save i(vom) i(viref)
+save i(vom) i(viref) v(iref)
 foreach supply 1.08 1.32
   alter va dc=$supply
   alter vd dc=$supply
@@ -40,10 +40,12 @@ foreach supply 1.08 1.32
   meas tran i_high find i(vom) at=0.5u
   meas tran i_low find i(vom) at=0.9u
   meas tran i_ref find i(viref) at=0.5u
+  meas tran v_pin find v(iref) at=0.5u
   let full = (i_high - i_low) * 1e6
   let reference = i_ref * 1e6
   set full_{$supply} = "$&full"
   set reference_{$supply} = "$&reference"
+  set pin_{$supply} = "$&v_pin"
 end
 let fs_low = $full_1.08
 let fs_high = $full_1.32
@@ -55,5 +57,9 @@ echo "fs_high_ua = $&fs_high"
 echo "fs_supply_pct = $&shift_abs"
 echo "fs_supply_signed_pct = $&shift"
 echo "iref_supply_pct = $&ref_shift"
+let pin_low = $pin_1.08
+let pin_shift = ($pin_1.32 - $pin_1.08) * 1000
+echo "iref_pin_low_v = $&pin_low"
+echo "iref_pin_supply_mv = $&pin_shift"
 .endc
 .end
