@@ -17,7 +17,7 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-The bias takes the cascode gates straight from the IREF pin, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners and at the crossings of the specified ranges (doc/bias_margins.md, doc/crossings.md). The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), the cell that is to be drawn under the array's columns. Every bench takes IREF from the same transistor reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Because the pin follows VDD, full scale then follows the reference's own output resistance across the supply range; the bias's own input stage that would stop this is not built (signoff/pending, doc/design_notes.md).
+The bias takes the cascode gates from VBC, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners (doc/bias_margins.md, doc/crossings.md). Its input stage passes IREF from the pin to VBC through a common-gate NMOS whose gate an amplifier drives, so that the pin sits at 0.13 to 0.21 V whatever VDD does. The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), the cell that is to be drawn under the array's columns. Every bench takes IREF from the same transistor reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Full scale moves by 0.038 to 0.051 % as VDD and VDDD go from 1.08 to 1.32 V (row supply_rejection), and the amplifier's loop is shown stable by its own bench (bias_loop).
 
 The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The other blocks are simulated from their schematics, which carry junction areas through the kit's device subcircuits and estimated wire loads as plain capacitors.
 

@@ -17,7 +17,7 @@ keiselect-idac is an 8-bit current-steering DAC for one row input of an analog i
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-Every unit is always on. A unit that the present code does not switch to OUT is steered to DUMP, which the system holds at 80 mV, the middle of the output range, so a unit sees nearly the same drain voltage in both states. The cascode gates sit at the IREF pin, where the reference cascode is diode-connected, and VBP is set 0.2 V above them by an rppd resistor carried by half of the reference current. Each branch's switch driver and test-mux channel form one slice (idac_slice), the cell that will be drawn under the array's columns.
+Every unit is always on. A unit that the present code does not switch to OUT is steered to DUMP, which the system holds at 80 mV, the middle of the output range, so a unit sees nearly the same drain voltage in both states. The cascode gates sit at VBC, where the reference cascode is diode-connected, and VBP is set 0.2 V above them by an rppd resistor carried by half of the reference current. The bias's input stage passes IREF from the pin to VBC through a common-gate device and holds the pin at a level referenced to VSS, so the reference never sees VDD move. Each branch's switch driver and test-mux channel form one slice (idac_slice), the cell that will be drawn under the array's columns.
 
 ## Pins
 
@@ -26,7 +26,7 @@ Every unit is always on. A unit that the present code does not switch to OUT is 
 | VDD | supply | 1.08 to 1.32 V for the sources and bias |
 | VDDD | supply | 1.08 to 1.32 V for the drivers, test mux and decoder |
 | VSS | ground | |
-| IREF | input | 4 uA drawn out of the pin by the reference; the pin sits about 0.82 V below VDD (see Reference input) |
+| IREF | input | 4 uA drawn out of the pin by the reference; the pin sits at 0.13 to 0.21 V whatever VDD (see Reference input) |
 | OUT | output | 0 to 63.75 uA into the row input |
 | DUMP | inout | held at 80 mV by the system, takes every branch not switched to OUT |
 | TEST | output | held at 80 mV by the tester, carries one branch in test mode |
@@ -56,7 +56,7 @@ The figures below hold at 25 MHz and a 50 % duty cycle, which is what every benc
 
 ## Electrical characteristics
 
-The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias and slices from their schematics (the decoder as RTL where it runs), *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
+The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias and slices from their schematics (the decoder as RTL where it runs), *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
 
 | parameter | specification | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
@@ -69,12 +69,13 @@ The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fas
 | INL in the reset order, median of 20 seeds | | 0.201 | 0.232 | 0.171 | extracted | A |
 | INL improvement from selection, median | 3 x min (stretch, unmet) | 1.76 | 1.57 | 1.51 | extracted | A |
 | full scale against 16 x IREF, every seed | within 4 % | -0.59 to +0.86 % | -0.90 to +0.77 % | -0.33 to +0.90 % | extracted | A |
-| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row, open) | 3.64 % | 4.58 % | 2.68 % | extracted | A |
+| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row) | 0.038 % | 0.047 % | 0.051 % | extracted | F |
 | settling to 0.5 LSB, full-scale step, from the falling CLK edge | 25 ns max | 18.2 ns | 21.6 ns | 15.3 ns | extracted | A |
 | unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0024 | 0.0002 | 0.0053 | extracted | A |
 | TEST reading with no branch selected, median of 5 seeds | | 0.04 nA | 0.004 nA | 7.0 nA | extracted | A |
 | full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.26 % | -0.51 % | -0.04 % | extracted | A |
-| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 98 mV | 110 mV | 74 mV | extracted | A |
+| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 93 mV | 66 mV | 72 mV | extracted | F |
+| phase margin of the bias's input loop, 1 pF on IREF | 60 deg min (project row) | 86 deg | 86 deg | 85 deg | schematic | F |
 | INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.021 | 0.018 | 0.043 | extracted | A |
 | power at 25 MS/s | 0.3 mW max | 0.170 mW | 0.151 mW | 0.196 mW | extracted and OpenSTA | A, D |
 | model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0039 LSB | 0.0099 LSB | model | A |
@@ -92,6 +93,8 @@ Runs:
 - C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 4b24a44, whose circuits and benches are those of run A.
 - D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 4b24a44; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
 - E: `signoff sim signoff/idac.toml bias --corner tt,slow,fast` (the IREF pin's voltage) and `make crossings` (doc/crossings.md) on commit 4b24a44.
+- F: `signoff sim signoff/idac.toml BENCH --corner tt,slow,fast` for the benches supply, bias and bias_loop on commit cd9057f, with the bias's input stage; the other rows of the table are from run A, before that stage.
+- G: `signoff sim signoff/idac.toml startup --corner tt --samples 6` on commit cd9057f.
 
 The model's spectrum is set by the 8-bit quantization, because the same 16384 codes taken as ideal levels give 68.8 dBc and 50.0 dB (`::idac::spectrum` on the codes themselves, run B). Over 200 seeds at tt, the model gave a median INL after selection of 0.110 LSB and a worst of 0.224 LSB, and the 1,024-sample SFDR that CI measures stayed above 63.6 dBc for every seed (doc/model_records.md, made on the first driver and bias before the reference and the model's sampling instant changed).
 
@@ -165,13 +168,19 @@ A load that does not hold ranks 0 to 14 exactly once leaves ORDER_OK low and the
 
 ## Reference input
 
-IREF is a current drawn out of the pin. The pin is the reference cascode's diode node, about 0.82 V below VDD, and it follows VDD one for one:
+IREF is a current drawn out of the pin. The bias's input stage passes it straight to the reference stack through a common-gate NMOS, so the stack and every unit carry the pin's own current and the stage adds no error of its own to full scale. An amplifier drives the common-gate device so that the pin sits at a set point referenced to VSS. The set point is the difference of two NMOS gate voltages and rises with temperature, which keeps the reference above its knee when hot.
 
-| | tt | slow | fast |
-|---|---|---|---|
-| IREF pin at the corner's VDD (bias bench, run E) | 0.459 V | 0.276 V | 0.676 V |
+| | tt | slow | fast | run |
+|---|---|---|---|---|
+| IREF pin at the corner's VDD | 0.158 V | 0.127 V | 0.211 V | F |
+| pin movement, VDD and VDDD from 1.08 to 1.32 V | 0.20 mV | 0.17 mV | 0.30 mV | F |
+| reference current change over that range, benches' mirror | 0.012 % | 0.012 % | 0.013 % | F |
+| full-scale change over that range (project row supply_rejection) | 0.038 % | 0.047 % | 0.051 % | F |
+| pin voltage sigma from the stage's mismatch, 6 seeds | 2.2 mV | | | G |
 
-The reference must therefore sink 4 uA with its output between 0.25 V and 0.70 V over the ranges, and follow a 0.24 V change of VDD with its current unchanged to the accuracy that full scale needs. With the benches' NMOS mirror, full scale moves by 3.64, 4.58 and 2.68 % at tt, slow and fast (run A) as VDD and VDDD go from 1.08 to 1.32 V (project row supply_rejection, open), all of it the reference's own current. A full-scale shift of 0.1 % across that range needs an output resistance of about 600 MOhm at the pin, which a sink in the kit's devices cannot give in 0.25 V; the bias's own input stage that would take the pin off VDD is not in the design yet (doc/design_notes.md).
+The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. With a perfect reference full scale still moves up to 0.038 % over the supply range (the stack's and the units' own share), which leaves 0.062 %, 2.5 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.12 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 %, so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run F), and the IREF route should stay under that.
+
+At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V and the common-gate device 58 mV short of saturation. The loop still holds the pin there, and full scale moves 0.055 % over the supply range (doc/design_notes.md).
 
 ## DUMP, TEST and OUT
 
@@ -189,7 +198,7 @@ Each row has its own DAC and its own reference mirror, so neighbouring rows diff
 | slow | -0.40 % | 0.38 % | -0.90 % | +0.77 % | 4.3 |
 | fast | +0.04 % | 0.28 % | -0.33 % | +0.90 % | 3.1 |
 
-The 0.39 % offset of 255/256 is part of the mean. The reference that feeds each row adds its own mismatch: the benches' NMOS mirror of 4/10 um has a sigma of about 0.9 % by the kit's mismatch coefficients (arithmetic on its area and gm over I, not simulated), so a system that wants rows to match must feed them from a better-matched reference or trim them. This IP has no trim yet.
+The 0.39 % offset of 255/256 is part of the mean. The current passes straight through the bias's input stage, so the stage adds no mismatch to full scale against the pin's current. Its offset moves the pin's voltage instead, with a sigma of 2.2 mV (run G), and a reference of output resistance R turns that into a current change of 2.2 mV over R: 0.13 % sigma for the benches' mirror at about 0.43 MOhm, and 0.01 % for 5 MOhm. The reference that feeds each row adds its own mismatch on top. A system that wants rows to match must feed them from a well-matched reference of high output resistance or trim them. This IP has no trim yet.
 
 ## Power
 

@@ -12,7 +12,25 @@ We tried three input stages of the bias's own, in a hand-written deck of the bia
 2. The sink moved to a node 0.13 V below VBP through an rppd carried by the diode pair's current, and VBC made by a replica of the diode pair, an rppd and its own NMOS sink. The reference cascode then kept 139 mV at fast, but full scale still moved 0.30 %, 0.47 % and 0.22 %, and the output NMOS kept only 3 mV of margin.
 3. The same with the VBC sink cascoded and the mirror in weak inversion (40/10 um) for headroom. VBC then tracked VBP within 0.7 mV across the supply range, but full scale moved 0.50 %, 0.63 % and 0.43 %, the sink alone 0.41 %, 0.50 % and 0.37 %, and at fast the unit current ran 17 % above IREF, because the input leg's cascode fell 0.15 V into triode and the mirror's two devices sat at different drain voltages.
 
-The limit is the kit's NMOS. A 40/10 um device at 4 uA and 0.25 V has an Early voltage of 2.6 V, and a cascode of two such devices gives 20 to 33 MOhm (hand decks at tt), where 0.24 V in 0.1 % of 4 uA needs 600 MOhm. A second cascode would give enough, but at slow VBP is 0.49 V above VSS, and the stack then needs about 0.43 V while the reference cascode needs the sink 0.1 V below VBP at fast. The bias is therefore unchanged, the supply row is open with its figures in signoff/pending, and the next attempt is a regulated cascode in the bias with its loop's stability shown.
+The limit is the kit's NMOS. A 40/10 um device at 4 uA and 0.25 V has an Early voltage of 2.6 V, and a cascode of two such devices gives 20 to 33 MOhm (hand decks at tt), where 0.24 V in 0.1 % of 4 uA needs 600 MOhm. A second cascode would give enough, but at slow VBP is 0.49 V above VSS, and the stack then needs about 0.43 V while the reference cascode needs the sink 0.1 V below VBP at fast. The bias was left unchanged at that point, with the supply row open, and the next attempt was a regulated cascode.
+
+The fourth attempt keeps the current's direction and passes it straight through. The stack's diode node becomes the inner node VBC, and an NMOS common-gate device MCG (40/2 um, weak inversion) takes the reference's current from the pin into VBC, so the stack carries the pin's current exactly and no mirror error enters. With MCG's gate at a fixed VSS-referenced level the pin still moved 4 to 6 mV over the supply range, because MCG's own drain moves with VBC and its gm times ro is only 40 to 50, and the NMOS reference at 0.15 to 0.2 V has 0.5 to 1.5 MOhm, so full scale still moved 0.17 to 0.38 % (hand deck of the bias with one unit at a fixed drain of 0.6 V and the same reference, tt, slow and fast). A PMOS-input amplifier (MPA, MPB, MN1, MN2, 1 uA tail MT) now drives MCG's gate so that the pin sits at a set point VSET, the difference of two NMOS gate voltages at a density ratio of about 30 (MD1, MD2, MN3, fed by a cascoded 2 uA copy of the reference half). VSET rises with temperature, 0.127, 0.158 and 0.211 V at slow, tt and fast, which keeps MCG 66 mV into saturation at slow and the reference above its knee at fast. The pin now moves 0.17 to 0.30 mV over the supply range, and full scale 0.038, 0.047 and 0.051 % at tt, slow and fast against 0.1 % (`signoff sim signoff/idac.toml supply --corner tt,slow,fast`). The smallest saturation margin is 93, 66 and 72 mV with MCG and the amplifier in the row (`signoff sim signoff/idac.toml bias --corner tt,slow,fast`). The loop's phase margin is 86, 86 and 85 degrees with 1 pF on the pin and 72, 74 and 70 degrees with 5 pF (`signoff sim signoff/idac.toml bias_loop --corner tt,slow,fast`). The bench's reference is now a 30/20 um NMOS mirror in weak inversion, which stays within 6 % of 4 uA at the lower pin voltages, where the 4/10 um mirror would sit in triode.
+
+## Set point from a resistor collapsed
+
+We first took VSET from the 2 uA copy through an rppd of about 45 kOhm, which is nearly flat over temperature and would have suited MCG's margin. VSET is then proportional to the reference current, and a pin that falls lowers the reference's current through its output conductance, which lowers VSET again. In the same hand deck the pin settled at 0.063 V with the reference at 2.75 uA at tt and 2.36 uA at fast. A set point from a difference of gate voltages hardly depends on the current, so the pin keeps its level whatever the reference's output resistance.
+
+## Start-up pull-down stronger than its sense
+
+The start-up circuit lifts VG while the stack is off (MSU) and is turned off by MSP, a copy of the reference half that pulls X to VDD once the stack conducts, against a weak NMOS pull-down MSN with its gate on VDD. With MSN at 0.15/20 um and a 0.5/4 um MSP, MSN won, X stayed near 0.1 V and MSU pushed 16 uA into VG at tt, which moved the pin with VDD (hand deck). MSP is now a full source half and MSN 0.15/40 um, so X sits at VDD and MSU passes 10 pA at tt and 1.4 nA at fast.
+
+## Loop gain with the wrong sign at low frequency
+
+The first loop bench opened the amplifier's loop at its sense gate and read a phase of -176 degrees at 1 kHz. With the sense gate held, a moving pin changes the reference's current, the stack's current and so VSET, and the open amplifier multiplies this into a positive loop of its own with a gain a little above 1. With the loop closed the same path has a gain of about 0.04 at tt. The loop bench now holds VSET in AC with a large capacitor, and the supply and startup benches run the whole circuit with that path in place.
+
+## Common-gate device in triode at ss, 125 C, 1.08 V
+
+At the crossing of slow process, 125 C and 1.08 V, VBC is 0.303 V and VSET 0.212 V, so MCG has 0.09 V across it where the model's saturation voltage is 0.15 V: a margin of -58 mV (`signoff sim benches/crossings.toml bias --corner ss_hot_low`). Every other device keeps at least 62 mV there. The amplifier still holds the pin, and full scale moves 0.055 % over the supply range at that crossing (`signoff sim benches/crossings.toml supply --corner ss_hot_low`). At that point VBC leaves no window: MCG needs about 0.2 V and the reference about 0.14 V to stay out of its weak-inversion knee at 125 C. A set point that falls with temperature at the slow process would move the miss to the reference, and it stays a listed crossing miss.
 
 ## A falling-edge register that the DC benches cannot load
 
