@@ -6,8 +6,8 @@ VA VDD 0 {vdd}
 VR VREF 0 {vref}
 XREF IREF VREF 0 idac_reference
 
-* The IREF route from the accelerator's reference. The datasheet allows 1 pF; 5 pF is the
-* second run.
+* The IREF route from the accelerator's reference: 1 pF, and 5 pF in the second run, the most
+* that the datasheet allows.
 .param cpin = 1p
 CP IREF 0 {cpin}
 

@@ -1,8 +1,8 @@
 * bench fixture: supplies, reference, holds and the row load
 
 * The accelerator's row reference: an NMOS mirror of 30/20 um that sinks IREF from the pin, fed a
-* clean 4 uA from its own supply. It runs in weak inversion, so it stays saturated down to the
-* pin's 0.13 V at slow.
+* clean 4 uA from its own supply. It runs in weak inversion, so its knee sits below the pin's
+* 0.13 V at slow.
 .subckt idac_reference IREF VREF VSS
 IIN VREF GR 4u
 XN1 GR GR VSS VSS sg13_lv_nmos w=30u l=20u ng=1

@@ -14,7 +14,7 @@ We tried three input stages of the bias's own, in a hand-written deck of the bia
 
 The limit is the kit's NMOS. A 40/10 um device at 4 uA and 0.25 V has an Early voltage of 2.6 V, and a cascode of two such devices gives 20 to 33 MOhm (hand decks at tt), where 0.24 V in 0.1 % of 4 uA needs 600 MOhm. A second cascode would give enough, but at slow VBP is 0.49 V above VSS, and the stack then needs about 0.43 V while the reference cascode needs the sink 0.1 V below VBP at fast. The bias was left unchanged at that point, with the supply row open, and the next attempt was a regulated cascode.
 
-The fourth attempt keeps the current's direction and passes it straight through. The stack's diode node becomes the inner node VBC, and an NMOS common-gate device MCG (40/2 um, weak inversion) takes the reference's current from the pin into VBC, so the stack carries the pin's current exactly and no mirror error enters. With MCG's gate at a fixed VSS-referenced level the pin still moved 4 to 6 mV over the supply range, because MCG's own drain moves with VBC and its gm times ro is only 40 to 50, and the NMOS reference at 0.15 to 0.2 V has 0.5 to 1.5 MOhm, so full scale still moved 0.17 to 0.38 % (hand deck of the bias with one unit at a fixed drain of 0.6 V and the same reference, tt, slow and fast). A PMOS-input amplifier (MPA, MPB, MN1, MN2, 1 uA tail MT) now drives MCG's gate so that the pin sits at a set point VSET, the difference of two NMOS gate voltages at a density ratio of about 30 (MD1, MD2, MN3, fed by a cascoded 2 uA copy of the reference half). VSET rises with temperature, 0.127, 0.158 and 0.211 V at slow, tt and fast, which keeps MCG 66 mV into saturation at slow and the reference above its knee at fast. The pin now moves 0.17 to 0.30 mV over the supply range, and full scale 0.038, 0.047 and 0.051 % at tt, slow and fast against 0.1 % (`signoff sim signoff/idac.toml supply --corner tt,slow,fast`). The smallest saturation margin is 93, 66 and 72 mV with MCG and the amplifier in the row (`signoff sim signoff/idac.toml bias --corner tt,slow,fast`). The loop's phase margin is 86, 86 and 85 degrees with 1 pF on the pin and 72, 74 and 70 degrees with 5 pF (`signoff sim signoff/idac.toml bias_loop --corner tt,slow,fast`). The bench's reference is now a 30/20 um NMOS mirror in weak inversion, which stays within 6 % of 4 uA at the lower pin voltages, where the 4/10 um mirror would sit in triode.
+The fourth attempt keeps the current's direction and passes it straight through. The stack's diode node becomes the inner node VBC, and an NMOS common-gate device MCG (40/2 um, weak inversion) takes the reference's current from the pin into VBC, so the stack carries the pin's current exactly and no mirror error enters. With MCG's gate at a fixed VSS-referenced level the pin still moved 4 to 6 mV over the supply range, because MCG's own drain moves with VBC and its gm times ro is only 40 to 50, and the NMOS reference at 0.15 to 0.2 V has 0.5 to 1.5 MOhm, so full scale still moved 0.17 to 0.38 % (hand deck of the bias with one unit at a fixed drain of 0.6 V and the same reference, tt, slow and fast). A PMOS-input amplifier (MPA, MPB, MN1, MN2, 1 uA tail MT) now drives MCG's gate so that the pin sits at a set point VSET, the difference of two NMOS gate voltages at a current-density ratio of about 14 (MD1, MD2, MN3, fed by a cascoded 2 uA copy of the reference half). VSET rises with temperature, 0.127, 0.158 and 0.211 V at slow, tt and fast, which keeps MCG 66 mV into saturation at slow and the reference above its knee at fast. The pin now moves 0.17 to 0.30 mV over the supply range, and full scale 0.038, 0.047 and 0.051 % at tt, slow and fast against 0.1 % (`signoff sim signoff/idac.toml supply --corner tt,slow,fast`). The smallest saturation margin is 93, 66 and 72 mV with MCG and the amplifier in the row (`signoff sim signoff/idac.toml bias --corner tt,slow,fast`). The loop's phase margin is 86, 86 and 85 degrees with 1 pF on the pin and 72, 74 and 70 degrees with 5 pF (`signoff sim signoff/idac.toml bias_loop --corner tt,slow,fast`). The bench's reference is now a 30/20 um NMOS mirror in weak inversion, which stays within 6 % of 4 uA at the lower pin voltages, where the 4/10 um mirror would sit in triode.
 
 ## Set point from a resistor collapsed
 
