@@ -178,7 +178,7 @@ IREF is a current drawn out of the pin. The bias's input stage passes it straigh
 | full-scale change over that range (project row supply_rejection) | 0.038 % | 0.047 % | 0.051 % | F |
 | pin voltage sigma from the stage's mismatch, 6 seeds | 2.2 mV | | | G |
 
-The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. With a perfect reference full scale still moves up to 0.038 % over the supply range (the stack's and the units' own share), which leaves 0.062 %, 2.5 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.12 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 %, so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run F), and the IREF route should stay under that.
+The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. With a perfect reference full scale still moves up to 0.038 % over the supply range (the stack's and the units' own share), which leaves 0.062 %, 2.5 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.12 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run F), and the IREF route should stay under that.
 
 At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V and the common-gate device 58 mV short of saturation. The loop still holds the pin there, and full scale moves 0.055 % over the supply range (doc/design_notes.md).
 
