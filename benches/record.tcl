@@ -134,6 +134,8 @@ if {$what eq "margins"} {
     # bench, its log, the figures judged
     set benches {
         {bias run.log {margin_min_v}}
+        {bias_loop run.log {phase_margin_deg}}
+        {supply run.log {fs_supply_pct}}
         {startup run.log {fs_error_pct}}
         {settling run.log {settle_ns}}
         {testmatch command.log {error_lsb}}
