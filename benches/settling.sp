@@ -5,6 +5,8 @@
 .include $ROOT/spice/idac_slice.sp
 * undrawn blocks; sign-off drops these copies where the blocks are listed cells
 .include $ROOT/build/xschem/idac_bias.spice
+.include $ROOT/build/xschem/idac_unit.spice
+.include $ROOT/build/xschem/idac_split.spice
 .include $ROOT/build/xschem/idac_driver.spice
 .include $ROOT/build/xschem/idac_tgmux.spice
 

@@ -5,7 +5,7 @@ XBIAS IREF VBP VDD VSS idac_bias
 XARRAY C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 CB0 CB1 CB2 CB3 DUMP VBP IREF VDD VSS idac_array
 
 * switch slices, units then binary bits; branch 18 is bit 0
-* Unit switches are 4 um (1 um a uA); the bits take 2 um a uA.
+* Unit switches are 4 um (1 um a uA); the bits take 2 um a uA, so bit 3 is a unit slice.
 XSLICE0 C0 CLK U0 T0 DMP0 OUT DUMP TEST VDDD VSS idac_slice
 XSLICE1 C1 CLK U1 T1 DMP1 OUT DUMP TEST VDDD VSS idac_slice
 XSLICE2 C2 CLK U2 T2 DMP2 OUT DUMP TEST VDDD VSS idac_slice
@@ -24,10 +24,10 @@ XSLICE14 C14 CLK U14 T14 DMP14 OUT DUMP TEST VDDD VSS idac_slice
 XSLICE15 C15 CLK U15 T15 DMP15 OUT DUMP TEST VDDD VSS idac_slice
 XSLICE16 C16 CLK U16 T16 DMP16 OUT DUMP TEST VDDD VSS idac_slice
 XSLICE17 C17 CLK U17 T17 DMP17 OUT DUMP TEST VDDD VSS idac_slice
-XSLICE18 CB0 CLK B0 T18 DMP18 OUT DUMP TEST VDDD VSS idac_slice sw=0.5u
-XSLICE19 CB1 CLK B1 T19 DMP19 OUT DUMP TEST VDDD VSS idac_slice sw=1u
-XSLICE20 CB2 CLK B2 T20 DMP20 OUT DUMP TEST VDDD VSS idac_slice sw=2u
-XSLICE21 CB3 CLK B3 T21 DMP21 OUT DUMP TEST VDDD VSS idac_slice sw=4u
+XSLICE18 CB0 CLK B0 T18 DMP18 OUT DUMP TEST VDDD VSS idac_slice_bit0
+XSLICE19 CB1 CLK B1 T19 DMP19 OUT DUMP TEST VDDD VSS idac_slice_bit1
+XSLICE20 CB2 CLK B2 T20 DMP20 OUT DUMP TEST VDDD VSS idac_slice_bit2
+XSLICE21 CB3 CLK B3 T21 DMP21 OUT DUMP TEST VDDD VSS idac_slice
 
 * routing estimates
 CWOUT OUT VSS 40f

@@ -32,8 +32,6 @@ unit (1 um a uA), 0.5, 1, 2 and 4 um for bits 0 to 3
 than 2 um} 1580 510 0 0 0.25 0.25 {layer=4}
 T {matches SO, so C stays put as a unit
 changes sides} 1580 650 0 0 0.25 0.25 {layer=4}
-T {wire estimate, array to driver (not a device)} 1580 830 0 0 0.25 0.25 {layer=4}
-T {wire estimate, driver to mux (not a device)} 1580 970 0 0 0.25 0.25 {layer=4}
 N 20 -130 20 -150 {lab=CKB}
 N 20 -70 20 -50 {lab=VSS}
 N 20 -100 110 -100 {lab=VSS}
@@ -281,17 +279,3 @@ C {devices/lab_pin.sym} 1380 680 0 0 {name=l61 sig_type=std_logic lab=GDM}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l62 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1420 730 0 1 {name=l63 sig_type=std_logic lab=DMP}
 C {devices/lab_pin.sym} 1510 680 0 1 {name=l64 sig_type=std_logic lab=VDDD}
-N 1400 830 1400 810 {lab=C}
-N 1400 890 1400 910 {lab=VSS}
-C {devices/capa.sym} 1400 860 0 0 {name=CWC
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1400 810 0 1 {name=l65 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 1400 910 0 1 {name=l66 sig_type=std_logic lab=VSS}
-N 1400 970 1400 950 {lab=DMP}
-N 1400 1030 1400 1050 {lab=VSS}
-C {devices/capa.sym} 1400 1000 0 0 {name=CWD
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1400 950 0 1 {name=l67 sig_type=std_logic lab=DMP}
-C {devices/lab_pin.sym} 1400 1050 0 1 {name=l68 sig_type=std_logic lab=VSS}
