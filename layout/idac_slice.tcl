@@ -37,7 +37,11 @@ set columns(switch) {
     {1.16 {} {SW 0.3 OUT:1 C:0 GON:0}}
     {3.48 {} {SW 0.3 DMP:2 C:0 GDM:1}}
 }
-set switch_band 4
+
+# Each cell and its switch width (um): 1 um a uA for a unit, 2 um a uA for the bits,
+# so bit 3 is a unit slice. Every variant takes the widest one's band, so all abut.
+set variants {idac_slice 4 idac_slice_bit0 0.5 idac_slice_bit1 1 idac_slice_bit2 2}
+set switch_band [tcl::mathfunc::max {*}[dict values $variants]]
 
 # lines through the slice, joined by abutment
 set buses {
@@ -353,10 +357,7 @@ proc slice {cell sw} {
 
 # Draw the first cell into Magic's start-up cell, so that writeall leaves no unnamed cell behind.
 floorplan
-cellname rename (UNNAMED) idac_slice
-slice idac_slice 4
-slice idac_slice_bit0 0.5
-slice idac_slice_bit1 1
-slice idac_slice_bit2 2
+cellname rename (UNNAMED) [lindex $variants 0]
+dict for {cell sw} $variants {slice $cell $sw}
 writeall force
 quit -noprompt

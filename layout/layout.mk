@@ -40,8 +40,12 @@ build/spice/idac_slice.spice: spice/idac_slice.sp build/xschem/idac_driver.spice
 # layout picture for the datasheet
 .PHONY: plot
 
-plot: doc/idac_array_layout.png
+plot: doc/idac_array_layout.png doc/idac_slice_layout.png
 
 doc/idac_array_layout.png: build/layout/idac_array.mag build/spice/idac_array.spice layout/plot.py
 	signoff extract signoff/idac_array.toml idac_array
-	klayout -zz -r layout/plot.py
+	klayout -zz -rd cell=idac_array -rd width=1800 -rd height=440 -r layout/plot.py
+
+doc/idac_slice_layout.png: build/layout/slice/idac_slice.mag build/spice/idac_slice.spice layout/plot.py
+	signoff extract signoff/idac_slice.toml idac_slice
+	klayout -zz -rd cell=idac_slice -rd width=220 -rd height=1500 -r layout/plot.py
