@@ -71,6 +71,59 @@ XRC17 0 IREF SU17 VDD sg13_lv_pmos w=10u l=0.4u ng=2
 XRSC 0 IREF SS VDD sg13_lv_pmos w=6u l=5u ng=1
 XRLD DUMP 0 SD VDD sg13_lv_pmos w=64u l=0.3u ng=16
 
+* The extracted slices renumber their devices too, so each conducting switch has a replica at
+* its gate, source and drain voltages, with the width of its slice.
+* switch sources and drains, copied to the top level
+BSC0 SC0 0 V = v(xdut.c0)
+BSC1 SC1 0 V = v(xdut.c1)
+BSC2 SC2 0 V = v(xdut.c2)
+BSC3 SC3 0 V = v(xdut.c3)
+BSC4 SC4 0 V = v(xdut.c4)
+BSC5 SC5 0 V = v(xdut.c5)
+BSC6 SC6 0 V = v(xdut.c6)
+BSC7 SC7 0 V = v(xdut.c7)
+BSC8 SC8 0 V = v(xdut.c8)
+BSC9 SC9 0 V = v(xdut.c9)
+BSC10 SC10 0 V = v(xdut.c10)
+BSC11 SC11 0 V = v(xdut.c11)
+BSC12 SC12 0 V = v(xdut.c12)
+BSC13 SC13 0 V = v(xdut.c13)
+BSC14 SC14 0 V = v(xdut.c14)
+BSC18 SC18 0 V = v(xdut.cb0)
+BSC19 SC19 0 V = v(xdut.cb1)
+BSC20 SC20 0 V = v(xdut.cb2)
+BSC21 SC21 0 V = v(xdut.cb3)
+BSC15 SC15 0 V = v(xdut.c15)
+BSC16 SC16 0 V = v(xdut.c16)
+BSC17 SC17 0 V = v(xdut.c17)
+BOUT OUTC 0 V = v(out)
+BDMP15 DMPC15 0 V = v(xdut.dmp15)
+BDMP16 DMPC16 0 V = v(xdut.dmp16)
+BDMP17 DMPC17 0 V = v(xdut.dmp17)
+* OUT switches of units 0 to 14 and the bits, dump switches of units 15 to 17
+XRSO0 OUTC xdut.xslice0.xdrv_gon SC0 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO1 OUTC xdut.xslice1.xdrv_gon SC1 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO2 OUTC xdut.xslice2.xdrv_gon SC2 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO3 OUTC xdut.xslice3.xdrv_gon SC3 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO4 OUTC xdut.xslice4.xdrv_gon SC4 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO5 OUTC xdut.xslice5.xdrv_gon SC5 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO6 OUTC xdut.xslice6.xdrv_gon SC6 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO7 OUTC xdut.xslice7.xdrv_gon SC7 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO8 OUTC xdut.xslice8.xdrv_gon SC8 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO9 OUTC xdut.xslice9.xdrv_gon SC9 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO10 OUTC xdut.xslice10.xdrv_gon SC10 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO11 OUTC xdut.xslice11.xdrv_gon SC11 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO12 OUTC xdut.xslice12.xdrv_gon SC12 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO13 OUTC xdut.xslice13.xdrv_gon SC13 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO14 OUTC xdut.xslice14.xdrv_gon SC14 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSO18 OUTC xdut.xslice18.xdrv_gon SC18 VDDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XRSO19 OUTC xdut.xslice19.xdrv_gon SC19 VDDD sg13_lv_pmos w=1u l=0.3u ng=1
+XRSO20 OUTC xdut.xslice20.xdrv_gon SC20 VDDD sg13_lv_pmos w=2u l=0.3u ng=1
+XRSO21 OUTC xdut.xslice21.xdrv_gon SC21 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSD15 DMPC15 xdut.xslice15.xdrv_gdm SC15 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSD16 DMPC16 xdut.xslice16.xdrv_gdm SC16 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+XRSD17 DMPC17 xdut.xslice17.xdrv_gdm SC17 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
+
 .control
 set num_threads=1
 dc vload 0 12 1
@@ -80,13 +133,13 @@ let vddd = v(vddd)[12]
 * every switch in the state of code 255, or no margin figure
 let wrong = 0
 foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
-  let gate = v(xdut.xslice{$branch}.xdrv.gon)[12]
+  let gate = v(xdut.xslice{$branch}.xdrv_gon)[12]
   if gate gt 0.3 * vddd
     let wrong = wrong + 1
   end
 end
 foreach branch 15 16 17
-  let gate = v(xdut.xslice{$branch}.xdrv.gon)[12]
+  let gate = v(xdut.xslice{$branch}.xdrv_gon)[12]
   if gate lt 0.7 * vddd
     let wrong = wrong + 1
   end
@@ -150,14 +203,14 @@ end
 
 * conducting switch of each branch: OUT side for units 0 to 14 and the bits, dump side for 15 to 17
 foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
-  let m = abs(@n.xdut.xslice{$branch}.xdrv.xso.nsg13_lv_pmos[vds]) - @n.xdut.xslice{$branch}.xdrv.xso.nsg13_lv_pmos[vdss]
+  let m = v(sc{$branch})[12] - v(outc)[12] - @n.xrso{$branch}.nsg13_lv_pmos[vdss]
   echo "margin_switch{$branch}_out_v = $&m"
   if m lt worst
     let worst = m
   end
 end
 foreach branch 15 16 17
-  let m = abs(@n.xdut.xslice{$branch}.xdrv.xsd.nsg13_lv_pmos[vds]) - @n.xdut.xslice{$branch}.xdrv.xsd.nsg13_lv_pmos[vdss]
+  let m = v(sc{$branch})[12] - v(dmpc{$branch})[12] - @n.xrsd{$branch}.nsg13_lv_pmos[vdss]
   echo "margin_switch{$branch}_dump_v = $&m"
   if m lt worst
     let worst = m
@@ -168,7 +221,7 @@ if wrong eq 0
 end
 
 * Mux pass gates of a dumped branch are in triode by design: their drop only, for the record.
-let drop = abs(@n.xdut.xslice17.xmux.xdn.nsg13_lv_nmos[vds])
+let drop = abs(v(xdut.dmp17)[12] - v(dump)[12])
 echo "drop_mux17_dump_gate_v = $&drop"
 .endc
 .end

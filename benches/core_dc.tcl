@@ -213,7 +213,7 @@ proc sweep {name source ranks codes} {
     }
     spice $commands
     set gates {}
-    for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xslice$branch.xdrv.gon)" }
+    for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xslice$branch.xdrv_gon)" }
     set rows [dc_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates" {} 1 [list check_states $ranks $codes]]
     set currents {}
     foreach row $rows { lappend currents [lindex $row 0] }

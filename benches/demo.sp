@@ -22,11 +22,11 @@ XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
+save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon)
 tran 1n $&stop_time 0 5n
-linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
+linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon)
 set wr_singlescale
 set wr_vecnames
-wrdata demo.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
+wrdata demo.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon)
 .endc
 .end

@@ -21,7 +21,7 @@ set out_column [column {i(v.xload.vr)}]
 set test_column [column {i(v.xsup.vht)}]
 set order_ok_column [column {v(order_ok)}]
 for {set branch 0} {$branch < 22} {incr branch} {
-    lappend gate_columns [column "v(xdut.xslice$branch.xdrv.gon)"]
+    lappend gate_columns [column "v(xdut.xslice$branch.xdrv_gon)"]
 }
 
 # Test mode: every branch and then none at TEST, written as the tester's measurement file.

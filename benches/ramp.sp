@@ -28,13 +28,13 @@ XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon) v(xdut.xslice0.xmux.tselb) v(xdut.xslice1.xmux.tselb) v(xdut.xslice2.xmux.tselb) v(xdut.xslice3.xmux.tselb) v(xdut.xslice4.xmux.tselb) v(xdut.xslice5.xmux.tselb) v(xdut.xslice6.xmux.tselb) v(xdut.xslice7.xmux.tselb) v(xdut.xslice8.xmux.tselb) v(xdut.xslice9.xmux.tselb) v(xdut.xslice10.xmux.tselb) v(xdut.xslice11.xmux.tselb) v(xdut.xslice12.xmux.tselb) v(xdut.xslice13.xmux.tselb) v(xdut.xslice14.xmux.tselb) v(xdut.xslice15.xmux.tselb) v(xdut.xslice16.xmux.tselb) v(xdut.xslice17.xmux.tselb) v(xdut.xslice18.xmux.tselb) v(xdut.xslice19.xmux.tselb) v(xdut.xslice20.xmux.tselb) v(xdut.xslice21.xmux.tselb)
+save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon) v(xdut.xslice0.xmux_tselb) v(xdut.xslice1.xmux_tselb) v(xdut.xslice2.xmux_tselb) v(xdut.xslice3.xmux_tselb) v(xdut.xslice4.xmux_tselb) v(xdut.xslice5.xmux_tselb) v(xdut.xslice6.xmux_tselb) v(xdut.xslice7.xmux_tselb) v(xdut.xslice8.xmux_tselb) v(xdut.xslice9.xmux_tselb) v(xdut.xslice10.xmux_tselb) v(xdut.xslice11.xmux_tselb) v(xdut.xslice12.xmux_tselb) v(xdut.xslice13.xmux_tselb) v(xdut.xslice14.xmux_tselb) v(xdut.xslice15.xmux_tselb) v(xdut.xslice16.xmux_tselb) v(xdut.xslice17.xmux_tselb) v(xdut.xslice18.xmux_tselb) v(xdut.xslice19.xmux_tselb) v(xdut.xslice20.xmux_tselb) v(xdut.xslice21.xmux_tselb)
 tran 1n $&stop_time 0 5n
 let ramp_end = time[length(time) - 1]
 echo "ramp_end_time $&ramp_end"
-linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon) v(xdut.xslice0.xmux.tselb) v(xdut.xslice1.xmux.tselb) v(xdut.xslice2.xmux.tselb) v(xdut.xslice3.xmux.tselb) v(xdut.xslice4.xmux.tselb) v(xdut.xslice5.xmux.tselb) v(xdut.xslice6.xmux.tselb) v(xdut.xslice7.xmux.tselb) v(xdut.xslice8.xmux.tselb) v(xdut.xslice9.xmux.tselb) v(xdut.xslice10.xmux.tselb) v(xdut.xslice11.xmux.tselb) v(xdut.xslice12.xmux.tselb) v(xdut.xslice13.xmux.tselb) v(xdut.xslice14.xmux.tselb) v(xdut.xslice15.xmux.tselb) v(xdut.xslice16.xmux.tselb) v(xdut.xslice17.xmux.tselb) v(xdut.xslice18.xmux.tselb) v(xdut.xslice19.xmux.tselb) v(xdut.xslice20.xmux.tselb) v(xdut.xslice21.xmux.tselb)
+linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon) v(xdut.xslice0.xmux_tselb) v(xdut.xslice1.xmux_tselb) v(xdut.xslice2.xmux_tselb) v(xdut.xslice3.xmux_tselb) v(xdut.xslice4.xmux_tselb) v(xdut.xslice5.xmux_tselb) v(xdut.xslice6.xmux_tselb) v(xdut.xslice7.xmux_tselb) v(xdut.xslice8.xmux_tselb) v(xdut.xslice9.xmux_tselb) v(xdut.xslice10.xmux_tselb) v(xdut.xslice11.xmux_tselb) v(xdut.xslice12.xmux_tselb) v(xdut.xslice13.xmux_tselb) v(xdut.xslice14.xmux_tselb) v(xdut.xslice15.xmux_tselb) v(xdut.xslice16.xmux_tselb) v(xdut.xslice17.xmux_tselb) v(xdut.xslice18.xmux_tselb) v(xdut.xslice19.xmux_tselb) v(xdut.xslice20.xmux_tselb) v(xdut.xslice21.xmux_tselb)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon) v(xdut.xslice0.xmux.tselb) v(xdut.xslice1.xmux.tselb) v(xdut.xslice2.xmux.tselb) v(xdut.xslice3.xmux.tselb) v(xdut.xslice4.xmux.tselb) v(xdut.xslice5.xmux.tselb) v(xdut.xslice6.xmux.tselb) v(xdut.xslice7.xmux.tselb) v(xdut.xslice8.xmux.tselb) v(xdut.xslice9.xmux.tselb) v(xdut.xslice10.xmux.tselb) v(xdut.xslice11.xmux.tselb) v(xdut.xslice12.xmux.tselb) v(xdut.xslice13.xmux.tselb) v(xdut.xslice14.xmux.tselb) v(xdut.xslice15.xmux.tselb) v(xdut.xslice16.xmux.tselb) v(xdut.xslice17.xmux.tselb) v(xdut.xslice18.xmux.tselb) v(xdut.xslice19.xmux.tselb) v(xdut.xslice20.xmux.tselb) v(xdut.xslice21.xmux.tselb)
+wrdata ramp.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon) v(xdut.xslice0.xmux_tselb) v(xdut.xslice1.xmux_tselb) v(xdut.xslice2.xmux_tselb) v(xdut.xslice3.xmux_tselb) v(xdut.xslice4.xmux_tselb) v(xdut.xslice5.xmux_tselb) v(xdut.xslice6.xmux_tselb) v(xdut.xslice7.xmux_tselb) v(xdut.xslice8.xmux_tselb) v(xdut.xslice9.xmux_tselb) v(xdut.xslice10.xmux_tselb) v(xdut.xslice11.xmux_tselb) v(xdut.xslice12.xmux_tselb) v(xdut.xslice13.xmux_tselb) v(xdut.xslice14.xmux_tselb) v(xdut.xslice15.xmux_tselb) v(xdut.xslice16.xmux_tselb) v(xdut.xslice17.xmux_tselb) v(xdut.xslice18.xmux_tselb) v(xdut.xslice19.xmux_tselb) v(xdut.xslice20.xmux_tselb) v(xdut.xslice21.xmux_tselb)
 .endc
 .end

@@ -22,8 +22,8 @@ set out_column [column {i(v.xload.vr)}]
 set test_column [column {i(v.xsup.vht)}]
 set order_ok_column [column {v(order_ok)}]
 for {set branch 0} {$branch < 22} {incr branch} {
-    lappend gate_columns [column "v(xdut.xslice$branch.xdrv.gon)"]
-    lappend select_columns [column "v(xdut.xslice$branch.xmux.tselb)"]
+    lappend gate_columns [column "v(xdut.xslice$branch.xdrv_gon)"]
+    lappend select_columns [column "v(xdut.xslice$branch.xmux_tselb)"]
 }
 
 # Test mode: each code selects its own mux channel at the core, and 22 selects none.

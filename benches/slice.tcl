@@ -93,7 +93,7 @@ proc run {move} {
     global dir half
     set path [file join $dir run.txt]
     file delete $path
-    spice "alterparam move=[format %.6e $move]\nreset\ntran 0.1n 52n\nwrdata $path v(ck) v(d) v(xsl.xdrv.gon)"
+    spice "alterparam move=[format %.6e $move]\nreset\ntran 0.1n 52n\nwrdata $path v(ck) v(d) v(xsl.xdrv_gon)"
     if {![file exists $path]} { fail "no data from the run at $move s" }
     set rows {}
     set handle [open $path]

@@ -182,7 +182,7 @@ set handle [open [file join $outdir stimulus.sp] a]
 puts $handle ".csparam half_vddd={vddd/2}"
 puts $handle ".control"
 for {set branch 0} {$branch < [llength $ranks]} {incr branch} {
-    set gate "v(xdut.xslice$branch.xdrv.gon)"
+    set gate "v(xdut.xslice$branch.xdrv_gon)"
     set on 0
     while {$on < 256 && ![::idac::switched $ranks $on $branch]} { incr on }
     if {$on < 256} {

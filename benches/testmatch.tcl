@@ -9,7 +9,7 @@ set none [lindex $readings 22]
 
 # Sweep the unit outermost, so each unit steps from 7 to 8 units on with it eighth.
 set gates {}
-for {set unit 0} {$unit < 18} {incr unit} { lappend gates "v(xdut.xslice$unit.xdrv.gon)" }
+for {set unit 0} {$unit < 18} {incr unit} { lappend gates "v(xdut.xslice$unit.xdrv_gon)" }
 set rows [dc_sweep vunit 0 17 [file join $dir steps.txt] "i(vom) $gates" {vmsb 7 8}]
 finish
 
