@@ -128,13 +128,13 @@ proc place {def x y turn} {
     }
 }
 
-# Places the rows upwards from y = 0.3, keeping each rail's and track's y in ry and ty.
+# Places the rows upwards from y = 0.4, keeping each rail's and track's y in ry and ty.
 proc floorplan {} {
     global rows columns switch_band rail_gap track band_gap gate_gap ry ty band top
     array unset ry
     array unset ty
     array unset band
-    set y 0.3
+    set y 0.4
     set last rail
     foreach {row items} $rows {
         # tracks each zone needs
@@ -279,16 +279,22 @@ proc slice {cell sw} {
             if {$end eq "top"} {lappend ends $top; continue}
             lassign [split $end :] row zone t
             if {$zone eq "rail"} {
-                set y $ry($row,$t)
-                via $x $y via1
-                via $x $y via2
-                rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-                lappend ends $y
+                lappend ends $ry($row,$t)
             } else {
                 lappend ends $ty($row,$zone,$t)
             }
         }
         lassign $ends y1 y2
+
+        # a supply's strap lands on every rail of its net that it crosses
+        foreach key [array names ry *,$net] {
+            set y $ry($key)
+            if {$y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} {
+                via $x $y via1
+                via $x $y via2
+                rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+            }
+        }
         rect metal3 [expr {$x - 0.13}] [expr {$y1 - ($y1 == $bottom_edge ? 0 : 0.15)}] \
             [expr {$x + 0.13}] [expr {$y2 + ($y2 == $top ? 0 : 0.15)}]
         foreach key [array names segments $net,*] {
