@@ -17,13 +17,18 @@ include flow/flow.mk
 
 test: all tester-test model-test signoff
 
-# The drawn array's configuration runs beside the whole DAC's; its log follows.
+# The drawn array's and slices' configurations run one after the other beside the whole DAC's;
+# their logs follow.
 signoff: all
 	@mkdir -p build
-	@signoff run signoff/idac_array.toml -j 2 > build/signoff_idac_array.log 2>&1 & array=$$!; \
+	@{ status=0; \
+	  signoff run signoff/idac_array.toml -j 2 > build/signoff_idac_array.log 2>&1 || status=1; \
+	  signoff run signoff/idac_slice.toml -j 2 > build/signoff_idac_slice.log 2>&1 || status=1; \
+	  exit $$status; } & drawn=$$!; \
 	status=0; signoff run signoff/idac.toml || status=1; \
-	wait $$array || status=1; \
-	echo "== signoff/idac_array.toml"; cat build/signoff_idac_array.log; exit $$status
+	wait $$drawn || status=1; \
+	echo "== signoff/idac_array.toml"; cat build/signoff_idac_array.log; \
+	echo "== signoff/idac_slice.toml"; cat build/signoff_idac_slice.log; exit $$status
 
 # whole-DAC stimuli: the ramp loads the order that the selection writes for a committed part
 STIMULUS := build/ramp/stimulus.sp build/power/stimulus.sp
