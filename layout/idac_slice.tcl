@@ -59,13 +59,14 @@ set straps {
     {TSELB 0.72 mux:n:0      mux:p:0}
     {QB    1.20 latch:n:0    drivers:g:1}
     {DUMP  1.20 mux:n:1      mux:p:1}
-    {GDM   1.68 drivers:p:1  switch:g:1}
+    {GDM   1.68 drivers:p:1  drivers:n:1}
     {N1    2.16 latch:n:1    latch:p:1}
     {GON   2.16 drivers:p:0  switch:g:0}
     {C     2.16 switch:p:0   top}
     {VSS   2.64 latch:rail:VSS drivers:rail:VSS}
     {DMP   2.64 mux:n:0      switch:p:2}
     {Q     3.12 latch:n:0    drivers:g:0}
+    {GDM   3.12 drivers:n:1  switch:g:1}
     {CLK   3.60 latch:g:1    drivers:g:2}
     {TEST  3.60 mux:n:2      mux:p:2}
     {T     4.08 bottom       mux:g:2}

@@ -17,9 +17,9 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-The bias takes the cascode gates straight from the IREF pin, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners and at the crossings of the specified ranges (doc/bias_margins.md, doc/crossings.md). The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), the cell that is to be drawn under the array's columns. Every bench takes IREF from the same transistor reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Because the pin follows VDD, full scale then follows the reference's own output resistance across the supply range; the bias's own input stage that would stop this is not built (signoff/pending, doc/design_notes.md).
+The bias takes the cascode gates straight from the IREF pin, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners and at the crossings of the specified ranges (doc/bias_margins.md, doc/crossings.md). The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), drawn at the pitch of the array's columns so that 22 of them can be placed under it. Every bench takes IREF from the same transistor reference, an NMOS mirror of 4/10 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Because the pin follows VDD, full scale then follows the reference's own output resistance across the supply range; the bias's own input stage that would stop this is not built (signoff/pending, doc/design_notes.md).
 
-The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The other blocks are simulated from their schematics, which carry junction areas through the kit's device subcircuits and estimated wire loads as plain capacitors.
+The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The switch slice is drawn the same way by layout/idac_slice.tcl, 4.64 x 32.78 um, in four cells that differ only in the switch width: idac_slice (units and bit 3) and idac_slice_bit0 to idac_slice_bit2. CLK, VDDD, VSS, OUT, DUMP and TEST cross each slice edge to edge, so the slices join by abutment, and every bench simulates them from their extracted layouts too. The bias is simulated from its schematic, which carries junction areas through the kit's device subcircuits, and the core's routing between the blocks (OUT, TEST, DUMP and CLK) is an estimate of plain capacitors in spice/idac_core.sp.
 
 ![idac_array layout, 221 x 40 um](doc/idac_array_layout.png)
 
@@ -89,7 +89,7 @@ On a fresh machine of the project's kind, from the repository root:
 |---|---|
 | `make demo` | builds everything, simulates the whole DAC at tt with mismatch seed 1 in test mode and writes its TEST readings, runs the tester procedure (doc/tester_procedure.md) on them and prints the bin, the chosen order and its INL and DNL before and after selection, then simulates the same part through reset, the serial load of that order and 12 codes, printing OUT, what the readings predict and the error in LSB at each code, and ends with one line that says whether the part passed and the DAC converted. It prints the elapsed time while ngspice runs. It took 5 min 45 s of wall time on two cores (10 min 46 s of CPU) on commit fd4eb76, where the drivers still held the falling-edge register; the run counts two seeds because signoff sim takes at least two samples, and only seed 1 is read |
 | `make ramp` | builds everything and converts the full code ramp with the whole DAC at tt (decoder co-simulated), about 21 CPU minutes |
-| `make test` | builds everything from source, runs the tester and model tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` beside it, and prints the array's log after the whole DAC's |
+| `make test` | builds everything from source, runs the tester and model tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` and then `signoff run signoff/idac_slice.toml` beside it, and prints the array's and the slices' logs after the whole DAC's |
 | `bash .ci/run` | installs what is missing and calls `make test` |
 
 The test command that CI calls is `make test`.
@@ -109,11 +109,11 @@ CPU cost: the CI run of commit 824b99d took 35 min 54 s on 8 cores from a fresh 
 | flow/ | the decoder's OpenROAD flow: configuration, constraints and run script |
 | tester/ | the selection procedure in Tcl, the stream writer and the INL/DNL measurement |
 | benches/ | ngspice decks and Tcl benches, one per row group, the crossings configuration and the record script |
-| layout/ | the Magic script that draws idac_array, its make rules and the layout picture's generator |
+| layout/ | the Magic scripts that draw idac_array and the slices, their make rules and the layout pictures' generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tester and model tests, the decoder's testbench, test cases, planted faults |
 | doc/ | design review, design notes, recorded studies |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem, Magic (the array's layout), Icarus Verilog 13 (d_cosim, the model and the decoder's bench), Yosys with read_slang, OpenSTA, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (the decoder's flow), Tcl 8.6 with tcllib (math::fourier for the model's spectrum) and the IHP SG13G2 kit under PDK_ROOT; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the array, and `make plot` draws the layout picture with KLayout. Debian's tcl8.6, tcllib and make are installed by `.ci/run` where missing; the EDA tools, the flow scripts and the kit come with the machine image, and `.ci/run` stops if one is missing. `make plots` needs Debian's gnuplot-nox, which CI does not use.
+ngspice 45 with the kit's OSDI models, xschem, Magic (the array's and the slices' layouts), Icarus Verilog 13 (d_cosim, the model and the decoder's bench), Yosys with read_slang, OpenSTA, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (the decoder's flow), Tcl 8.6 with tcllib (math::fourier for the model's spectrum) and the IHP SG13G2 kit under PDK_ROOT; signoff runs KLayout's DRC, Magic's extraction and Netgen's LVS on the array and the slices, and `make plot` draws the layout pictures with KLayout. Debian's tcl8.6, tcllib and make are installed by `.ci/run` where missing; the EDA tools, the flow scripts and the kit come with the machine image, and `.ci/run` stops if one is missing. `make plots` needs Debian's gnuplot-nox, which CI does not use.

@@ -17,7 +17,7 @@ keiselect-idac is an 8-bit current-steering DAC for one row input of an analog i
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-Every unit is always on. A unit that the present code does not switch to OUT is steered to DUMP, which the system holds at 80 mV, the middle of the output range, so a unit sees nearly the same drain voltage in both states. The cascode gates sit at the IREF pin, where the reference cascode is diode-connected, and VBP is set 0.2 V above them by an rppd resistor carried by half of the reference current. Each branch's switch driver and test-mux channel form one slice (idac_slice), the cell that will be drawn under the array's columns.
+Every unit is always on. A unit that the present code does not switch to OUT is steered to DUMP, which the system holds at 80 mV, the middle of the output range, so a unit sees nearly the same drain voltage in both states. The cascode gates sit at the IREF pin, where the reference cascode is diode-connected, and VBP is set 0.2 V above them by an rppd resistor carried by half of the reference current. Each branch's switch driver and test-mux channel form one slice (idac_slice), drawn at the pitch of the array's columns (doc/idac_slice_layout.png), with one cell for each switch width.
 
 ## Pins
 
