@@ -54,6 +54,14 @@ The first test-mode readings (linearity bench at tt, no mismatch) gave a binary 
 
 The first mismatch record (make mismatch, 20 seeds) gave a unit sigma of 0.70 % at tt and 0.79 % at slow with 10 um2 source devices, against 0.6 % and 0.75 %. The Vth term dominates, so the source devices grew to 6/2.4 um (14.4 um2, same W/L), in the units, the split section and the reference. The record made again with them (doc/mismatch.md) gives 0.58 % at tt and 0.66 % at slow.
 
+## Time constant up with the slices extracted
+
+Once the slices ran from their extracted layouts, the model bench's time constant at slow rose to 3.368 ns, against 3.286 ns with the schematic slices and the 3.5 ns of the project row, and the step's delay from the clock edge went from 0.849 to 1.164 ns (`signoff sim signoff/idac.toml model --corner slow`, on this design and on its parent commit). The falling step had become the slower one (3.368 ns, from 3.259 ns). Its units leave OUT as GON rises through the weak pull-up, and the extraction put 8.8 fF of wiring on GON, 4.0 fF of it to GDM, whose strap ran beside GON's through the mux row and which falls as GON rises. We moved GDM's strap to the far side of DMP's, which left 1.6 fF between the two and gave 3.360 ns and a delay of 0.970 ns. The rest is the gate nets' own wiring. The rising step got faster (3.224 ns), because the C nodes lost their 20 fF estimates and carry 2.4 fF of extracted wiring.
+
+## Schematic faults hidden by the extracted slices
+
+The planted faults tgmux_dump_gate_tied and unit_switch_width patched only the schematic or the slice's subcircuit. With the slices listed with their layouts the benches simulate the extracted cells, so the fault never reached them. Both now patch the slice's script as well, as a designer who carried the slip into the layout would, and LVS still matches.
+
 ## Code sweeps too slow for CI
 
 A 256-code DC sweep of idac_core needed gmin stepping at most codes and took about 10 minutes at tt (first linearity bench). PSP in OSDI has no voltage limiting, so Newton fails when a code change flips several lines at once. The linearity bench now sweeps the 16 thermometer codes and the 16 binary codes in Gray order, one line changing a step, and builds each code as its thermometer part plus its binary part less code 0. From the full 256-code reset sweep of that first run, the superposition differs from the simulated codes by at most 0.0017 LSB, with an INL of 0.042 LSB. That comparison was made once at tt on the nominal devices; it was not repeated at the other corners.
