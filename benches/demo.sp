@@ -6,8 +6,9 @@
 .include $ROOT/spice/idac_decoder_cosim.sp
 .include $ROOT/build/demo/stimulus.sp
 
-* the ramp's solver settings, so each code reads as it does there
-.option reltol=1e-3 xtrtol=7 method=trap
+* The ramp's solver settings, but with Gear: under the trapezoidal rule the extracted slices'
+* wiring at TEST rang by about 3 uA and biased every TEST reading by 240 nA.
+.option reltol=1e-3 xtrtol=7 method=gear
 
 XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDEC CLKD RST_N CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN LOAD SDI SDO ORDER_OK U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDDD 0 idac_decoder_cosim
