@@ -6,8 +6,9 @@
 .include $ROOT/spice/idac_decoder_cosim.sp
 .include $ROOT/build/demo/stimulus.sp
 
-* the ramp's solver settings, so each code reads as it does there
-.option reltol=1e-3 xtrtol=7 method=trap
+* The ramp's solver settings, but with Gear: under the trapezoidal rule the extracted slices'
+* wiring at TEST rang by about 3 uA and biased every TEST reading by 240 nA.
+.option reltol=1e-3 xtrtol=7 method=gear
 
 XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDEC CLKD RST_N CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN LOAD SDI SDO ORDER_OK U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDDD 0 idac_decoder_cosim
@@ -22,11 +23,11 @@ XBCKA CLKA CKI VDDD 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
+save i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon)
 tran 1n $&stop_time 0 5n
-linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
+linearize i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon)
 set wr_singlescale
 set wr_vecnames
-wrdata demo.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv.gon) v(xdut.xslice1.xdrv.gon) v(xdut.xslice2.xdrv.gon) v(xdut.xslice3.xdrv.gon) v(xdut.xslice4.xdrv.gon) v(xdut.xslice5.xdrv.gon) v(xdut.xslice6.xdrv.gon) v(xdut.xslice7.xdrv.gon) v(xdut.xslice8.xdrv.gon) v(xdut.xslice9.xdrv.gon) v(xdut.xslice10.xdrv.gon) v(xdut.xslice11.xdrv.gon) v(xdut.xslice12.xdrv.gon) v(xdut.xslice13.xdrv.gon) v(xdut.xslice14.xdrv.gon) v(xdut.xslice15.xdrv.gon) v(xdut.xslice16.xdrv.gon) v(xdut.xslice17.xdrv.gon) v(xdut.xslice18.xdrv.gon) v(xdut.xslice19.xdrv.gon) v(xdut.xslice20.xdrv.gon) v(xdut.xslice21.xdrv.gon)
+wrdata demo.txt i(v.xload.vr) i(v.xsup.vht) v(order_ok) v(xdut.xslice0.xdrv_gon) v(xdut.xslice1.xdrv_gon) v(xdut.xslice2.xdrv_gon) v(xdut.xslice3.xdrv_gon) v(xdut.xslice4.xdrv_gon) v(xdut.xslice5.xdrv_gon) v(xdut.xslice6.xdrv_gon) v(xdut.xslice7.xdrv_gon) v(xdut.xslice8.xdrv_gon) v(xdut.xslice9.xdrv_gon) v(xdut.xslice10.xdrv_gon) v(xdut.xslice11.xdrv_gon) v(xdut.xslice12.xdrv_gon) v(xdut.xslice13.xdrv_gon) v(xdut.xslice14.xdrv_gon) v(xdut.xslice15.xdrv_gon) v(xdut.xslice16.xdrv_gon) v(xdut.xslice17.xdrv_gon) v(xdut.xslice18.xdrv_gon) v(xdut.xslice19.xdrv_gon) v(xdut.xslice20.xdrv_gon) v(xdut.xslice21.xdrv_gon)
 .endc
 .end
