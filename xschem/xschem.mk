@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEM ?= xschem
 XSCHEM_PDK := ihp-sg13g2
 XSCHEM_RC := $(PDK_ROOT)/$(XSCHEM_PDK)/libs.tech/xschem/xschemrc
-XSCHEM_CELLS := idac_unit idac_split idac_bias idac_driver idac_tgmux
+XSCHEM_CELLS := idac_unit idac_split idac_bias idac_driver idac_tgmux idac_clkbuf
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 # private HOME: xschem exits 1 without a writable $HOME/.xschem
 XSCHEM_HOME := $(abspath build/xschem/.home)
