@@ -8,11 +8,9 @@ XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDUT VDD VDDD 0 IREF OUT DUMP TEST CLK ULO ULO ULO DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO idac_core
 XLOAD OUT 0 idac_row_load
 
-* Code 255 is loaded with a falling CLK edge: a DC sweep of LOAD takes CLK high, so that the
-* drivers' first latches take their lines, then low in steps of 0.025 of the supply, so that
-* each point converges from the one before; the margins are read at its last point.
-VLOAD LOAD 0 0
-BCK CKS 0 V = {vddd} * (v(LOAD) < 0.5 ? 1 : (v(LOAD) > 11.5 ? 0 : 0.625 - 0.025 * v(LOAD)))
+* Code 255 is taken on the falling CLK edge at 2 ns, and the margins are read 1 us later, when
+* the cascode bias has settled from the edge.
+VCK CKS 0 PWL(0 {vddd} 2n {vddd} 2.5n 0)
 RCK CKS CKI 50
 XBCK CLK CKI VDDD 0 sg13g2_buf_4
 RDH VDDD DHS 50
@@ -73,28 +71,29 @@ XRLD DUMP 0 SD VDD sg13_lv_pmos w=64u l=0.3u ng=16
 
 .control
 set num_threads=1
-dc vload 0 12 1
-let vdd = v(vdd)[12]
-let vddd = v(vddd)[12]
+tran 1n 1u
+let last = length(time) - 1
+let vdd = v(vdd)[last]
+let vddd = v(vddd)[last]
 
 * every switch in the state of code 255, or no margin figure
 let wrong = 0
 foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
-  let gate = v(xdut.xslice{$branch}.xdrv.gon)[12]
+  let gate = v(xdut.xslice{$branch}.xdrv.gon)[last]
   if gate gt 0.3 * vddd
     let wrong = wrong + 1
   end
 end
 foreach branch 15 16 17
-  let gate = v(xdut.xslice{$branch}.xdrv.gon)[12]
+  let gate = v(xdut.xslice{$branch}.xdrv.gon)[last]
   if gate lt 0.7 * vddd
     let wrong = wrong + 1
   end
 end
 echo "switches_wrong = $&wrong"
 
-let iref_pin = v(iref)[12]
-let vbp = v(xdut.vbp)[12]
+let iref_pin = v(iref)[last]
+let vbp = v(xdut.vbp)[last]
 echo "iref_pin_v = $&iref_pin"
 echo "vbp_v = $&vbp"
 let worst = 1
@@ -111,12 +110,12 @@ end
 * units, source device and cascode
 let source_vdss = @n.xrs.nsg13_lv_pmos[vdss]
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let m = vdd - v(su{$unit})[12] - source_vdss
+  let m = vdd - v(su{$unit})[last] - source_vdss
   echo "margin_unit{$unit}_ms_v = $&m"
   if m lt worst
     let worst = m
   end
-  let m = v(su{$unit})[12] - v(xdut.c{$unit})[12] - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
+  let m = v(su{$unit})[last] - v(xdut.c{$unit})[last] - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
   echo "margin_unit{$unit}_mc_v = $&m"
   if m lt worst
     let worst = m
@@ -124,25 +123,25 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
 end
 
 * split section: source devices, bit and dump cascodes, dump holder
-let m = vdd - v(ss)[12] - source_vdss
+let m = vdd - v(ss)[last] - source_vdss
 echo "margin_split_ms_v = $&m"
 if m lt worst
   let worst = m
 end
 let cascode_vdss = @n.xrsc.nsg13_lv_pmos[vdss]
 foreach bit 0 1 2 3
-  let m = v(ss)[12] - v(xdut.cb{$bit})[12] - cascode_vdss
+  let m = v(ss)[last] - v(xdut.cb{$bit})[last] - cascode_vdss
   echo "margin_split_bit{$bit}_v = $&m"
   if m lt worst
     let worst = m
   end
 end
-let m = v(ss)[12] - v(sd)[12] - cascode_vdss
+let m = v(ss)[last] - v(sd)[last] - cascode_vdss
 echo "margin_split_dump_v = $&m"
 if m lt worst
   let worst = m
 end
-let m = v(sd)[12] - v(dump)[12] - @n.xrld.nsg13_lv_pmos[vdss]
+let m = v(sd)[last] - v(dump)[last] - @n.xrld.nsg13_lv_pmos[vdss]
 echo "margin_split_mld_v = $&m"
 if m lt worst
   let worst = m

@@ -1,4 +1,4 @@
-# idac core at DC in one ngspice session: deck, pipe, sweeps
+# idac core in one ngspice session: codes clocked into the drivers, currents read once settled
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tester idac_tester.tcl]
@@ -14,11 +14,16 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD
     }
 }
 set dir $::env(SIGNOFF_DIR)
+set pdk /opt/pdk
+if {[info exists ::env(PDK_ROOT)]} { set pdk $::env(PDK_ROOT) }
+set stdcells [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {![file exists $stdcells]} { fail "no $stdcells" }
 
 # deck
-set lines [list "* idac core at dc" \
+set lines [list "* idac core, codes clocked in" \
     ".include $::env(SIGNOFF_HEADER)" \
     ".include $::env(SIGNOFF_NETLIST)" \
+    ".include $stdcells" \
     ".include $root/benches/fixture.sp" \
     ".include $root/spice/idac_array.sp" \
     ".include $root/spice/idac_core.sp" \
@@ -36,59 +41,20 @@ set lines [list "* idac core at dc" \
     "VOM OUT OUTL 0" \
     "XLOAD OUTL 0 idac_row_load" \
     "" \
-    "* bench controls: code, test select, test mode, ranks" \
-    "VMSB MSB 0 0" \
-    "VLSB LSB 0 0" \
-    "VTSEL TSEL 0 22" \
-    "VMODE MODE 0 0"]
-# Ranks come from VR sources, or with unit_ranks set from the unit swept by VUNIT: that unit
-# gets rank 7 and the others fill ranks 0 to 6 and 8 to 14 in index order.
-lappend lines "VUNIT UNIT 0 0"
-for {set unit 0} {$unit < 18} {incr unit} {
-    if {[info exists unit_ranks]} {
-        set place "($unit - (v(UNIT) < $unit - 0.5))"
-        lappend lines "BR$unit R$unit 0 V = abs(v(UNIT) - $unit) < 0.5 ? 7 : ($place < 6.5 ? $place : ($place < 13.5 ? $place + 1 : 15))"
-    } else {
-        lappend lines "VR$unit R$unit 0 [expr {$unit < 15 ? $unit : 15}]"
-    }
-}
+    "* CLK through the kit's buffer" \
+    "VCK CKS 0 PWL(0 0 1 0)" \
+    "RCK CKS CKI 50" \
+    "XBCK CLK CKI VDDD 0 sg13g2_buf_4" \
+    "" \
+    "* lines through 50 Ohm"]
 
-# Hold CLK low through every sweep, so each driver latch is transparent. With step_response
-# set, a transient also gets a clock and a full-scale step up and back: the code changes while
-# CLK is high and reaches OUT on the falling edges at 20 and 100 ns. Thermometer level 15 turns on
-# ranks 0 to 14 and Gray index 10 every bit, which is code 255.
-if {[info exists step_response]} {
-    set lines [lreplace $lines [lsearch $lines "VMSB *"] [lsearch $lines "VLSB *"] \
-        "VMSB MSB 0 DC 0 PWL(0 0 5n 0 5.1n 15 85n 15 85.1n 0)" \
-        "VLSB LSB 0 DC 0 PWL(0 0 5n 0 5.1n 10 85n 10 85.1n 0)"]
-    lappend lines "" "VCK CKS 0 DC 0 PULSE(0 \{vddd\} 0 0.1n 0.1n 19.9n 80n)" "RCK CKS CLK 50" ""
-} else {
-    lappend lines "" "VCK CKS 0 0" "RCK CKS CLK 50" ""
-}
-
-# Two sweeps: the thermometer codes (MSB) with the bits off, and the binary codes (LSB) in
-# Gray order with every unit off, so one line changes a step and fewer points need gmin stepping.
-for {set bit 0} {$bit < 4} {incr bit} {
-    set this "(floor(v(LSB) / [expr {1 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {2 << $bit}] + 0.001))"
-    set next "(floor(v(LSB) / [expr {2 << $bit}] + 0.001) - 2 * floor(v(LSB) / [expr {4 << $bit}] + 0.001))"
-    lappend lines "BG$bit G$bit 0 V = $this + $next - 2 * $this * $next"
-}
-
-# Line drive: level from the controls through 50 Ohm. Each line is static at every DC point,
-# so no kit buffer; the transient benches keep theirs.
-proc drive {line level} {
-    lappend ::lines "B$line ${line}S 0 V = \{vddd\} * $level" "R$line ${line}S $line 50"
-}
-for {set unit 0} {$unit < 18} {incr unit} {
-    drive U$unit "(1 - v(MODE)) * (v(MSB) > v(R$unit) + 0.5)"
-}
-for {set bit 0} {$bit < 4} {incr bit} {
-    drive B$bit "(1 - v(MODE)) * (v(G$bit) > 0.5)"
-}
-# A select line is fully on at its own integer TSEL and off half a step away, so a sweep of
-# TSEL in quarter steps moves one line by half a swing a step.
-for {set branch 0} {$branch < 22} {incr branch} {
-    drive T$branch "v(MODE) * max(0, 1 - 2 * abs(v(TSEL) - $branch))"
+# Each transient sets the waveforms of VCK and of every line source.
+set line_names {}
+for {set unit 0} {$unit < 18} {incr unit} { lappend line_names U$unit }
+for {set bit 0} {$bit < 4} {incr bit} { lappend line_names B$bit }
+for {set branch 0} {$branch < 22} {incr branch} { lappend line_names T$branch }
+foreach name $line_names {
+    lappend lines "V$name ${name}S 0 PWL(0 0 1 0)" "R$name ${name}S $name 50"
 }
 
 set ports "VDD VDDD 0 IREF OUT DUMP TEST CLK"
@@ -136,40 +102,6 @@ proc spice {commands} {
     if {![spice_ok $commands]} { fail "ngspice reported an error; see core_dc.log" }
 }
 
-# A DC sweep that fails to converge at some point, or whose rows the accept command rejects, is
-# run again from the other end, because the trouble is with the starting solution; the rows come
-# back in rising order either way.
-proc dc_sweep {source first last path vectors {inner {}} {step 1} {accept {}}} {
-    set count [expr {int(round(($last - $first) / double($step))) + 1}]
-    set block 1
-    if {$inner ne ""} {
-        set block [expr {[lindex $inner 2] - [lindex $inner 1] + 1}]
-    }
-    foreach range [list "$first $last $step" "$last $first -$step"] {
-        if {$inner eq ""} {
-            set sweep "dc $source $range"
-        } else {
-            set sweep "dc [lindex $inner 0] [lindex $inner 1] [lindex $inner 2] 1 $source $range"
-        }
-        if {[spice_ok "$sweep\nwrdata $path $vectors"]} {
-            set rows [read_columns $path [expr {$count * $block}]]
-            if {[lindex $range 2] < 0} {
-                set reordered {}
-                for {set start [expr {($count - 1) * $block}]} {$start >= 0} {incr start -$block} {
-                    lappend reordered {*}[lrange $rows $start [expr {$start + $block - 1}]]
-                }
-                set rows $reordered
-            }
-            if {$accept eq ""} { return $rows }
-            set problem [{*}$accept $rows]
-            if {$problem eq ""} { return $rows }
-            puts $::log "sweep of $source from [lindex $range 0]: $problem"
-        }
-    }
-    if {[info exists problem]} { fail $problem }
-    fail "the DC sweep of $source failed from both ends; see core_dc.log"
-}
-
 proc finish {} {
     global spice log
     puts $spice quit
@@ -177,69 +109,198 @@ proc finish {} {
     close $log
 }
 
-proc read_columns {path count} {
+# rows of a wrdata file, time first
+proc read_table {path} {
     if {![file exists $path]} { fail "no data in $path" }
     set handle [open $path]
     set rows {}
     while {[gets $handle line] >= 0} {
         if {[string trim $line] eq ""} continue
-        lappend rows [lrange [regexp -all -inline {\S+} $line] 1 end]
+        lappend rows [regexp -all -inline {\S+} $line]
     }
     close $handle
-    if {[llength $rows] != $count} { fail "$path holds [llength $rows] points, not $count" }
     return $rows
 }
 
-# Check the gates of the switches to OUT, so a sweep that settled in another state fails; returns
-# the first wrong switch, or nothing.
-proc check_states {ranks codes rows} {
-    foreach row $rows code $codes {
-        set gates [lrange $row 1 end]
-        for {set branch 0} {$branch < 22} {incr branch} {
-            set on [expr {[lindex $gates $branch] < 0.3 * $::env(SIGNOFF_VDDD)}]
-            if {$on != [::idac::switched $ranks $code $branch]} {
-                return "code $code: branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise"
+# the vectors every transient keeps, and their columns in a row read at a state's end
+set gates {}
+for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xslice$branch.xdrv.gon)" }
+set vectors [concat {i(vom) v(out) i(vht) i(viref) v(clk)} $gates]
+set column [dict create out_current 0 out_level 1 test_current 2 reference_current 3 clock 4 gates 5]
+
+# The supply that the lines swing to follows VD.
+set line_high $::env(SIGNOFF_VDDD)
+
+proc pwl_text {points} {
+    set text {}
+    foreach {time level} $points { append text [format " %.9e %.6g" $time $level] }
+    return "\[$text \]"
+}
+
+# A transient from the given waveforms: the clock's and each line's points in time and supply
+# fractions. Returns the rows of every time point, time first, then the vectors.
+proc transient {name clock waveforms stop step print} {
+    global dir line_names line_high vectors
+    set commands {}
+    foreach source [concat ck $line_names] points [concat [list $clock] $waveforms] {
+        set scaled {}
+        foreach {time level} $points { lappend scaled $time [expr {$level * $line_high}] }
+        lappend commands "alter @v[string tolower $source]\[pwl\] = [pwl_text $scaled]"
+    }
+    set path [file join $dir $name.txt]
+    file delete $path
+    if {![spice_ok "[join $commands \n]\ntran [format %.9e $print] [format %.9e $stop] 0 [format %.9e $step]\nwrdata $path $vectors"]} {
+        return -code error "the transient $name failed; see core_dc.log"
+    }
+    set rows [read_table $path]
+    if {[llength $rows] < 10} { fail "$path holds [llength $rows] points" }
+    return $rows
+}
+
+# Code loading. A clocked state's lines move with the rising edge of CLK at the bench's source
+# and are taken on the falling edge 2 ns later, the register's capture; a state without a clock
+# edge moves its lines at once (the test selects, which no register holds). Every state is read
+# at the end of its hold, when OUT and the cascode bias have settled to the DC solution
+# (doc/design_notes.md gives the check).
+set clock_edge 0.5e-9
+set clock_high 1.5e-9
+set code_hold 1e-6
+set select_hold 50e-9
+# The first state of a run may flip many switches against the operating point's guess, so it
+# gets a longer hold.
+set first_hold 5e-6
+# largest time step, so that a hold takes few points
+set step_limit 1e-6
+set loading_chgtol 1e-12
+
+# Line levels (fractions of the supply, in line_names order) for a code with the given ranks, and
+# for test mode with one branch selected (22 for none).
+proc code_levels {ranks code} {
+    set levels {}
+    for {set branch 0} {$branch < 22} {incr branch} { lappend levels [::idac::switched $ranks $code $branch] }
+    return [concat $levels [lrepeat 22 0]]
+}
+
+proc select_levels {selected} {
+    set levels [lrepeat 22 0]
+    for {set branch 0} {$branch < 22} {incr branch} { lappend levels [expr {$branch == $selected}] }
+    return $levels
+}
+
+# Runs a list of states, each {levels clocked}, in one transient. The first state must be
+# clocked, so the drivers start from a captured code. Checks every switch to OUT at the end of
+# each state and returns the rows read there.
+proc run_states {name states} {
+    global clock_edge clock_high code_hold select_hold first_hold step_limit line_names column
+    set count [llength $line_names]
+    lassign [lindex $states 0] levels clocked
+    if {!$clocked} { fail "$name: the first state has no clock edge" }
+    set clock [list 0 1 $clock_high 1 [expr {$clock_high + $clock_edge}] 0]
+    set waveforms [lmap level $levels {list 0 $level}]
+    set time [expr {$clock_high + $clock_edge + $first_hold}]
+    set reads [list $time]
+    set previous $levels
+    foreach state [lrange $states 1 end] {
+        lassign $state levels clocked
+        for {set index 0} {$index < $count} {incr index} {
+            set old [lindex $previous $index]
+            set new [lindex $levels $index]
+            if {$new != $old} {
+                lset waveforms $index [concat [lindex $waveforms $index] $time $old [expr {$time + $clock_edge}] $new]
             }
+        }
+        if {$clocked} {
+            set fall [expr {$time + $clock_edge + $clock_high}]
+            lappend clock $time 0 [expr {$time + $clock_edge}] 1 $fall 1 [expr {$fall + $clock_edge}] 0
+            set time [expr {$fall + $clock_edge + $code_hold}]
+        } else {
+            set time [expr {$time + $clock_edge + $select_hold}]
+        }
+        lappend reads $time
+        set previous $levels
+    }
+
+    # The charge tolerance is raised for the loading, so the edges take few points, and the
+    # readings come at the end of holds where nothing moves. A run that leaves a switch in the
+    # wrong state is run again at ngspice's default, because large steps over an edge can
+    # resolve a latch the wrong way.
+    foreach tolerance [list $::loading_chgtol 1e-14] {
+        spice "option chgtol=$tolerance"
+        set failed [catch {transient $name $clock $waveforms $time $step_limit 1e-9} rows]
+        spice "option chgtol=1e-14"
+        if {$failed} {
+            set result $rows
+            puts $::log "$name at chgtol $tolerance: $result"
+            continue
+        }
+        lassign [read_states $name $rows $reads $states] result read
+        if {$result eq ""} { return $read }
+        puts $::log "$name at chgtol $tolerance: $result"
+    }
+    fail "$name: $result"
+}
+
+# Each state's row, interpolated at its read time, with its switches checked; returns the first
+# problem (empty if none) and the rows.
+proc read_states {name rows reads states} {
+    set result {}
+    set index 1
+    foreach read $reads state $states {
+        while {$index < [llength $rows] - 1 && [lindex $rows $index 0] < $read} { incr index }
+        set before [lindex $rows [expr {$index - 1}]]
+        set after [lindex $rows $index]
+        set span [expr {[lindex $after 0] - [lindex $before 0]}]
+        set weight [expr {$span > 0 ? ($read - [lindex $before 0]) / $span : 1.0}]
+        # The last point may fall short of the stop time by rounding.
+        if {$weight > 1 && $read - [lindex $after 0] < 1e-12} { set weight 1.0 }
+        if {$weight < 0 || $weight > 1} { fail "$name: no time point around [format %.4g $read] s" }
+        set row {}
+        foreach low [lrange $before 1 end] high [lrange $after 1 end] {
+            lappend row [expr {$low + $weight * ($high - $low)}]
+        }
+        set problem [check_switches [lindex $state 0] [lrange $row [dict get $::column gates] end]]
+        if {$problem ne ""} { return [list "state [llength $result], $problem" {}] }
+        lappend result $row
+    }
+    return [list {} $result]
+}
+
+# A switch to OUT must be on exactly where its line was high at the last capture.
+proc check_switches {levels gates} {
+    for {set branch 0} {$branch < 22} {incr branch} {
+        set on [expr {[lindex $gates $branch] < 0.3 * $::line_high}]
+        if {$on != [lindex $levels $branch]} {
+            return "branch $branch switch [expr {$on ? {on} : {off}}], meant otherwise"
         }
     }
     return {}
 }
 
-proc sweep {name source ranks codes} {
-    global dir
-    set commands {}
-    for {set unit 0} {$unit < 18} {incr unit} {
-        append commands "alter vr$unit dc=[lindex $ranks $unit]\n"
-    }
-    spice $commands
-    set gates {}
-    for {set branch 0} {$branch < 22} {incr branch} { lappend gates "v(xdut.xslice$branch.xdrv.gon)" }
-    set rows [dc_sweep $source 0 15 [file join $dir $name.txt] "i(vom) $gates" {} 1 [list check_states $ranks $codes]]
-    set currents {}
-    foreach row $rows { lappend currents [lindex $row 0] }
-    return $currents
+proc column_of {rows name} {
+    set index [dict get $::column $name]
+    return [lmap row $rows {lindex $row $index}]
 }
 
-# Test-mode readings: TEST current with each branch selected, then with none (code 22), read at
-# the integer points of a quarter-step sweep.
+# A code sweep in the given order: each code clocked in, OUT's current read. Rows of run_states.
+proc code_rows {name ranks codes} {
+    set states [lmap code $codes {list [code_levels $ranks $code] 1}]
+    return [run_states $name $states]
+}
+
+# Test-mode readings: TEST current with each branch selected, then with none (code 22). One
+# clock edge dumps every branch, and the selects move without one.
 proc test_readings {} {
-    global dir
-    spice "alter vmode dc=1"
-    set readings {}
-    set point 0
-    foreach row [dc_sweep vtsel 0 22 [file join $dir test.txt] "v(tsel) i(vht)" {} 0.25] {
-        if {$point % 4 == 0} {
-            lassign $row select reading
-            if {abs($select - $point / 4) > 1e-6} { fail "test sweep point $point at TSEL $select" }
-            lappend readings $reading
-        }
-        incr point
-    }
-    spice "alter vmode dc=0"
+    set states [list [list [select_levels 22] 1]]
+    for {set branch 0} {$branch < 22} {incr branch} { lappend states [list [select_levels $branch] 0] }
+    set rows [run_states test $states]
+    set ::last_rows $rows
+    set readings [column_of [lrange $rows 1 end] test_current]
+    lappend readings [lindex [column_of $rows test_current] 0]
     return $readings
 }
 
-spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit noopiter"
+spice "set num_threads=1\nset wr_singlescale\nunset wr_vecnames\noption noinit"
+spice "save [join $vectors]"
 
 # Test-mode readings at 25 C and 1.2 V with the tester's error on every reading, none included,
 # seeded from the run's sample (a run without a sample takes seed 0), then the selection. The
@@ -250,6 +311,7 @@ proc select_at_test {} {
     set test_temp 25
     set test_vdd 1.2
     spice "option temp=$test_temp\nalter va dc=$test_vdd\nalter vd dc=$test_vdd"
+    set ::line_high $test_vdd
     set raw [test_readings]
 
     set seed 0
@@ -286,6 +348,7 @@ proc at_corner {} {
     spice "option temp=$::env(SIGNOFF_TEMP)
 alter va dc=$::env(SIGNOFF_VDD)
 alter vd dc=$::env(SIGNOFF_VDDD)"
+    set ::line_high $::env(SIGNOFF_VDDD)
 }
 
 # TEST readings at the corner, without the tester's error, after select_at_test; at 25 C and
@@ -298,23 +361,50 @@ proc corner_readings {choice} {
     return [test_readings]
 }
 
-# The binary codes with every unit off, swept in Gray order so one line changes a step, and the
-# thermometer codes with the bits off; the name prefixes the sweeps' data files.
-proc binary_sweep {name ranks} {
-    ::idac::from_gray [sweep $name vlsb $ranks [::idac::gray_codes 16]]
+# Code sweeps in one transient, each {kind ranks}: a binary sweep (every unit off, the bits
+# clocked in Gray order so one line changes a step) or a thermometer sweep (the bits off). Returns
+# each sweep's currents in code order; the rows of the last sweep stay in last_rows.
+proc code_sweeps {name sweeps} {
+    set thermometer {}
+    for {set index 0} {$index < 16} {incr index} { lappend thermometer [expr {16 * $index}] }
+    set states {}
+    foreach {kind ranks} $sweeps {
+        set codes [expr {$kind eq "binary" ? [::idac::gray_codes 16] : $thermometer}]
+        foreach code $codes { lappend states [list [code_levels $ranks $code] 1] }
+    }
+    set rows [run_states $name $states]
+    set result {}
+    set first 0
+    foreach {kind ranks} $sweeps {
+        set ::last_rows [lrange $rows $first [expr {$first + 15}]]
+        set currents [column_of $::last_rows out_current]
+        lappend result [expr {$kind eq "binary" ? [::idac::from_gray $currents] : $currents}]
+        incr first 16
+    }
+    return $result
 }
 
-proc thermometer_sweep {name ranks} {
-    set codes {}
-    for {set index 0} {$index < 16} {incr index} { lappend codes [expr {16 * $index}] }
-    return [sweep $name vmsb $ranks $codes]
-}
-
-# Current at the IREF pin from the bench's reference, at the session's temperature and supplies.
+# Current at the IREF pin from the bench's reference, at the end of the last run.
 proc reference_current {} {
-    global dir
-    set path [file join $dir reference.txt]
-    spice "op\nwrdata $path i(viref)"
-    set rows [read_columns $path 1]
-    return [lindex $rows 0 end]
+    if {![info exists ::last_rows]} { fail "no run to read the reference current from" }
+    return [lindex [column_of $::last_rows reference_current] end]
+}
+
+# Full-scale step up and back into the load, for the model: the ranks' code 255 moves in while
+# CLK is high and reaches OUT on the falling edges at 20 and 100 ns, after a falling edge at 1 ns
+# takes code 0. Writes time, v(out) and v(clk) to path.
+proc step_response {ranks path} {
+    global line_names spice
+    set clock {0 1 1e-9 1 1.1e-9 0 2e-9 0 2.1e-9 1 20e-9 1 20.1e-9 0 80e-9 0 80.1e-9 1 100e-9 1 100.1e-9 0}
+    set waveforms {}
+    foreach level [code_levels $ranks 255] {
+        lappend waveforms [list 0 0 5e-9 0 5.1e-9 $level 85e-9 $level 85.1e-9 0]
+    }
+    if {[catch {transient step $clock $waveforms 160e-9 0.1e-9 0.1e-9} rows]} { fail $rows }
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle "[lindex $row 0] [lindex $row [expr {1 + [dict get $::column out_level]}]]\
+            [lindex $row [expr {1 + [dict get $::column clock]}]]"
+    }
+    close $handle
 }

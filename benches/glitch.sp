@@ -7,6 +7,7 @@
 .include $ROOT/build/xschem/idac_bias.spice
 .include $ROOT/build/xschem/idac_driver.spice
 .include $ROOT/build/xschem/idac_tgmux.spice
+.include $ROOT/build/xschem/idac_clkbuf.spice
 
 XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDUT VDD VDDD 0 IREF OUT DUMP TEST CLK ULO ULO ULO ULO ULO ULO ULO ULO ULO ULO U7 UHI UHI UHI UHI UHI UHI UHI B B B B TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO idac_core

@@ -7,10 +7,11 @@ set reset [::idac::reset_ranks 18 15]
 
 # code sweeps at the corner
 at_corner
+lassign [code_sweeps sweeps [list binary $reset thermometer $reset thermometer $selected]] \
+    binary reset_thermometer selected_thermometer
 set iref [reference_current]
-set binary [binary_sweep binary $reset]
-set before [::idac::linearity [::idac::superpose [thermometer_sweep reset $reset] $binary]]
-set after_currents [::idac::superpose [thermometer_sweep selected $selected] $binary]
+set before [::idac::linearity [::idac::superpose $reset_thermometer $binary]]
+set after_currents [::idac::superpose $selected_thermometer $binary]
 set after [::idac::linearity $after_currents]
 finish
 

@@ -1,7 +1,6 @@
 # idac model: block runs at the corner give the real-number model its parameters, and the
 # model's INL over the 256 codes is compared with the transistors' in the same session
 
-set step_response 1
 source [file join [file dirname [info script]] core_dc.tcl]
 source [file join $root model measure.tcl]
 
@@ -25,17 +24,15 @@ set none [lindex $readings 22]
 set currents [lmap reading [lrange $readings 0 21] {expr {$reading - $none}}]
 
 # transistors: the selected order at OUT, then with OUT raised
-set binary [binary_sweep binary $selected]
-set thermometer [thermometer_sweep selected $selected]
+lassign [code_sweeps sweeps [list binary $selected thermometer $selected]] binary thermometer
+set top [lindex $last_rows end]
 set transistors [::idac::superpose $thermometer $binary]
 spice "alter vom dc=$raise"
-set binary_raised [binary_sweep binary_raised $selected]
-set thermometer_raised [thermometer_sweep selected_raised $selected]
+lassign [code_sweeps raised [list binary $selected thermometer $selected]] binary_raised thermometer_raised
 spice "alter vom dc=0"
 
 # load resistance, from OUT at the top thermometer code
-lassign [lindex [dc_sweep vmsb 15 15 [file join $dir load.txt] "v(out) i(vom)"] 0] out_level out_current
-set r_load [expr {$out_level / $out_current}]
+set r_load [expr {[lindex $top [dict get $column out_level]] / [lindex $top [dict get $column out_current]]}]
 
 # Output conductance of what is on at a code: the current lost as OUT rises, over the rise.
 proc conductance {current current_raised} {
@@ -69,7 +66,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 # full-scale step up and back into the load
-spice "tran 0.1n 160n\nwrdata [file join $dir step.txt] v(out) v(clk)"
+step_response $selected [file join $dir step.txt]
 finish
 
 set times {}

@@ -7,6 +7,7 @@
 .include $ROOT/build/xschem/idac_bias.spice
 .include $ROOT/build/xschem/idac_driver.spice
 .include $ROOT/build/xschem/idac_tgmux.spice
+.include $ROOT/build/xschem/idac_clkbuf.spice
 
 XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDUT VDD VDDD 0 IREF OUT DUMP TEST CLK ULO ULO ULO U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B3 B2 B1 B0 TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO idac_core

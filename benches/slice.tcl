@@ -17,8 +17,8 @@ set stdcells [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_std
 if {![file exists $stdcells]} { fail "no $stdcells" }
 set half [expr {$::env(SIGNOFF_VDDD) / 2}]
 
-# The other 21 slices on the clock net, as their clock inputs (about 2.8 um of 0.13 um gate
-# and their junctions, 6 fF each) with the net's 30 fF wire estimate.
+# The other 21 slices on the drivers' clock net, as their clock gates (about 3.6 um of 0.13 um
+# gate each, 8 fF) with the net's 30 fF wire estimate.
 set deck [file join $dir slice.sp]
 set handle [open $deck w]
 puts $handle "* idac slice: register hold and setup
@@ -40,8 +40,9 @@ XLOAD OUTL 0 idac_row_load
 * CLK high at the start, falling at 5 and 45 ns, rising at 25 ns
 VCK CKS 0 PWL(0 {vddd} 5n {vddd} 5.1n 0 25n 0 25.1n {vddd} 45n {vddd} 45.1n 0)
 RCK CKS CKI 50
-XBCK CK CKI VDDD 0 sg13g2_buf_4
-CCK CK 0 160f
+XBCK CLKP CKI VDDD 0 sg13g2_buf_4
+XCB CLKP CK VDDD 0 idac_clkbuf
+CCK CK 0 200f
 
 * line high, taken at 5 ns, falls at the move time
 VL LS 0 PWL(0 {vddd} {move} {vddd} {move + 0.1n} 0)

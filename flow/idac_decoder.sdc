@@ -1,4 +1,4 @@
-# selection decoder: 25 MHz, lines latched by the drivers
+# selection decoder: 25 MHz, lines captured by the drivers on the falling edge
 
 # clock
 create_clock -name clk -period 40.0 [get_ports clk]
@@ -32,19 +32,20 @@ set_output_delay -clock clk -min 0.0 $host_outputs
 
 # driver lines
 set driver_lines [get_ports {unary[*] bin[*] tsel[*]}]
-# The drivers' latch clock (sg13g2_buf_4 into 30 fF and 22 latch clock inputs) lags CLK at this
-# pin (sg13g2_buf_2 into 5 to 25 fF) by 0.025 ns at least on the falling edge and 0.132 ns at
-# most on the rising edge: ngspice, ss at 1.08 V and ff at 1.32 V, each at -40 and 125 C.
-set driver_clock_min 0.02
-set driver_clock_max 0.14
-# A line's glitch that ends 60 ps after the falling edge's midpoint does not reach the latch's
-# output at any corner, so the lines are due at the edge itself.
-set latch_setup 0.0
-# A line that falls 20 ps after the rising edge's midpoint is held at every corner (5 ps is not, at ss).
-set latch_hold 0.02
-# Settled before the latches open on the falling edge, unchanged until they close on the rising one.
-set_output_delay -clock clk -clock_fall -max [expr {$latch_setup - $driver_clock_min}] $driver_lines
-set_output_delay -clock clk -min [expr {-($driver_clock_max + $latch_hold)}] -add_delay $driver_lines
+# The drivers capture on the falling CLK edge. Their clock (idac_clkbuf into the 22 slices) lags
+# CLK at this pin (sg13g2_buf_2 with 20 fF) by 0.109 to 0.254 ns on the falling edge, and the far
+# slice's own inverted clock by 0.141 to 0.337 ns: benches/clock_delay.sp in ngspice, ss at 1.08 V
+# and 125 C, ff at 1.32 V and -40 C.
+set driver_clock_min 0.10
+set driver_clock_max 0.34
+# The register's setup is 0.05 to 0.14 ns and its hold -0.12 to -0.04 ns at the slice's falling
+# edge (slice bench at tt, slow and fast); both are rounded up, and no hold is credited.
+set register_setup 0.2
+set register_hold 0.0
+# Settled before the falling edge that captures them, and held past the falling edge before it,
+# half a clock ahead of their launch.
+set_output_delay -clock clk -clock_fall -max [expr {$register_setup - $driver_clock_min}] $driver_lines
+set_output_delay -clock clk -clock_fall -min [expr {-($driver_clock_max + $register_hold)}] $driver_lines
 
 # loads
 # wire estimate, of the order of the 30 fF clock net that spans all 22 drivers

@@ -14,14 +14,6 @@ We tried three input stages of the bias's own, in a hand-written deck of the bia
 
 The limit is the kit's NMOS. A 40/10 um device at 4 uA and 0.25 V has an Early voltage of 2.6 V, and a cascode of two such devices gives 20 to 33 MOhm (hand decks at tt), where 0.24 V in 0.1 % of 4 uA needs 600 MOhm. A second cascode would give enough, but at slow VBP is 0.49 V above VSS, and the stack then needs about 0.43 V while the reference cascode needs the sink 0.1 V below VBP at fast. The bias is therefore unchanged, the supply row is open with its figures in signoff/pending, and the next attempt is a regulated cascode in the bias with its loop's stability shown.
 
-## A falling-edge register that the DC benches cannot load
-
-Each driver's latch is transparent while CLK is low and closes on the rising edge that launches the decoder's lines. We built the register that the architecture asks for, a master latch transparent while CLK is high ahead of the present latch, with the IP's own two-stage clock buffer in idac_core. On the slice bench it held a line that moved up to 20.6 ns before 0.5 ns after the rising edge (20.58, 20.65 and 20.55 ns at tt, slow and fast, against 0.62 ns for the single latch), the whole-DAC ramp converted at tt (0.0098 LSB of INL), and settling at tt read 18.33 ns.
-
-The DC benches could not load codes through it. A register that captures on an edge is transparent at no static CLK level, so every code needs a clock edge inside the DC sweep, and the present latch then flips against its own feedback in one step. Newton fails at those steps, and the gmin stepping that ngspice falls back to disturbed the latches that were meant to hold. CLK moved in steps of 2.5 % of the supply, with gmin stepping started at 1e-6 S and retried from 3e-6 and 3e-7 S, passed the clock-only steps and most bit loads, but every unit's switch flip still needed the fallback. With mismatch, 8 of 9 linearity runs (3 seeds at tt, slow and fast) stopped on a switch in the wrong state (`signoff sim signoff/idac.toml linearity --corner tt,slow,fast --samples 3`). Nodesets on the master latches, changed between operating points by alterparam, did not move the state either: all 16 points of a thermometer sweep at tt came out with every unit on. We put the single latch back, without the IP's clock buffer, which would have delayed the latches' closing edge against the decoder's launch. The register needs DC benches that load each code with a short transient, or a drivers' state that the DC benches can set, and the slice's hold row stays open.
-
-Moving the OUT switches' n-wells from VDDD to VDD was tried on the register's slice in a copy of the settling deck at tt: a 50 mV VDDD step at a rising edge moved OUT by 1.006 mV (1.61 LSB) with the wells on VDDD and 0.983 mV (1.57 LSB) with them on VDD, so the wells carry little of the coupling and they stay on VDDD.
-
 ## No VBC window at the fast corner
 
 The first unit stack (source device 4/2.5 um, cascode 4/0.5 um) left no value of VBC that kept the source device, the unit cascode and the reference cascode all 50 mV into saturation at ff, 1.32 V, 125 C. The reference cascode's drain sits at the IREF pin, so its room is the source device's Vsg less both saturation voltages, and the PSP saturation voltage of a W/L = 8 cascode at 4 uA and 125 C is about 0.2 V. We widened the cascode to 10/0.4 um (two fingers) and moved the source device to 5/2 um, which keeps 10 um2 of gate for the unit sigma. At fast the reference cascode still reads about 30 mV below the model's saturation voltage, but the unit current then differs from IREF by only -0.5 % (hand sweep of VBC on the unit stack at each corner), which the full-scale row covers.
