@@ -104,6 +104,7 @@ proc spice {commands} {
 
 proc finish {} {
     global spice log
+    spice "rusage all"
     puts $spice quit
     catch {close $spice}
     close $log
@@ -160,8 +161,8 @@ proc transient {name clock waveforms stop step print} {
 # Code loading. A clocked state's lines move with the rising edge of CLK at the bench's source
 # and are taken on the falling edge 2 ns later, the register's capture; a state without a clock
 # edge moves its lines at once (the test selects, which no register holds). Every state is read
-# at the end of its hold, when OUT and the cascode bias have settled to the DC solution
-# (doc/design_notes.md gives the check).
+# at the end of its hold, when OUT and the cascode bias have settled to the DC solution (design
+# notes, Codes loaded through the falling-edge register).
 set clock_edge 0.5e-9
 set clock_high 1.5e-9
 set code_hold 1e-6
@@ -221,10 +222,10 @@ proc run_states {name states} {
     }
 
     # The charge tolerance is raised for the loading, so the edges take few points, and the
-    # readings come at the end of holds where nothing moves. A run that leaves a switch in the
-    # wrong state is run again at ngspice's default, because large steps over an edge can
-    # resolve a latch the wrong way.
-    foreach tolerance [list $::loading_chgtol 1e-14] {
+    # readings come at the end of holds where nothing moves. Large steps over an edge can resolve
+    # a latch the wrong way or stall the first capture, so a run that fails or leaves a switch in
+    # the wrong state is run again at 1e-13 and then at ngspice's default.
+    foreach tolerance [list $::loading_chgtol 1e-13 1e-14] {
         spice "option chgtol=$tolerance"
         set failed [catch {transient $name $clock $waveforms $time $step_limit 1e-9} rows]
         spice "option chgtol=1e-14"
@@ -281,13 +282,8 @@ proc column_of {rows name} {
     return [lmap row $rows {lindex $row $index}]
 }
 
-# A code sweep in the given order: each code clocked in, OUT's current read. Rows of run_states.
-proc code_rows {name ranks codes} {
-    set states [lmap code $codes {list [code_levels $ranks $code] 1}]
-    return [run_states $name $states]
-}
-
-# Test-mode readings: TEST current with each branch selected, then with none (code 22). One
+# at the end of its hold, when OUT and the cascode bias have settled to the DC solution (design
+# notes, Codes loaded through the falling-edge register).# Test-mode readings: TEST current with each branch selected, then with none (code 22). One
 # clock edge dumps every branch, and the selects move without one.
 proc test_readings {} {
     set states [list [list [select_levels 22] 1]]

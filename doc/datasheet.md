@@ -10,7 +10,7 @@ keiselect-idac is an 8-bit current-steering DAC for one row input of an analog i
                                           | 22 branch currents
  CLK  --+                                 v
  CODE --+-> idac_decoder --U[17:0]--> idac_slice x22 ----------------> OUT (2.5 kOhm || 1 pF)
- LOAD --+   (SystemVerilog) --B[3:0]-> latch (open while CLK is low),
+ LOAD --+   (SystemVerilog) --B[3:0]-> register (takes its line on the falling CLK edge),
  SDI  --+                              low-crossing stage, PMOS switch pair
  RST_N -+                                 | DMP[21:0]
  TEST_EN+   --T[21:0]--------------> idac_tgmux x22 --> DUMP (held at 80 mV)
@@ -97,7 +97,7 @@ The model's spectrum is set by the 8-bit quantization, because the same 16384 co
 
 ## Timing
 
-The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Every driver latch is transparent while CLK is low, so all of them open together on the falling edge, and OUT starts to move half a clock after the code was taken, without the decoder's glitches. The latches close again on the next rising edge, the same edge that launches the decoder's next lines, so the drivers rely on the decoder's clock-to-line delay for hold (flow_hold below); a falling-edge register that would remove this race is not in the design yet. OUT begins its step about 0.8 ns after the falling edge and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, which the settling figures include.
+The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Each driver holds a register, a master latch transparent while CLK is high ahead of a latch transparent while CLK is low, clocked by the IP's own clock buffer (idac_clkbuf in idac_core). Every driver therefore takes its line on the falling edge and keeps it until the next falling edge, so OUT starts to move half a clock after the code was taken, without the decoder's glitches, and the decoder's next lines cannot reach a switch early: on the slice bench a line that moves up to 20.6 ns before the rising edge is still held (project row slice_hold). OUT begins its step about 1 ns after the falling edge and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, which the settling figures include.
 
 | event, from the rising edge that takes code k | tt | slow | fast | worst crossing |
 |---|---|---|---|---|
@@ -220,7 +220,7 @@ The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on th
 
 All of these are from run A.
 
-The lines to the drivers are constrained to be settled at the falling CLK edge at the drivers and unchanged until the rising edge there, with the drivers' clock 0.02 to 0.14 ns behind the decoder's; these figures come from kit buffers in front of both, not from the IP's own netlist, and are open with the drivers' register. The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect.
+The lines to the drivers are constrained to be settled 0.2 ns before the falling CLK edge at the drivers and held past the falling edge before it, with the drivers' clock 0.10 to 0.34 ns behind CLK at the IP's pin, taken from the IP's own netlist (clock delay deck, ss at 1.08 V and 125 C, ff at 1.32 V and -40 C). The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect.
 
 ## Plots
 

@@ -14,6 +14,22 @@ We tried three input stages of the bias's own, in a hand-written deck of the bia
 
 The limit is the kit's NMOS. A 40/10 um device at 4 uA and 0.25 V has an Early voltage of 2.6 V, and a cascode of two such devices gives 20 to 33 MOhm (hand decks at tt), where 0.24 V in 0.1 % of 4 uA needs 600 MOhm. A second cascode would give enough, but at slow VBP is 0.49 V above VSS, and the stack then needs about 0.43 V while the reference cascode needs the sink 0.1 V below VBP at fast. The bias is therefore unchanged, the supply row is open with its figures in signoff/pending, and the next attempt is a regulated cascode in the bias with its loop's stability shown.
 
+## Codes loaded through the falling-edge register
+
+Each driver kept one latch, transparent while CLK is low, that closed on the rising edge which also launches the decoder's lines, so a line held only for the decoder's clock-to-line delay (slice hold of 0.52 ns at tt against the 10 ns row). The register that the architecture asks for puts a master latch, transparent while CLK is high, ahead of that latch, and the IP's own two-stage clock buffer in idac_core drives the 22 slices. On the slice bench it holds a line that moves up to 20.58, 20.65 and 20.55 ns before 0.5 ns after the rising edge at tt, slow and fast, with 1.86 ns or more of setup margin left (`signoff sim signoff/idac.toml slice --corner tt,slow,fast`).
+
+The first build of the register was taken out again because the DC benches could not load codes through it. A register that captures on an edge is transparent at no static CLK level, so the DC sweeps stepped CLK inside the sweep, and the present latch then flipped against its own feedback in one step. Newton failed there, and the gmin stepping that ngspice fell back to upset the latches that were meant to hold: with mismatch, 8 of 9 linearity runs (3 seeds at tt, slow and fast) stopped on a switch in the wrong state.
+
+The DC benches now load their codes with transients in the same ngspice session, so the selection and the sweeps still share one mismatch draw. Every code is one clock cycle at the bench's pins. The lines move with the rising edge of CLK at the bench's source, CLK reaches the IP through the kit's sg13g2_buf_4, the register takes the code on the falling edge 2 ns later, and the currents at OUT and TEST are read through their loads at the end of a 1 us hold, where every switch gate is checked against the code. The test selects, which no register holds, move without a clock edge and are read after 50 ns. The bias bench loads code 255 the same way. All the codes of one temperature and supply go in one transient, Gray order and the superposition of thermometer and binary sweeps stay as they were.
+
+The hold is long because of the cascode gates. The IREF pin carries the gates of the 18 unit cascodes and of the split section's 64, and the reference cascode's diode takes a few hundred ns to remove the kick that each clock edge couples into them. With a 40 ns hold the thermometer codes read up to 1.07 nA (0.004 LSB) below the DC sweep, and after a 2 us hold a single unit step still drifted by 5 pA. Against the single latch's DC sweeps on main at tt with nominal devices, the 1 us hold reads every thermometer code within 50 pA (0.0002 LSB), every binary code within 6.6 pA and every TEST reading within 6 pA. The first code of a run follows an operating point that may hold any switch state, and read after 1 us it was 441 pA off, so it gets 5 us.
+
+Most of the cost is in the clock edges, not in the hold. A code takes about 34 time points: 14 on the edges and 16 while the time step doubles back from the falling edge to the hold's 1 us limit, so a 1 us hold costs only about 4 points more than a 40 ns one. The loading runs with chgtol raised to 1e-12, which halves the Newton iterations against 1e-13 and quarters them against ngspice's default of 1e-14. Large steps over an edge can then resolve a latch the wrong way (clock edges of 1 ns did so at one code at tt) or stall the first capture, where every switch may flip at once (seed 2 at tt, the model bench's sweeps with OUT raised: timestep too small at the IREF node). A run that fails or ends with a switch in the wrong state is therefore run again at 1e-13 and then at the default, and the log names each retry.
+
+At tt with two seeds a linearity run does about as many Newton iterations as the DC sweeps did (9369 and 9590 against 9382 and 8292), but each costs about 1.4 times as much, because the register adds 12 devices to each driver. `signoff sim signoff/idac.toml linearity --corner tt --samples 2 -j 1` took 100.0 s of CPU against 67.6 s on main (1.48 times), and testmatch 73.4 s against 62.5 s (1.17 times). The same pair at -j 2 gave 142.4 s against 88.7 s and 100.4 s against 84.7 s.
+
+Moving the OUT switches' n-wells from VDDD to VDD was tried on the register's slice in a copy of the settling deck at tt: a 50 mV VDDD step at a rising edge moved OUT by 1.006 mV (1.61 LSB) with the wells on VDDD and 0.983 mV (1.57 LSB) with them on VDD, so the wells carry little of the coupling and they stay on VDDD.
+
 ## No VBC window at the fast corner
 
 The first unit stack (source device 4/2.5 um, cascode 4/0.5 um) left no value of VBC that kept the source device, the unit cascode and the reference cascode all 50 mV into saturation at ff, 1.32 V, 125 C. The reference cascode's drain sits at the IREF pin, so its room is the source device's Vsg less both saturation voltages, and the PSP saturation voltage of a W/L = 8 cascode at 4 uA and 125 C is about 0.2 V. We widened the cascode to 10/0.4 um (two fingers) and moved the source device to 5/2 um, which keeps 10 um2 of gate for the unit sigma. At fast the reference cascode still reads about 30 mV below the model's saturation voltage, but the unit current then differs from IREF by only -0.5 % (hand sweep of VBC on the unit stack at each corner), which the full-scale row covers.
@@ -66,7 +82,7 @@ The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns
 
 ## DC sweep lost at one seed
 
-At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB).
+At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB). The DC sweeps, and this retry with them, have since given way to clocked transients (see Codes loaded through the falling-edge register).
 
 ## Model bench's step took 4.5 minutes
 
