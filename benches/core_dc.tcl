@@ -159,11 +159,11 @@ proc transient {name clock waveforms stop step print} {
 }
 
 # Code loading. A clocked state's lines move with the rising edge of CLK at the bench's source
-# and are taken on the falling edge 2 ns later, the register's capture; a state without a clock
+# and are taken on the falling edge 1.8 ns later, the register's capture; a state without a clock
 # edge moves its lines at once (the test selects, which no register holds). Every state is read
 # at the end of its hold, when OUT and the cascode bias have settled to the DC solution (design
 # notes, Codes loaded through the falling-edge register).
-set clock_edge 0.5e-9
+set clock_edge 0.3e-9
 set clock_high 1.5e-9
 set code_hold 1e-6
 set select_hold 50e-9

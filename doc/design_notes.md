@@ -20,13 +20,13 @@ Each driver kept one latch, transparent while CLK is low, that closed on the ris
 
 The first build of the register was taken out again because the DC benches could not load codes through it. A register that captures on an edge is transparent at no static CLK level, so the DC sweeps stepped CLK inside the sweep, and the present latch then flipped against its own feedback in one step. Newton failed there, and the gmin stepping that ngspice fell back to upset the latches that were meant to hold: with mismatch, 8 of 9 linearity runs (3 seeds at tt, slow and fast) stopped on a switch in the wrong state.
 
-The DC benches now load their codes with transients in the same ngspice session, so the selection and the sweeps still share one mismatch draw. Every code is one clock cycle at the bench's pins. The lines move with the rising edge of CLK at the bench's source, CLK reaches the IP through the kit's sg13g2_buf_4, the register takes the code on the falling edge 2 ns later, and the currents at OUT and TEST are read through their loads at the end of a 1 us hold, where every switch gate is checked against the code. The test selects, which no register holds, move without a clock edge and are read after 50 ns. The bias bench loads code 255 the same way. All the codes of one temperature and supply go in one transient, Gray order and the superposition of thermometer and binary sweeps stay as they were.
+The DC benches now load their codes with transients in the same ngspice session, so the selection and the sweeps still share one mismatch draw. Every code is one clock cycle at the bench's pins. The lines move with the rising edge of CLK at the bench's source, CLK reaches the IP through the kit's sg13g2_buf_4, the register takes the code on the falling edge 1.8 ns later, and the currents at OUT and TEST are read through their loads at the end of a 1 us hold, where every switch gate is checked against the code. The test selects, which no register holds, move without a clock edge and are read after 50 ns. The bias bench loads code 255 the same way. All the codes of one temperature and supply go in one transient, Gray order and the superposition of thermometer and binary sweeps stay as they were.
 
-The hold is long because of the cascode gates. The IREF pin carries the gates of the 18 unit cascodes and of the split section's 64, and the reference cascode's diode takes a few hundred ns to remove the kick that each clock edge couples into them. With a 40 ns hold the thermometer codes read up to 1.07 nA (0.004 LSB) below the DC sweep, and after a 2 us hold a single unit step still drifted by 5 pA. Against the single latch's DC sweeps on main at tt with nominal devices, the 1 us hold reads every thermometer code within 50 pA (0.0002 LSB), every binary code within 6.6 pA and every TEST reading within 6 pA. The first code of a run follows an operating point that may hold any switch state, and read after 1 us it was 441 pA off, so it gets 5 us.
+The hold is long because of the cascode gates. The IREF pin carries the gates of the 18 unit cascodes and of the split section's 64, and the reference cascode's diode takes a few hundred ns to remove the kick that each clock edge couples into them. With a 40 ns hold the thermometer codes read up to 1.07 nA (0.004 LSB) below the DC sweep, and after a 2 us hold a single unit step still drifted by 5 pA. Against the single latch's DC sweeps on main at tt with nominal devices, the 1 us hold reads every thermometer code within 57 pA (0.0002 LSB), every binary code within 6.5 pA and every TEST reading within 5.3 pA. The first code of a run follows an operating point that may hold any switch state, and read after 1 us it was 441 pA off, so it gets 5 us.
 
-Most of the cost is in the clock edges, not in the hold. A code takes about 34 time points: 14 on the edges and 16 while the time step doubles back from the falling edge to the hold's 1 us limit, so a 1 us hold costs only about 4 points more than a 40 ns one. The loading runs with chgtol raised to 1e-12, which halves the Newton iterations against 1e-13 and quarters them against ngspice's default of 1e-14. Large steps over an edge can then resolve a latch the wrong way (clock edges of 1 ns did so at one code at tt) or stall the first capture, where every switch may flip at once (seed 2 at tt, the model bench's sweeps with OUT raised: timestep too small at the IREF node). A run that fails or ends with a switch in the wrong state is therefore run again at 1e-13 and then at the default, and the log names each retry.
+Most of the cost is in the clock edges, not in the hold. A code takes 34 to 38 time points, about 16 of them while the time step doubles back from the falling edge to the hold's 1 us limit and most of the others on the edges, so a 1 us hold costs only about 4 points more than a 40 ns one. The loading runs with chgtol raised to 1e-12, which halves the Newton iterations against 1e-13 and quarters them against ngspice's default of 1e-14. Large steps over an edge can then resolve a latch the wrong way (clock edges of 1 ns did so at one code at tt) or stall a capture with the timestep too small at the IREF node. With edges of 0.5 ns that happened at the first capture of the model bench's sweeps with OUT raised (seed 2 at tt), where every switch may flip at once, and in the test-match steps at fast in both seeds tried, whose retry at 1e-13 took 22,868 Newton iterations in all. Edges of 0.3 ns pass those cases at 1e-12 (6,283 and 6,422 iterations for the test-match steps at fast) for 8 % more iterations at tt. A run that fails or ends with a switch in the wrong state is still run again at 1e-13 and then at the default, and the log names each retry.
 
-At tt with two seeds a linearity run does about as many Newton iterations as the DC sweeps did (9369 and 9590 against 9382 and 8292), but each costs about 1.4 times as much, because the register adds 12 devices to each driver. `signoff sim signoff/idac.toml linearity --corner tt --samples 2 -j 1` took 100.0 s of CPU against 67.6 s on main (1.48 times), and testmatch 73.4 s against 62.5 s (1.17 times). The same pair at -j 2 gave 142.4 s against 88.7 s and 100.4 s against 84.7 s.
+A linearity run now does about as many Newton iterations as the DC sweeps did: 9,813 to 9,863 at tt, 11,563 to 11,781 at slow and 9,455 to 9,885 at fast over three seeds, against 8,292 to 9,382, 13,022 to 14,360 and 5,897 to 6,988 on main. Each iteration costs about 1.4 times as much, because the register adds 12 devices to each driver. `signoff sim signoff/idac.toml linearity --corner tt,slow,fast --samples 3 -j 2` took 548 s of CPU against 354 s on main (1.55 times), and the test-match bench at the three corners with two seeds 304 s against about 223 s (1.36 times), where its iterations fell from 66,000 to 51,000. At tt alone with two seeds and `-j 1`, linearity took 87.3 s against 67.6 s and testmatch 74.7 s against 62.5 s.
 
 Moving the OUT switches' n-wells from VDDD to VDD was tried on the register's slice in a copy of the settling deck at tt: a 50 mV VDDD step at a rising edge moved OUT by 1.006 mV (1.61 LSB) with the wells on VDDD and 0.983 mV (1.57 LSB) with them on VDD, so the wells carry little of the coupling and they stay on VDDD.
 
