@@ -8,11 +8,9 @@ XSUP VDD VDDD 0 IREF DUMP TEST idac_supplies
 XDUT VDD VDDD 0 IREF OUT DUMP TEST CLK ULO ULO ULO DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI DHI TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO TLO idac_core
 XLOAD OUT 0 idac_row_load
 
-* Code 255 is loaded with a falling CLK edge: a DC sweep of LOAD takes CLK high, so that the
-* drivers' first latches take their lines, then low in steps of 0.025 of the supply, so that
-* each point converges from the one before; the margins are read at its last point.
-VLOAD LOAD 0 0
-BCK CKS 0 V = {vddd} * (v(LOAD) < 0.5 ? 1 : (v(LOAD) > 11.5 ? 0 : 0.625 - 0.025 * v(LOAD)))
+* Code 255 is taken on the falling CLK edge at 2 ns, and the margins are read 1 us later, when
+* the cascode bias has settled from the edge.
+VCK CKS 0 PWL(0 {vddd} 2n {vddd} 2.5n 0)
 RCK CKS CKI 50
 XBCK CLK CKI VDDD 0 sg13g2_buf_4
 RDH VDDD DHS 50
@@ -127,29 +125,30 @@ XRSD17 DMPC17 xdut.xslice17.xdrv_gdm SC17 VDDD sg13_lv_pmos w=4u l=0.3u ng=1
 
 .control
 set num_threads=1
-dc vload 0 12 1
-let vdd = v(vdd)[12]
-let vddd = v(vddd)[12]
+tran 1n 1u
+let last = length(time) - 1
+let vdd = v(vdd)[last]
+let vddd = v(vddd)[last]
 
 * every switch in the state of code 255, or no margin figure
 let wrong = 0
 foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
-  let gate = v(xdut.xslice{$branch}.xdrv_gon)[12]
+  let gate = v(xdut.xslice{$branch}.xdrv_gon)[last]
   if gate gt 0.3 * vddd
     let wrong = wrong + 1
   end
 end
 foreach branch 15 16 17
-  let gate = v(xdut.xslice{$branch}.xdrv_gon)[12]
+  let gate = v(xdut.xslice{$branch}.xdrv_gon)[last]
   if gate lt 0.7 * vddd
     let wrong = wrong + 1
   end
 end
 echo "switches_wrong = $&wrong"
 
-let iref_pin = v(iref)[12]
-let vbc = v(xdut.vbc)[12]
-let vbp = v(xdut.vbp)[12]
+let iref_pin = v(iref)[last]
+let vbc = v(xdut.vbc)[last]
+let vbp = v(xdut.vbp)[last]
 echo "iref_pin_v = $&iref_pin"
 echo "vbc_v = $&vbc"
 echo "vbp_v = $&vbp"
@@ -174,12 +173,12 @@ end
 * units, source device and cascode
 let source_vdss = @n.xrs.nsg13_lv_pmos[vdss]
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let m = vdd - v(su{$unit})[12] - source_vdss
+  let m = vdd - v(su{$unit})[last] - source_vdss
   echo "margin_unit{$unit}_ms_v = $&m"
   if m lt worst
     let worst = m
   end
-  let m = v(su{$unit})[12] - v(xdut.c{$unit})[12] - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
+  let m = v(su{$unit})[last] - v(xdut.c{$unit})[last] - @n.xrc{$unit}.nsg13_lv_pmos[vdss]
   echo "margin_unit{$unit}_mc_v = $&m"
   if m lt worst
     let worst = m
@@ -187,25 +186,25 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
 end
 
 * split section: source devices, bit and dump cascodes, dump holder
-let m = vdd - v(ss)[12] - source_vdss
+let m = vdd - v(ss)[last] - source_vdss
 echo "margin_split_ms_v = $&m"
 if m lt worst
   let worst = m
 end
 let cascode_vdss = @n.xrsc.nsg13_lv_pmos[vdss]
 foreach bit 0 1 2 3
-  let m = v(ss)[12] - v(xdut.cb{$bit})[12] - cascode_vdss
+  let m = v(ss)[last] - v(xdut.cb{$bit})[last] - cascode_vdss
   echo "margin_split_bit{$bit}_v = $&m"
   if m lt worst
     let worst = m
   end
 end
-let m = v(ss)[12] - v(sd)[12] - cascode_vdss
+let m = v(ss)[last] - v(sd)[last] - cascode_vdss
 echo "margin_split_dump_v = $&m"
 if m lt worst
   let worst = m
 end
-let m = v(sd)[12] - v(dump)[12] - @n.xrld.nsg13_lv_pmos[vdss]
+let m = v(sd)[last] - v(dump)[last] - @n.xrld.nsg13_lv_pmos[vdss]
 echo "margin_split_mld_v = $&m"
 if m lt worst
   let worst = m
@@ -213,14 +212,14 @@ end
 
 * conducting switch of each branch: OUT side for units 0 to 14 and the bits, dump side for 15 to 17
 foreach branch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 18 19 20 21
-  let m = v(sc{$branch})[12] - v(outc)[12] - @n.xrso{$branch}.nsg13_lv_pmos[vdss]
+  let m = v(sc{$branch})[last] - v(outc)[last] - @n.xrso{$branch}.nsg13_lv_pmos[vdss]
   echo "margin_switch{$branch}_out_v = $&m"
   if m lt worst
     let worst = m
   end
 end
 foreach branch 15 16 17
-  let m = v(sc{$branch})[12] - v(dmpc{$branch})[12] - @n.xrsd{$branch}.nsg13_lv_pmos[vdss]
+  let m = v(sc{$branch})[last] - v(dmpc{$branch})[last] - @n.xrsd{$branch}.nsg13_lv_pmos[vdss]
   echo "margin_switch{$branch}_dump_v = $&m"
   if m lt worst
     let worst = m
@@ -231,7 +230,7 @@ if wrong eq 0
 end
 
 * Mux pass gates of a dumped branch are in triode by design: their drop only, for the record.
-let drop = abs(v(xdut.dmp17)[12] - v(dump)[12])
+let drop = abs(v(xdut.dmp17)[last] - v(dump)[last])
 echo "drop_mux17_dump_gate_v = $&drop"
 .endc
 .end

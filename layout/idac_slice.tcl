@@ -7,6 +7,7 @@ set width 4.64
 # sequence of rails, track zones and device bands; a band's gates face its g zone. Zone
 # tracks are numbered from the band outwards (n, p) or upwards (g).
 set rows {
+    master  {{rail VDDD} {zone p} {band p} {zone g} {band n} {zone n}}
     latch   {{rail VSS} {zone n} {band n} {zone g} {band p} {zone p} {rail VDDD}}
     drivers {{zone p} {band p} {zone g} {band n} {zone n} {rail VSS}}
     mux     {{zone n} {band n} {zone g} {band p} {zone p} {rail VDDD}}
@@ -16,8 +17,14 @@ set rows {
 # Device columns of each row: x, then the NMOS and the PMOS as {w l left right gate}, each
 # terminal NET:TRACK in its zone, or a supply that goes to its row's rail. A column whose
 # two gates share a net is joined by one strap.
+set columns(master) {
+    {0.715 {0.5 0.13 D:2   NM:1 CLK:2} {1 0.13 D:2   NM:1 CKB:0}}
+    {1.785 {0.5 0.13 MB:0  VSS  NM:0}  {1 0.13 MB:0  VDDD NM:0}}
+    {2.855 {0.5 0.13 M:3   VSS  MB:1}  {1 0.13 M:3   VDDD MB:1}}
+    {3.925 {0.3 0.13 M:3   NM:1 CKB:3} {0.3 0.13 M:3 NM:1 CLK:0}}
+}
 set columns(latch) {
-    {0.715 {0.5 0.13 D:2   N1:1 CKB:0} {1 0.13 D:2   N1:1 CLK:2}}
+    {0.715 {0.5 0.13 M:2   N1:1 CKB:0} {1 0.13 M:2   N1:1 CLK:2}}
     {1.785 {0.5 0.13 QB:0  VSS  N1:0}  {1 0.13 QB:0  VDDD N1:0}}
     {2.855 {0.5 0.13 Q:0   VSS  QB:1}  {1 0.13 Q:0   VDDD QB:1}}
     {3.925 {0.3 0.13 Q:0   N1:1 CLK:1} {0.3 0.13 Q:0 N1:1 CKB:3}}
@@ -53,9 +60,12 @@ set buses {
 
 # vertical straps on metal3: net, x, and the two ends (ROW:ZONE:TRACK, ROW:rail:NET, bottom, top)
 set straps {
-    {D     0.24 bottom       latch:p:2}
-    {VDDD  0.24 latch:rail:VDDD mux:rail:VDDD}
-    {CKB   0.72 latch:g:0    drivers:n:0}
+    {VDDD  0.24 master:rail:VDDD mux:rail:VDDD}
+    {CKB   0.72 master:g:0   drivers:n:0}
+    {MB    1.20 master:p:0   master:n:0}
+    {M     1.68 master:p:3   latch:p:2}
+    {NM    2.16 master:p:1   master:n:1}
+    {D     2.64 bottom       master:n:2}
     {TSELB 0.72 mux:n:0      mux:p:0}
     {QB    1.20 latch:n:0    drivers:g:1}
     {DUMP  1.20 mux:n:1      mux:p:1}
@@ -67,7 +77,7 @@ set straps {
     {DMP   2.64 mux:n:0      switch:p:2}
     {Q     3.12 latch:n:0    drivers:g:0}
     {GDM   3.12 drivers:n:1  switch:g:1}
-    {CLK   3.60 latch:g:1    drivers:g:2}
+    {CLK   3.60 master:g:0   drivers:g:2}
     {TEST  3.60 mux:n:2      mux:p:2}
     {T     4.08 bottom       mux:g:2}
 }
@@ -349,7 +359,7 @@ proc slice {cell sw} {
     # ports, in the order of the slice's subcircuit
     pin C metal3 2.16 [expr {$top - 0.1}]
     pin CLK metal2 0.2 $ty(latch,g,2)
-    pin D metal3 0.24 0.1
+    pin D metal3 2.64 0.1
     pin T metal3 4.08 0.1
     pin DMP metal3 2.64 $ty(switch,p,2)
     pin OUT metal2 0.2 $ty(switch,p,1)

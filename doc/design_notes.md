@@ -32,11 +32,19 @@ The first loop bench opened the amplifier's loop at its sense gate and read a ph
 
 At the crossing of slow process, 125 C and 1.08 V, VBC is 0.303 V and VSET 0.212 V, so MCG has 0.09 V across it where the model's saturation voltage is 0.15 V: a margin of -58 mV (`signoff sim benches/crossings.toml bias --corner ss_hot_low`). Every other device keeps at least 62 mV there. The amplifier still holds the pin, and full scale moves 0.055 % over the supply range at that crossing (`signoff sim benches/crossings.toml supply --corner ss_hot_low`). At that point VBC leaves no window: MCG needs about 0.2 V and the reference about 0.14 V to stay out of its weak-inversion knee at 125 C. A set point that falls with temperature at the slow process would move the miss to the reference, and it stays a listed crossing miss.
 
-## A falling-edge register that the DC benches cannot load
+## Codes loaded through the falling-edge register
 
-Each driver's latch is transparent while CLK is low and closes on the rising edge that launches the decoder's lines. We built the register that the architecture asks for, a master latch transparent while CLK is high ahead of the present latch, with the IP's own two-stage clock buffer in idac_core. On the slice bench it held a line that moved up to 20.6 ns before 0.5 ns after the rising edge (20.58, 20.65 and 20.55 ns at tt, slow and fast, against 0.62 ns for the single latch), the whole-DAC ramp converted at tt (0.0098 LSB of INL), and settling at tt read 18.33 ns.
+Each driver kept one latch, transparent while CLK is low, that closed on the rising edge which also launches the decoder's lines, so a line held only for the decoder's clock-to-line delay (slice hold of 0.52 ns at tt against the 10 ns row). The register that the architecture asks for puts a master latch, transparent while CLK is high, ahead of that latch, and the IP's own two-stage clock buffer in idac_core drives the 22 slices. On the slice bench it holds a line that moves up to 20.58, 20.65 and 20.55 ns before 0.5 ns after the rising edge at tt, slow and fast, with 1.86 ns or more of setup margin left (`signoff sim signoff/idac.toml slice --corner tt,slow,fast`).
 
-The DC benches could not load codes through it. A register that captures on an edge is transparent at no static CLK level, so every code needs a clock edge inside the DC sweep, and the present latch then flips against its own feedback in one step. Newton fails at those steps, and the gmin stepping that ngspice falls back to disturbed the latches that were meant to hold. CLK moved in steps of 2.5 % of the supply, with gmin stepping started at 1e-6 S and retried from 3e-6 and 3e-7 S, passed the clock-only steps and most bit loads, but every unit's switch flip still needed the fallback. With mismatch, 8 of 9 linearity runs (3 seeds at tt, slow and fast) stopped on a switch in the wrong state (`signoff sim signoff/idac.toml linearity --corner tt,slow,fast --samples 3`). Nodesets on the master latches, changed between operating points by alterparam, did not move the state either: all 16 points of a thermometer sweep at tt came out with every unit on. We put the single latch back, without the IP's clock buffer, which would have delayed the latches' closing edge against the decoder's launch. The register needs DC benches that load each code with a short transient, or a drivers' state that the DC benches can set, and the slice's hold row stays open.
+The first build of the register was taken out again because the DC benches could not load codes through it. A register that captures on an edge is transparent at no static CLK level, so the DC sweeps stepped CLK inside the sweep, and the present latch then flipped against its own feedback in one step. Newton failed there, and the gmin stepping that ngspice fell back to upset the latches that were meant to hold: with mismatch, 8 of 9 linearity runs (3 seeds at tt, slow and fast) stopped on a switch in the wrong state.
+
+The DC benches now load their codes with transients in the same ngspice session, so the selection and the sweeps still share one mismatch draw. Every code is one clock cycle at the bench's pins. The lines move with the rising edge of CLK at the bench's source, CLK reaches the IP through the kit's sg13g2_buf_4, the register takes the code on the falling edge 1.8 ns later, and the currents at OUT and TEST are read through their loads at the end of a 1 us hold, where every switch gate is checked against the code. The test selects, which no register holds, move without a clock edge and are read after 50 ns. The bias bench loads code 255 the same way. All the codes of one temperature and supply go in one transient, Gray order and the superposition of thermometer and binary sweeps stay as they were.
+
+The hold is long because of the cascode gates. The IREF pin carries the gates of the 18 unit cascodes and of the split section's 64, and the reference cascode's diode takes a few hundred ns to remove the kick that each clock edge couples into them. With a 40 ns hold the thermometer codes read up to 1.07 nA (0.004 LSB) below the DC sweep, and after a 2 us hold a single unit step still drifted by 5 pA. Against the single latch's DC sweeps on main at tt with nominal devices, the 1 us hold reads every thermometer code within 57 pA (0.0002 LSB), every binary code within 6.5 pA and every TEST reading within 5.3 pA. The first code of a run follows an operating point that may hold any switch state, and read after 1 us it was 441 pA off, so it gets 5 us.
+
+Most of the cost is in the clock edges, not in the hold. A code takes 34 to 38 time points, about 16 of them while the time step doubles back from the falling edge to the hold's 1 us limit and most of the others on the edges, so a 1 us hold costs only about 4 points more than a 40 ns one. The loading runs with chgtol raised to 1e-12, which halves the Newton iterations against 1e-13 and quarters them against ngspice's default of 1e-14. Large steps over an edge can then resolve a latch the wrong way (clock edges of 1 ns did so at one code at tt) or stall a capture with the timestep too small at the IREF node. With edges of 0.5 ns that happened at the first capture of the model bench's sweeps with OUT raised (seed 2 at tt), where every switch may flip at once, and in the test-match steps at fast in both seeds tried, whose retry at 1e-13 took 22,868 Newton iterations in all. Edges of 0.3 ns pass those cases at 1e-12 (6,283 and 6,422 iterations for the test-match steps at fast) for 8 % more iterations at tt. A run that fails or ends with a switch in the wrong state is still run again at 1e-13 and then at the default, and the log names each retry.
+
+A linearity run now does about as many Newton iterations as the DC sweeps did: 9,813 to 9,863 at tt, 11,563 to 11,781 at slow and 9,455 to 9,885 at fast over three seeds, against 8,292 to 9,382, 13,022 to 14,360 and 5,897 to 6,988 on main. Each iteration costs about 1.4 times as much, because the register adds 12 devices to each driver. `signoff sim signoff/idac.toml linearity --corner tt,slow,fast --samples 3 -j 2` took 548 s of CPU against 354 s on main (1.55 times), and the test-match bench at the three corners with two seeds 304 s against about 223 s (1.36 times), where its iterations fell from 66,000 to 51,000. At tt alone with two seeds and `-j 1`, linearity took 87.3 s against 67.6 s and testmatch 74.7 s against 62.5 s.
 
 Moving the OUT switches' n-wells from VDDD to VDD was tried on the register's slice in a copy of the settling deck at tt: a 50 mV VDDD step at a rising edge moved OUT by 1.006 mV (1.61 LSB) with the wells on VDDD and 0.983 mV (1.57 LSB) with them on VDD, so the wells carry little of the coupling and they stay on VDDD.
 
@@ -101,7 +109,7 @@ The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns
 
 ## DC sweep lost at one seed
 
-At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB).
+At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB). The DC sweeps, and this retry with them, have since given way to clocked transients (see Codes loaded through the falling-edge register).
 
 ## Model bench's step took 4.5 minutes
 
