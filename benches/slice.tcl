@@ -17,8 +17,8 @@ set stdcells [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_std
 if {![file exists $stdcells]} { fail "no $stdcells" }
 set half [expr {$::env(SIGNOFF_VDDD) / 2}]
 
-# The other 21 slices on the drivers' clock net, as their clock gates (about 3.6 um of 0.13 um
-# gate each, 8 fF) with the net's 30 fF wire estimate.
+# The other 21 slices on the drivers' clock net: each drawn slice's CLK carries 11.7 fF of wiring
+# (its extraction) and about 5 fF of clock gates (3.6 um of 0.13 um gate), 350 fF in all.
 set deck [file join $dir slice.sp]
 set handle [open $deck w]
 puts $handle "* idac slice: register hold and setup
@@ -42,7 +42,7 @@ VCK CKS 0 PWL(0 {vddd} 5n {vddd} 5.1n 0 25n 0 25.1n {vddd} 45n {vddd} 45.1n 0)
 RCK CKS CKI 50
 XBCK CLKP CKI VDDD 0 sg13g2_buf_4
 XCB CLKP CK VDDD 0 idac_clkbuf
-CCK CK 0 200f
+CCK CK 0 350f
 
 * line high, taken at 5 ns, falls at the move time
 VL LS 0 PWL(0 {vddd} {move} {vddd} {move + 0.1n} 0)
