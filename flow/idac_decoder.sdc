@@ -33,14 +33,14 @@ set_output_delay -clock clk -min 0.0 $host_outputs
 # driver lines
 set driver_lines [get_ports {unary[*] bin[*] tsel[*]}]
 # The drivers capture on the falling CLK edge. Their clock (idac_clkbuf into the 22 slices) lags
-# CLK at this pin (sg13g2_buf_2 with 20 fF) by 0.109 to 0.254 ns on the falling edge, and the far
-# slice's own inverted clock by 0.141 to 0.337 ns: benches/clock_delay.sp in ngspice, ss at 1.08 V
-# and 125 C, ff at 1.32 V and -40 C.
-set driver_clock_min 0.10
-set driver_clock_max 0.34
-# The register's setup is 0.05 to 0.14 ns and its hold -0.12 to -0.04 ns at the slice's falling
+# CLK at this pin (sg13g2_buf_2 with 20 fF) by 0.159 to 0.377 ns on the falling edge, and the far
+# slice's own inverted clock by 0.250 to 0.616 ns: benches/clock_delay.sp in ngspice with the
+# slices extracted from their layout, ss at 1.08 V and 125 C, ff at 1.32 V and -40 C.
+set driver_clock_min 0.15
+set driver_clock_max 0.62
+# The register's setup is 0.06 to 0.23 ns and its hold -0.20 to -0.06 ns at the slice's falling
 # edge (slice bench at tt, slow and fast); both are rounded up, and no hold is credited.
-set register_setup 0.2
+set register_setup 0.25
 set register_hold 0.0
 # Settled before the falling edge that captures them, and held past the falling edge before it,
 # half a clock ahead of their launch.
