@@ -276,23 +276,27 @@ and what this project did with each. Entries marked *open* are on the pending li
        bench fed it from a behavioural sink, and from a plain NMOS mirror full scale moves by
        several percent across the supply range at slow.
      - fatal for the full-scale row with a real reference
-     - Every bench now takes IREF from one transistor reference, an NMOS mirror fed a clean 4 uA
-       from its own supply, and full scale is judged against the pin's own current. The bias's own
-       input stage is *open*: three were tried, and the kit's NMOS output resistance held each
-       above 0.2 % across the supply (design notes).
-     - Rows ``full_scale`` and ``startup`` with that reference; project row
-       ``supply_rejection`` (*open*, 2.7 to 4.6 %); two crossings with the reference's supply at its
-       extremes.
+     - Every bench now takes IREF from one transistor reference, an NMOS mirror of 30/20 um fed a
+       clean 4 uA from its own supply, and full scale is judged against the pin's own current. The
+       bias has its own input stage: a common-gate NMOS passes the pin's current straight to the
+       reference stack, and an amplifier holds the pin at a set point referenced to VSS, 0.13 to
+       0.21 V at the corners. Three passive stages failed first (design notes).
+     - Project row ``supply_rejection`` at every corner; project row ``bias_loop_margin`` for the
+       amplifier's loop; planted fault ``bias_common_gate_shorted``; rows ``full_scale`` and
+       ``startup`` with that reference; the crossings with the reference's supply at its
+       extremes. At the crossing ss, 125 C, 1.08 V the common-gate device sits 58 mV short of
+       saturation (*open*).
    * - D2
      - The drivers' latch closes on the rising edge that launches the decoder's lines, a hold race
        whose margin rests on bench buffers.
      - serious
-     - *Open.* A falling-edge register with the IP's own clock buffer was built and held a line
-       for 20.6 ns on the slice bench, but the DC benches could not load codes through it, so the
-       single latch is back (design notes). Each branch's driver and mux channel now form one
-       slice, the cell that will be drawn.
-     - Project rows ``slice_hold`` (*open*, 0.52 ns against 10 ns) and ``slice_setup`` at every
-       corner; ``flow_hold``.
+     - Each driver holds a register, a master latch transparent while CLK is high ahead of the
+       present latch, clocked by the IP's own clock buffer in idac_core, so it takes its line on
+       the falling edge. The DC benches load every code through it with a short transient (design
+       notes). The decoder's constraints take the drivers' clock delay from the clock buffer's deck
+       with the slices extracted.
+     - Project rows ``slice_hold`` and ``slice_setup`` at every corner; planted fault
+       ``master_latch_transparent``; ``flow_setup`` and ``flow_hold``.
    * - D3
      - The model's only independent figure was test match: it was sampled 58 ns after the code,
        where tau, the delay and the latch never show.
@@ -307,7 +311,10 @@ and what this project did with each. Entries marked *open* are on the pending li
      - serious
      - The edge rows hold dump branches only; bits 3 to 1 stay point-symmetric about the centre
        and bit 0 beside it.
-     - The layout picture; DRC and LVS of signoff/idac_array.toml.
+     - The layout picture; DRC and LVS of signoff/idac_array.toml. The switch slice is drawn as
+       well (layout/idac_slice.tcl), with DRC, LVS, settling on its extraction and the planted
+       fault ``slice_latch_strap_open`` in signoff/idac_slice.toml; every bench runs the slices
+       extracted.
    * - D5
      - The datasheet's sampling window came from the cold slow corner, its glitch area held the
        first-order response, and its figures named older runs.
@@ -335,6 +342,6 @@ and what this project did with each. Entries marked *open* are on the pending li
    * - D8
      - The OUT switches' n-wells sit on VDDD, which the decoder shares.
      - minor
-     - Measured both ways on the register's slice: a 50 mV VDDD step moved OUT by 1.61 LSB with
-       the wells on VDDD and 1.57 LSB on VDD, so they stay on VDDD.
+     - Measured both ways on the register's slice (schematic): a 50 mV VDDD step moved OUT by
+       1.61 LSB with the wells on VDDD and 1.57 LSB on VDD, so they stay on VDDD.
      - doc/design_notes.md (a copy of the settling deck at tt, not committed).

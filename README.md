@@ -10,16 +10,16 @@ keiselect-idac is an 8-bit current-steering DAC for the row inputs of an analog 
                                           | 22 branch currents
  CLK  --+                                 v
  CODE --+-> idac_decoder --U[17:0]--> idac_slice x22: idac_driver ------> OUT (2.5 kOhm || 1 pF)
- LOAD --+   (SystemVerilog) --B[3:0]-> latch (open while CLK is low),
+ LOAD --+   (SystemVerilog) --B[3:0]-> register (takes its line on the falling CLK edge),
  SDI  --+                              low-crossing stage, PMOS switch pair
  RST_N -+                                 | DMP
  TEST_EN+   --T[21:0]-------------->    idac_tgmux -----------> DUMP (held at 80 mV)
             SDO, ORDER_OK                             --> TEST (80 mV at the tester)
 ```
 
-The bias takes the cascode gates from VBC, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners (doc/bias_margins.md, doc/crossings.md). Its input stage passes IREF from the pin to VBC through a common-gate NMOS whose gate an amplifier drives, so that the pin sits at 0.13 to 0.21 V whatever VDD does. The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), drawn at the pitch of the array's columns so that 22 of them can be placed under it. Every bench takes IREF from the same transistor reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Full scale moves by 0.038 to 0.051 % as VDD and VDDD go from 1.08 to 1.32 V (row supply_rejection), and the amplifier's loop is shown stable by its own bench (bias_loop).
+The bias takes the cascode gates from VBC, where the reference cascode is diode-connected, and sets VBP 0.2 V above them through an rppd resistor carried by half of the reference current, so every bias, unit, cascode and switch device stays at least 50 mV inside saturation at the corners (doc/bias_margins.md, doc/crossings.md). Its input stage passes IREF from the pin to VBC through a common-gate NMOS whose gate an amplifier drives, so that the pin sits at 0.13 to 0.21 V whatever VDD does. The switch pairs scale with the branch current: 4/0.3 um for a unit, down to 0.5/0.3 um for bit 0. Each branch's driver and test-mux channel form one slice (spice/idac_slice.sp), drawn at the pitch of the array's columns so that 22 of them can be placed under it. Each driver holds a register, a master latch transparent while CLK is high ahead of the present latch, clocked by the IP's own clock buffer, so it takes its line on the falling edge while the decoder's lines move during the high phase. Every bench takes IREF from the same transistor reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply (benches/fixture.sp), and judges full scale against the current at the pin. Full scale moves by 0.038 to 0.051 % as VDD and VDDD go from 1.08 to 1.32 V (row supply_rejection), and the amplifier's loop is shown stable by its own bench (bias_loop).
 
-The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The switch slice is drawn the same way by layout/idac_slice.tcl, 4.64 x 32.78 um, in four cells that differ only in the switch width: idac_slice (units and bit 3) and idac_slice_bit0 to idac_slice_bit2. CLK, VDDD, VSS, OUT, DUMP and TEST cross each slice edge to edge, so the slices join by abutment, and every bench simulates them from their extracted layouts too. The bias is simulated from its schematic, which carries junction areas through the kit's device subcircuits, and the core's routing between the blocks (OUT, TEST, DUMP and CLK) is an estimate of plain capacitors in spice/idac_core.sp.
+The unit array (idac_array: 22 source devices in point-symmetric halves, their cascodes, the split section's 64 cascodes, dummies and a tap ring) is drawn by a Magic script, layout/idac_array.tcl, and every bench simulates it from its extracted layout. The switch slice is drawn the same way by layout/idac_slice.tcl, 4.64 x 41.80 um, in four cells that differ only in the switch width: idac_slice (units and bit 3) and idac_slice_bit0 to idac_slice_bit2. CLK, VDDD, VSS, OUT, DUMP and TEST cross each slice edge to edge, so the slices join by abutment, and every bench simulates them from their extracted layouts too. The bias and the drivers' clock buffer (idac_clkbuf) are simulated from their schematics, which carry junction areas through the kit's device subcircuits, and the core's routing between the blocks (OUT, TEST, DUMP and CLK) is an estimate of plain capacitors in spice/idac_core.sp.
 
 ![idac_array layout, 221 x 40 um](doc/idac_array_layout.png)
 
@@ -102,7 +102,7 @@ CPU cost: the CI run of commit 824b99d took 35 min 54 s on 8 cores from a fresh 
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: idac_bias, idac_unit, idac_split, idac_driver, idac_tgmux |
+| xschem/ | leaf cells: idac_bias, idac_unit, idac_split, idac_driver, idac_tgmux, idac_clkbuf |
 | spice/ | idac_array, idac_slice and idac_core, and the decoder's co-simulation wrapper |
 | rtl/ | the selection decoder in SystemVerilog, its synthesis and power script |
 | model/ | the real-number model, its run harness, its measurements, the records script |
