@@ -40,7 +40,7 @@ The first build of the register was taken out again because the DC benches could
 
 The DC benches now load their codes with transients in the same ngspice session, so the selection and the sweeps still share one mismatch draw. Every code is one clock cycle at the bench's pins. The lines move with the rising edge of CLK at the bench's source, CLK reaches the IP through the kit's sg13g2_buf_4, the register takes the code on the falling edge 1.8 ns later, and the currents at OUT and TEST are read through their loads at the end of a 1 us hold, where every switch gate is checked against the code. The test selects, which no register holds, move without a clock edge and are read after 50 ns. The bias bench loads code 255 the same way. All the codes of one temperature and supply go in one transient, Gray order and the superposition of thermometer and binary sweeps stay as they were.
 
-The hold is long because of the cascode gates. The IREF pin carries the gates of the 18 unit cascodes and of the split section's 64, and the reference cascode's diode takes a few hundred ns to remove the kick that each clock edge couples into them. With a 40 ns hold the thermometer codes read up to 1.07 nA (0.004 LSB) below the DC sweep, and after a 2 us hold a single unit step still drifted by 5 pA. Against the single latch's DC sweeps on main at tt with nominal devices, the 1 us hold reads every thermometer code within 57 pA (0.0002 LSB), every binary code within 6.5 pA and every TEST reading within 5.3 pA. The first code of a run follows an operating point that may hold any switch state, and read after 1 us it was 441 pA off, so it gets 5 us.
+The hold is long because of the cascode gates. Their node carries the gates of the 18 unit cascodes and of the split section's 64, and the reference cascode's diode takes a few hundred ns to remove the kick that each clock edge couples into them. The figures in this paragraph and the next were measured before the bias's input stage was merged, when that node was the IREF pin; it is now VBC behind the input stage, and the comparison with DC sweeps was not repeated on it. With a 40 ns hold the thermometer codes read up to 1.07 nA (0.004 LSB) below the DC sweep, and after a 2 us hold a single unit step still drifted by 5 pA. Against the single latch's DC sweeps on main at tt with nominal devices, the 1 us hold reads every thermometer code within 57 pA (0.0002 LSB), every binary code within 6.5 pA and every TEST reading within 5.3 pA. The first code of a run follows an operating point that may hold any switch state, and read after 1 us it was 441 pA off, so it gets 5 us.
 
 Most of the cost is in the clock edges, not in the hold. A code takes 34 to 38 time points, about 16 of them while the time step doubles back from the falling edge to the hold's 1 us limit and most of the others on the edges, so a 1 us hold costs only about 4 points more than a 40 ns one. The loading runs with chgtol raised to 1e-12, which halves the Newton iterations against 1e-13 and quarters them against ngspice's default of 1e-14. Large steps over an edge can then resolve a latch the wrong way (clock edges of 1 ns did so at one code at tt) or stall a capture with the timestep too small at the IREF node. With edges of 0.5 ns that happened at the first capture of the model bench's sweeps with OUT raised (seed 2 at tt), where every switch may flip at once, and in the test-match steps at fast in both seeds tried, whose retry at 1e-13 took 22,868 Newton iterations in all. Edges of 0.3 ns pass those cases at 1e-12 (6,283 and 6,422 iterations for the test-match steps at fast) for 8 % more iterations at tt. A run that fails or ends with a switch in the wrong state is still run again at 1e-13 and then at the default, and the log names each retry.
 
