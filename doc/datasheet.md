@@ -252,3 +252,7 @@ The model's spectrum for a 1 MHz full-scale sine of 16384 samples at tt, from `m
 ![idac_array layout](idac_array_layout.png)
 
 The unit array as drawn by layout/idac_array.tcl, 221 x 40 um, with the split section's edge rows holding dump branches only.
+
+![idac_slice layout](idac_slice_layout.png)
+
+One switch slice as drawn by layout/idac_slice.tcl, 4.64 x 41.80 um at the array's column pitch. From the bottom edge, which faces the decoder: the master latch, the present latch, the clock inverter and gate drivers, the test-mux channel, and the switch pair, whose drain C leaves at the top edge toward the array. CLK, VDDD, VSS, OUT, DUMP and TEST run edge to edge, so neighbouring slices join by abutment.
