@@ -28,13 +28,7 @@ set dy 0.095
 # metal2 track pitch
 set track 0.48
 
-proc um {v} {return [format %.3fum [expr {round($v * 200) / 200.0}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # wires 0.26 wide, 0.15 past their end points so that end vias keep their enclosure
 proc hline {layer x1 x2 y} {rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.13}]}

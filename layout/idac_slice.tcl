@@ -88,13 +88,7 @@ set track 0.48
 set band_gap 0.4
 set gate_gap 0.5
 
-proc um {v} {return [format %.3fum [expr {round($v * 200) / 200.0}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # via cut with its landings: odd metals vertical, even horizontal, 0.05 past the cut's ends
 proc via {x y layer} {

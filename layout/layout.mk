@@ -9,7 +9,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/idac_array.mag build/spice/idac_array.spice layout-slice
 
 # no old .mag in the folder, or Magic would load an old idac_array.mag and draw over it
-build/layout/idac_array.mag: layout/idac_array.tcl
+build/layout/idac_array.mag: layout/idac_array.tcl layout/paint.tcl
 	mkdir -p $(@D) && rm -f $(@D)/*.mag
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $<) < /dev/null > magic.log 2>&1
 	@grep -q '^idac_array: ' $(@D)/magic.log && test -s $@ || \
@@ -26,7 +26,7 @@ SLICE_CELLS := idac_slice idac_slice_bit0 idac_slice_bit1 idac_slice_bit2
 
 layout-slice: build/layout/slice/idac_slice.mag build/spice/idac_slice.spice
 
-build/layout/slice/idac_slice.mag: layout/idac_slice.tcl
+build/layout/slice/idac_slice.mag: layout/idac_slice.tcl layout/paint.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $<) < /dev/null > magic.log 2>&1
 	@for cell in $(SLICE_CELLS); do grep -q "^$$cell: " $(@D)/magic.log && test -s $(@D)/$$cell.mag || \
