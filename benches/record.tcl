@@ -147,7 +147,11 @@ if {$what eq "margins"} {
     foreach entry $benches {
         lassign $entry bench log names
         puts "record: $bench at [llength $crossings] crossings"
-        if {[catch {exec signoff sim $config $bench --corner [join $crossings ,] --samples 0 2>@1} text]} {
+        # signoff sim exits non-zero when a row is missed at a crossing: that miss goes into the
+        # record with its margin. A run that failed for any other reason stops the record, and a
+        # run that printed no figure is caught below.
+        if {[catch {exec signoff sim $config $bench --corner [join $crossings ,] --samples 0 2>@1} text]
+            && ![regexp -line {^row \S+, missed} $text]} {
             fail "signoff sim $bench failed:\n$text"
         }
         foreach corner $crossings {

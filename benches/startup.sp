@@ -30,7 +30,9 @@ XBT TLO 0 VDDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save i(vom) i(va) i(vd) i(viref) v(iref) v(xdut.vbp) v(xdut.vbc)
-tran 5n 6u
+* Steps of at most 2 ns: with 5 ns steps ngspice stopped 0.66 us into the ramp at the crossing of
+* ss with low passives, on a smooth rise of the start-up node (doc/design_notes.md).
+tran 5n 6u 0 2n
 meas tran i_full find i(vom) at=6u
 meas tran i_ref find i(viref) at=6u
 meas tran v_bp find v(xdut.vbp) at=6u

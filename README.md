@@ -25,41 +25,43 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-Every figure below is from the CI run of commit 824b99d (`.ci/run` on a fresh clone beside the shared folder, with an empty HOME), except where a record names its own run. The source column says which netlists were simulated: the drawn array runs from its extracted layout (signoff's run folders hold the extracted netlist), and the bias, the 22 slices (driver and test-mux channel) and the benches' kit buffers from their schematics, with the decoder's RTL co-simulated in the whole-DAC transients, so signoff's own table labels these rows "schematic". *Model* rows come from the real-number model with its parameters from block runs of the same netlists at the same corner and seed. IREF comes from the benches' transistor reference, an NMOS mirror fed a clean 4 uA from its own supply. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+Every figure below is from the CI run of commit 9c61a33 (`.ci/run` on a fresh clone beside the shared folder, with an empty HOME), except where a record names its own run. The source column says which netlists were simulated: the drawn array and the 22 drawn slices (driver and test-mux channel) run from their extracted layouts (signoff's run folders hold the extracted netlists), the bias, the drivers' clock buffer and the benches' kit buffers from their schematics, with the decoder's RTL co-simulated in the whole-DAC transients; signoff's own table labels these rows "schematic" because the bias is not drawn. *Model* rows come from the real-number model with its parameters from block runs of the same netlists at the same corner and seed. IREF comes from the benches' transistor reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
 | row | specification | tt | slow | fast | seeds | source |
 |---|---|---|---|---|---|---|
-| INL after selection (inl) | at most 0.5 LSB | 0.197 | 0.228 | 0.181 | 20 | extracted array |
-| DNL after selection (dnl) | at most 0.5 LSB | 0.180 | 0.215 | 0.188 | 20 | extracted array |
-| full scale against 16 x IREF (full_scale) | within 4 % | -0.59 to +0.86 % | -0.90 to +0.77 % | -0.33 to +0.90 % | 20 | extracted array |
-| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted array |
-| settling, signoff/idac_array.toml (the array's own configuration) | at most 25 ns | 18.2 ns | 21.6 ns | 15.3 ns | | extracted array |
-| unit at TEST against its step at mid-scale (test_match) | at most 0.05 LSB | 0.0024 | 0.0002 | 0.0053 | 5 | extracted array |
-| start-up, full scale 5 us after the supplies (startup) | within 4 % | -0.26 % | -0.51 % | -0.04 % | | extracted array |
-| power at 25 MS/s (power) | at most 0.3 mW | 0.170 mW | | | | extracted array, decoder from OpenSTA |
-| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | 0.021 | 0.018 | 0.043 | | extracted array, decoder in d_cosim |
-| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0015 | 0.0039 | 0.0099 | 5 | model |
+| INL after selection (inl) | at most 0.5 LSB | 0.190 | 0.224 | 0.188 | 20 | extracted array and slices |
+| DNL after selection (dnl) | at most 0.5 LSB | 0.212 | 0.242 | 0.218 | 20 | extracted array and slices |
+| full scale against 16 x IREF (full_scale) | within 4 % | -0.96 to +0.24 % | -1.30 to +0.07 % | -0.63 to +0.37 % | 20 | extracted array and slices |
+| settling after a full-scale step, from the falling CLK edge (settling) | at most 25 ns | 18.7 ns | 22.4 ns | 15.7 ns | | extracted array and slices |
+| settling, signoff/idac_array.toml (the array's own configuration, schematic slices) | at most 25 ns | 18.1 ns | 21.6 ns | 15.2 ns | | extracted array |
+| settling, signoff/idac_slice.toml (the slices' own configuration, schematic array) | at most 25 ns | 18.7 ns | 22.4 ns | 15.7 ns | | extracted slices |
+| unit at TEST against its step at mid-scale (test_match) | at most 0.05 LSB | 0.0009 | 0.0009 | 0.0058 | 5 | extracted array and slices |
+| start-up, full scale 5 us after the supplies (startup) | within 4 % | -0.28 % | -0.53 % | -0.05 % | | extracted array and slices |
+| power at 25 MS/s (power) | at most 0.3 mW | 0.211 mW | | | | extracted array and slices, decoder from OpenSTA |
+| whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | 0.008 | 0.012 | 0.042 | | extracted array and slices, decoder in d_cosim |
+| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0015 | 0.0036 | 0.0095 | 5 | model |
 | decoder self-checking bench, failures (decoder_bench) | 0 | 0 (23,411 checks) | | | | RTL and model in Icarus |
 | decoder outputs unknown after reset (decoder_reset) | 0 | 0 | | | | RTL in Icarus |
 | decoder routing violations (flow_routing) | 0 | 0 | | | | routed decoder |
-| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | 16.90 ns (fast 18.73 ns) | | | | routed decoder |
+| decoder setup slack, worst of slow and fast, 5 % derate (flow_setup) | at least 0 | 16.78 ns (fast 18.61 ns) | | | | routed decoder |
 | decoder hold slack, worst of slow and fast, 5 % derate (flow_hold) | at least 0 | 0.100 ns (slow 0.300 ns) | | | | routed decoder |
 | reset recovery slack (project row flow_recovery) | at least 0 | 37.97 ns (fast 39.19 ns) | | | | routed decoder |
 | reset removal slack (project row flow_removal) | at least 0 | 0.153 ns (slow 0.433 ns) | | | | routed decoder |
-| smallest saturation margin (project row saturation_margin) | at least 50 mV | 98 mV | 110 mV | 74 mV | | extracted array |
-| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | 3.29 ns | | | extracted array, model bench |
-| model against the transistors over a full-scale step, settled window (project row model_step) | at most 0.15 LSB | 0.022 | 0.035 | 0.101 | | model and extracted array |
-| a line's hold at the slice (project row slice_hold) | at least 10 ns | 0.52 ns | 0.55 ns | 0.52 ns | | slice schematic, open |
-| a line's setup at the slice (project row slice_setup) | at least 0 ns | 5.64 ns | 5.49 ns | 5.71 ns | | slice schematic |
-| full-scale change from VDD 1.08 to 1.32 V (project row supply_rejection) | at most 0.1 % | 3.64 % | 4.58 % | 2.68 % | | extracted array, open |
-| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | 1.76 x | 1.57 x | 1.51 x | 20 | extracted array |
-| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | 65.5 dBc | 65.5 dBc | 65.4 dBc | 5 | model |
+| smallest saturation margin (project row saturation_margin) | at least 50 mV | 93 mV | 66 mV | 72 mV | | extracted array and slices |
+| OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | 3.36 ns | | | extracted array and slices, model bench |
+| model against the transistors over a full-scale step, settled window (project row model_step) | at most 0.15 LSB | 0.018 | 0.051 | 0.090 | | model, extracted array and slices |
+| full-scale change from VDD 1.08 to 1.32 V (project row supply_rejection) | at most 0.1 % | 0.040 % | 0.053 % | 0.045 % | | extracted array and slices |
+| phase margin of the bias's input loop, 1 pF on IREF (project row bias_loop_margin) | at least 60 deg | 85.8 deg | 86.2 deg | 85.1 deg | | bias schematic, extracted array |
+| a line's hold at the slice (project row slice_hold) | at least 10 ns | 20.63 ns | 20.73 ns | 20.57 ns | | extracted slice |
+| a line's setup at the slice, 2 ns less the register's setup (project row slice_setup) | at least 0 ns | 1.88 ns | 1.77 ns | 1.94 ns | | extracted slice |
+| median INL improvement from selection (stretch, inl_improvement) | at least 3 x | 1.76 x | | | 20 | extracted array and slices |
+| SFDR of a 1 MHz sine at 25 MS/s (stretch, sfdr) | at least 50 dBc | 65.6 dBc | 65.2 dBc | 65.5 dBc | 5 | model |
 
-The whole DAC's configuration ends SIGNOFF OPEN: every row passes but supply_rejection and slice_hold, which are on the pending list with their figures, and the stretch row inl_improvement is unmet (median 1.76 x at tt over 20 seeds, 0.96 to 4.38 x per seed). The array's configuration ends SIGNOFF PASS: DRC with no error, LVS with 68 devices and 27 ports matched, and settling on the extracted array. Power divides into the bias and array on VDD (0.111 mW), the slices and the bench's stdcell buffers on VDDD (0.019 mW) and the decoder from OpenSTA (0.040 mW).
+All three configurations end SIGNOFF PASS. The whole DAC's meets every row (24 of 24) and catches its seven planted faults; the stretch row inl_improvement is unmet (median 1.76 x at tt over 20 seeds, 1.03 to 2.82 x per seed), which gates nothing. The array's configuration passes DRC with no error, LVS with 68 devices and 27 ports matched, settling on the extracted array and its layout fault; the slices' passes DRC, LVS with 30 devices and 10 ports matched in each of its four cells, settling on the extracted slices and its layout fault. Power divides into the bias and array on VDD (0.112 mW), the slices, the drivers' clock buffer and the bench's stdcell buffers on VDDD (0.059 mW) and the decoder from OpenSTA (0.040 mW).
 
-Each planted fault fails its row in that run: tgmux_dump_gate_tied fails test_match (6.6 LSB) and test_select_swapped, two slices taking each other's test-select line, fails it too (0.24 LSB); stream_bit_order stops its ramp and leaves function_tt unmeasured; unit_switch_width, a unit switch pair ten times too wide, raises the model's time constant to 4.93 ns against time_constant's 3.5 ns; repeated_rank_accepted fails decoder_bench with 84 failures; and second_halves_open, a second source half left off its channel track, fails the array's LVS.
+Each planted fault fails its row in that run: bias_common_gate_shorted, the input stage's common-gate device turned into a closed switch, fails supply_rejection (3.28 to 5.69 %); master_latch_transparent, the master latch's input NMOS tied on in schematic and layout alike, fails slice_hold (0.66 to 0.84 ns); tgmux_dump_gate_tied fails test_match (6.5 LSB) and test_select_swapped, two slices taking each other's test-select line, fails it too (0.17 LSB); stream_bit_order stops its ramp and leaves function_tt unmeasured; unit_switch_width, a unit switch pair ten times too wide, raises the model's time constant to 5.19 ns against time_constant's 3.5 ns; repeated_rank_accepted fails decoder_bench with 84 failures; second_halves_open, a second source half left off its channel track, fails the array's LVS; and slice_latch_strap_open, the present latch's N1 strap left out, fails the slices' LVS.
 
-The rows still open, each with its reason and figure, are listed in signoff/pending, which CI prints: the supply row and the bias input stage that it needs, the slice hold row and the falling-edge register that it needs, their two planted faults, and the drawn slice with its configuration.
+One item stays on signoff/pending, which CI prints: at the crossing of ss, 125 C and 1.08 V, outside CI's corners, the bias's common-gate device sits 58 mV short of saturation, though its loop still holds the pin there.
 
 doc/datasheet.md gives the electrical table, the timing and the sampling window, the digital timing, power-up and reset, the rank register, the reference input, row-to-row matching and power. doc/tester_procedure.md is the production-test procedure with its bins.
 
@@ -96,7 +98,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost: the CI run of commit 824b99d took 35 min 54 s on 8 cores from a fresh clone (`/usr/bin/time -v bash .ci/run`, rc 0), 1,341 s of it in the whole DAC's rows and 806 s in its faults, with the array's configuration beside it. A second CI run, of commit 91712fc with nothing else on the machine, took 28 min 23 s (rc 0), and every one of its 280 row figures equals the first run's. Both are within the 45 minutes that the project allows CI, and the second is inside the 30-minute aim. Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15. The new benches are short: the supply deck took 35 CPU seconds at tt and the slice bench 17 to 20 s a corner (`signoff sim signoff/idac.toml BENCH --corner C`), and the model bench's step trace adds one short Icarus run.
+CPU cost: the CI run of commit 9c61a33 took 31 min 55 s on 8 cores from a fresh clone with nothing else on the machine (`bash .ci/run` between two `date` stamps, rc 0), 1,184 s of it in the whole DAC's rows and 724 s in its faults, with the array's and then the slices' configurations beside it. That is within the 45 minutes that the project allows CI and 2 minutes over the 30-minute aim. Against the last run before this work (28 min 23 s on commit 91712fc), the DC benches now load every code through the drivers' register with a short transient, which cost 1.2 to 1.6 times their CPU in paired runs at tt and over the corners (doc/design_notes.md), and the extracted slices cost the transients 7 to 14 % more (ramp, model and settling at tt, before and after). Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
 
 ## Layout of the repository
 

@@ -56,71 +56,75 @@ The figures below hold at 25 MHz and a 50 % duty cycle, which is what every benc
 
 ## Electrical characteristics
 
-The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array from its extracted layout beside the bias and slices from their schematics (the decoder as RTL where it runs), *schematic* is every block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
+The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 125 C, bcs passives). IREF comes from the benches' reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply, and full scale is judged against the current that flows at the pin. The order is selected at 25 C and 1.2 V with a 5 nA rms reading error and held at the corner, as the tester does it. Rows with seeds give the worst seed unless a median is named. The source column says which netlist made the figure: *extracted* is the drawn array and the drawn slices from their extracted layouts beside the bias and the drivers' clock buffer from their schematics (the decoder as RTL where it runs), *schematic* is a block from its schematic, and *model* is the real-number model with parameters from block runs at the same corner. The run column names the run, listed under the table.
 
 | parameter | specification | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | | | | |
 | full scale, nominal | 63.75 uA | | | | | |
-| IREF from the benches' reference, median of 20 seeds | 4 uA | 4.01 uA | 3.85 uA | 4.13 uA | extracted | A |
-| INL after selection, worst of 20 seeds | 0.5 LSB max | 0.197 | 0.228 | 0.181 | extracted | A |
-| INL after selection, median of 20 seeds | | 0.099 | 0.121 | 0.113 | extracted | A |
-| DNL after selection, worst of 20 seeds | 0.5 LSB max | 0.180 | 0.215 | 0.188 | extracted | A |
-| INL in the reset order, median of 20 seeds | | 0.201 | 0.232 | 0.171 | extracted | A |
-| INL improvement from selection, median | 3 x min (stretch, unmet) | 1.76 | 1.57 | 1.51 | extracted | A |
-| full scale against 16 x IREF, every seed | within 4 % | -0.59 to +0.86 % | -0.90 to +0.77 % | -0.33 to +0.90 % | extracted | A |
-| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row) | 0.038 % | 0.047 % | 0.051 % | extracted | F |
-| settling to 0.5 LSB, full-scale step, from the falling CLK edge | 25 ns max | 18.2 ns | 21.6 ns | 15.3 ns | extracted | A |
-| unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0024 | 0.0002 | 0.0053 | extracted | A |
-| TEST reading with no branch selected, median of 5 seeds | | 0.04 nA | 0.004 nA | 7.0 nA | extracted | A |
-| full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.26 % | -0.51 % | -0.04 % | extracted | A |
-| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 93 mV | 66 mV | 72 mV | extracted | F |
-| phase margin of the bias's input loop, 1 pF on IREF | 60 deg min (project row) | 86 deg | 86 deg | 85 deg | schematic | F |
-| INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.021 | 0.018 | 0.043 | extracted | A |
-| power at 25 MS/s | 0.3 mW max | 0.170 mW | 0.151 mW | 0.196 mW | extracted and OpenSTA | A, D |
-| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0039 LSB | 0.0099 LSB | model | A |
-| model OUT against the transistors' in the settled window, full-scale step | 0.15 LSB max (project row) | 0.022 LSB | 0.035 LSB | 0.101 LSB | model | A |
-| SFDR, 1 MHz full-scale sine at 25 MS/s, 1,024 samples, worst of 5 seeds | 50 dBc min (stretch) | 65.5 dBc | 65.5 dBc | 65.4 dBc | model | A |
+| IREF from the benches' reference, median of 20 seeds | 4 uA | 3.89 uA | 3.78 uA | 4.09 uA | extracted | A |
+| INL after selection, worst of 20 seeds | 0.5 LSB max | 0.190 | 0.224 | 0.188 | extracted | A |
+| INL after selection, median of 20 seeds | | 0.115 | 0.133 | 0.105 | extracted | A |
+| DNL after selection, worst of 20 seeds | 0.5 LSB max | 0.212 | 0.242 | 0.218 | extracted | A |
+| INL in the reset order, median of 20 seeds | | 0.179 | 0.206 | 0.159 | extracted | A |
+| INL improvement from selection, median | 3 x min at tt (stretch, unmet) | 1.76 | 1.64 | 1.71 | extracted | A |
+| full scale against 16 x IREF, every seed | within 4 % | -0.96 to +0.24 % | -1.30 to +0.07 % | -0.63 to +0.37 % | extracted | A |
+| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row) | 0.040 % | 0.053 % | 0.045 % | extracted | A |
+| settling to 0.5 LSB, full-scale step, from the falling CLK edge | 25 ns max | 18.7 ns | 22.4 ns | 15.7 ns | extracted | A |
+| unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0009 | 0.0009 | 0.0058 | extracted | A |
+| TEST reading with no branch selected, median of 5 seeds | | 0.02 nA | 0.003 nA | 6.8 nA | extracted | A |
+| full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.28 % | -0.53 % | -0.05 % | extracted | A |
+| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 93 mV | 66 mV | 72 mV | extracted | A |
+| phase margin of the bias's input loop, 1 pF on IREF | 60 deg min (project row) | 85.8 deg | 86.2 deg | 85.1 deg | schematic bias, extracted array | A |
+| phase margin of the same loop, 5 pF on IREF | | 72.4 deg | 73.8 deg | 70.3 deg | schematic bias, extracted array | A |
+| a line's hold at the slice, from the rising edge | 10 ns min (project row) | 20.63 ns | 20.73 ns | 20.57 ns | extracted slice | A |
+| a line's setup at the slice, 2 ns less the register's setup | 0 min (project row) | 1.88 ns | 1.77 ns | 1.94 ns | extracted slice | A |
+| INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.008 | 0.012 | 0.042 | extracted | A |
+| power at 25 MS/s | 0.3 mW max | 0.211 mW | 0.185 mW | 0.249 mW | extracted and OpenSTA | A, D |
+| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0036 LSB | 0.0095 LSB | model | A |
+| model OUT against the transistors' in the settled window, full-scale step | 0.15 LSB max (project row) | 0.018 LSB | 0.051 LSB | 0.090 LSB | model | A |
+| SFDR, 1 MHz full-scale sine at 25 MS/s, 1,024 samples, worst of 5 seeds | 50 dBc min (stretch) | 65.6 dBc | 65.2 dBc | 65.5 dBc | model | A |
 | SFDR, same sine, 16384 samples, nominal devices | | 68.8 dBc | 68.8 dBc | 68.9 dBc | model | B |
 | SNDR, 16384 samples | | 50.0 dB | 50.0 dB | 50.0 dB | model | B |
-| OUT time constant into the row load, the larger of rising and falling | 3.5 ns max (project row, at slow) | 2.75 ns | 3.29 ns | 2.28 ns | extracted | A |
-| smallest unit output resistance, from the model's conductances | | 8,190 MOhm | 5,510 MOhm | 1,950 MOhm | extracted | A |
+| OUT time constant into the row load, the larger of rising and falling | 3.5 ns max (project row, at slow) | 2.83 ns | 3.36 ns | 2.37 ns | extracted | A |
+| smallest unit output resistance, from the model's conductances, nominal devices | | 3,700 MOhm | 2,640 MOhm | 2,960 MOhm | extracted | A |
 
 Runs:
 
-- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 824b99d, which printed SIGNOFF OPEN for the whole DAC (the two open rows) and SIGNOFF PASS for the array.
-- B: `make model-records` on commit 00a4cac, on the first design, which ran the model bench at each corner with nominal devices and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md). It was not made again after the reference and the model's sampling instant changed.
-- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 4b24a44, whose circuits and benches are those of run A.
-- D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 4b24a44; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
-- E: `signoff sim signoff/idac.toml bias --corner tt,slow,fast` (the IREF pin's voltage) and `make crossings` (doc/crossings.md) on commit 4b24a44.
-- F: `signoff sim signoff/idac.toml BENCH --corner tt,slow,fast` for the benches supply, bias and bias_loop on commit cd9057f, with the bias's input stage; the other rows of the table are from run A, before that stage.
-- G: `signoff sim signoff/idac.toml startup --corner tt --samples 6` on commit cd9057f.
+- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 9c61a33, which printed SIGNOFF PASS for the whole DAC, the array and the slices.
+- B: `make model-records` on commit 00a4cac, on the first design, which ran the model bench at each corner with nominal devices and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md). It was not made again after the reference, the drivers and the model's sampling instant changed.
+- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 79f44d8, whose circuits are those of run A (it differs only in documents and in the layout scripts' shared painting procedures, which draw the same cells).
+- D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 79f44d8; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
+- E: `make margins` (doc/bias_margins.md) and `make crossings` (doc/crossings.md) on commit 79f44d8.
+- G: `signoff sim signoff/idac.toml startup --corner tt --samples 6` on commit cd9057f, with the bias's input stage and the single-latch drivers.
+
+The output resistance comes from conductances of a few pA across 80 mV, which the transient code loading reads to within tens of pA, so the figure carries that error: the DC sweeps of the single-latch design gave 8,190 MOhm at tt.
 
 The model's spectrum is set by the 8-bit quantization, because the same 16384 codes taken as ideal levels give 68.8 dBc and 50.0 dB (`::idac::spectrum` on the codes themselves, run B). Over 200 seeds at tt, the model gave a median INL after selection of 0.110 LSB and a worst of 0.224 LSB, and the 1,024-sample SFDR that CI measures stayed above 63.6 dBc for every seed (doc/model_records.md, made on the first driver and bias before the reference and the model's sampling instant changed).
 
 ## Timing
 
-The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Each driver holds a register, a master latch transparent while CLK is high ahead of a latch transparent while CLK is low, clocked by the IP's own clock buffer (idac_clkbuf in idac_core). Every driver therefore takes its line on the falling edge and keeps it until the next falling edge, so OUT starts to move half a clock after the code was taken, without the decoder's glitches, and the decoder's next lines cannot reach a switch early: on the slice bench a line that moves up to 20.6 ns before the rising edge is still held (project row slice_hold). OUT begins its step about 1 ns after the falling edge and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, which the settling figures include.
+The decoder registers CODE on the rising CLK edge, and its lines settle during the high phase. Each driver holds a register, a master latch transparent while CLK is high ahead of a latch transparent while CLK is low, clocked by the IP's own clock buffer (idac_clkbuf in idac_core). Every driver therefore takes its line on the falling edge and keeps it until the next falling edge, so OUT starts to move half a clock after the code was taken, without the decoder's glitches, and the decoder's next lines cannot reach a switch early: on the slice bench a line is held if it moves no earlier than 20.6 ns after the rising edge that launched it, at every corner (project row slice_hold, run A). OUT begins its step 1.0 to 1.6 ns after the falling edge (the model bench's delay, run A) and settles as a first-order step into the row load. The switch gates that change on the falling edge couple a short kick into OUT, which the settling figures include.
 
 | event, from the rising edge that takes code k | tt | slow | fast | worst crossing |
 |---|---|---|---|---|
 | OUT starts toward code k (falling edge) | 20 ns | 20 ns | 20 ns | 20 ns |
-| OUT within 0.5 LSB of code k, full-scale step | 38.2 ns | 41.6 ns | 35.3 ns | 42.1 ns |
+| OUT within 0.5 LSB of code k, full-scale step | 38.7 ns | 42.4 ns | 35.7 ns | WORSTX |
 | OUT leaves code k (next falling edge) | 60 ns | 60 ns | 60 ns | 60 ns |
 
 The worst case inside the specified ranges is ss at 125 C and 1.08 V with the passives at their high corner (doc/crossings.md), where OUT settles 22.13 ns after the falling edge. OUT therefore holds code k, settled, from 2.2 ns after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 22.5 ns after the falling edge, the start of that window rounded up.
 
-The model's OUT follows the transistors' within 0.022, 0.035 and 0.101 LSB at tt, slow and fast inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge they differ by up to 50, 39 and 62 LSB. That difference lies before the settled window, where the model's first-order step leaves out the transistors' switching kick and the shape of their step's start; the bench prints its size, not where it falls.
+The model's OUT follows the transistors' within 0.018, 0.051 and 0.090 LSB at tt, slow and fast inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge they differ by up to 40, 31 and 51 LSB. That difference lies before the settled window, where the model's first-order step leaves out the transistors' switching kick and the shape of their step's start; the bench prints its size, not where it falls.
 
 The major carry, 127 to 128 and back, leaves this much on OUT beyond the first-order step of the time constant fitted on a 0 to 127 step in the same run (glitch bench, run C):
 
 | glitch at the major carry | tt | slow | fast |
 |---|---|---|---|
-| net area beyond the step, 127 to 128 | +9.0 LSB ns | +9.5 LSB ns | +9.4 LSB ns |
-| net area beyond the step, 128 to 127 | -9.3 LSB ns | -10.3 LSB ns | -9.3 LSB ns |
-| largest excursion beyond the step, 127 to 128 | 2.7 LSB | 2.3 LSB | 4.0 LSB |
-| largest excursion beyond the step, 128 to 127 | 5.8 LSB | 4.4 LSB | 7.8 LSB |
-| time constant fitted on the 0 to 127 step | 2.73 ns | 3.27 ns | 2.26 ns |
+| net area beyond the step, 127 to 128 | +12.3 LSB ns | +12.3 LSB ns | +10.6 LSB ns |
+| net area beyond the step, 128 to 127 | -12.0 LSB ns | -7.3 LSB ns | -12.4 LSB ns |
+| largest excursion beyond the step, 127 to 128 | 2.9 LSB | 2.9 LSB | 3.5 LSB |
+| largest excursion beyond the step, 128 to 127 | 5.0 LSB | 3.9 LSB | 6.4 LSB |
+| time constant fitted on the 0 to 127 step | 2.79 ns | 3.23 ns | 2.33 ns |
 
 ## Digital timing
 
@@ -129,7 +133,7 @@ The host's inputs are constrained in the decoder's flow at 20 ns after the risin
 | parameter | min | max | unit | note |
 |---|---|---|---|---|
 | CLK period | 40 | | ns | 25 MHz; duty cycle 50 % |
-| setup of CODE, TEST_EN, LOAD, SDI to the rising CLK edge | 20 | | ns | constrained; the flow's setup slack is 16.9 ns on top |
+| setup of CODE, TEST_EN, LOAD, SDI to the rising CLK edge | 20 | | ns | constrained; the flow's setup slack is 16.8 ns on top |
 | hold of CODE, TEST_EN, LOAD, SDI after the rising CLK edge | 0 | | ns | hold slack 0.10 ns |
 | SDO and ORDER_OK valid after the rising CLK edge | | 20 | ns | |
 | SDO and ORDER_OK held after the rising CLK edge | 0 | | ns | |
@@ -172,13 +176,13 @@ IREF is a current drawn out of the pin. The bias's input stage passes it straigh
 
 | | tt | slow | fast | run |
 |---|---|---|---|---|
-| IREF pin at the corner's VDD | 0.158 V | 0.127 V | 0.211 V | F |
-| pin movement, VDD and VDDD from 1.08 to 1.32 V | 0.20 mV | 0.17 mV | 0.30 mV | F |
-| reference current change over that range, benches' mirror | 0.012 % | 0.012 % | 0.013 % | F |
-| full-scale change over that range (project row supply_rejection) | 0.038 % | 0.047 % | 0.051 % | F |
+| IREF pin at the corner's VDD | 0.158 V | 0.127 V | 0.211 V | A |
+| pin movement, VDD and VDDD from 1.08 to 1.32 V | 0.20 mV | 0.17 mV | 0.30 mV | A |
+| reference current change over that range, benches' mirror | 0.012 % | 0.013 % | 0.013 % | A |
+| full-scale change over that range (project row supply_rejection) | 0.040 % | 0.053 % | 0.045 % | A |
 | pin voltage sigma from the stage's mismatch, 6 seeds | 2.2 mV | | | G |
 
-The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. With a perfect reference full scale still moves up to 0.038 % over the supply range (the stack's and the units' own share), which leaves 0.062 %, 2.5 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.12 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run F), and the IREF route should stay under that.
+The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. Less the reference's own change, full scale moves by up to 0.040 % over the supply range (the stack's and the units' own share, at slow), which leaves 0.060 %, 2.4 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.13 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run A), and the IREF route should stay under that.
 
 At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V and the common-gate device 58 mV short of saturation. The loop still holds the pin there, and full scale moves 0.055 % over the supply range (doc/design_notes.md).
 
@@ -186,7 +190,7 @@ At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 
 
 DUMP takes every branch that the code does not switch to OUT, 88 uA less OUT's current at nominal currents: 88 uA at code 0, 56.0 uA at code 128 and 24.25 uA at code 255 (the three parked units and the split section's 49 dump branches are always there). In test mode DUMP takes every branch but the selected one. TEST carries the selected branch, at most 4 uA, and the none reading, under 10 nA at 125 C.
 
-A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least 1,950 MOhm at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.2 nA, 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
+A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least 2,640 MOhm at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.1 nA, under 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
 
 ## Row-to-row matching
 
@@ -194,9 +198,9 @@ Each row has its own DAC and its own reference mirror, so neighbouring rows diff
 
 | corner | mean | sigma | lowest | highest | range in LSB |
 |---|---|---|---|---|---|
-| tt | -0.15 % | 0.33 % | -0.59 % | +0.86 % | 3.7 |
-| slow | -0.40 % | 0.38 % | -0.90 % | +0.77 % | 4.3 |
-| fast | +0.04 % | 0.28 % | -0.33 % | +0.90 % | 3.1 |
+| tt | -0.36 % | 0.34 % | -0.96 % | +0.24 % | 3.1 |
+| slow | -0.63 % | 0.40 % | -1.30 % | +0.07 % | 3.5 |
+| fast | -0.13 % | 0.28 % | -0.63 % | +0.37 % | 2.6 |
 
 The 0.39 % offset of 255/256 is part of the mean. The current passes straight through the bias's input stage, so the stage adds no mismatch to full scale against the pin's current. Its offset moves the pin's voltage instead, with a sigma of 2.2 mV (run G), and a reference of output resistance R turns that into a current change of 2.2 mV over R: 0.13 % sigma for the benches' mirror at about 0.43 MOhm, and 0.01 % for 5 MOhm. The reference that feeds each row adds its own mismatch on top. A system that wants rows to match must feed them from a well-matched reference of high output resistance or trim them. This IP has no trim yet.
 
@@ -206,12 +210,12 @@ Power at 25 MS/s with alternating and random codes, by supply (runs A and D):
 
 | supply or block | tt | slow | fast |
 |---|---|---|---|
-| VDD: bias and unit array | 0.111 mW | 0.096 mW | 0.126 mW |
-| VDDD: slices and the bench's stdcell buffers | 0.019 mW | 0.015 mW | 0.030 mW |
+| VDD: bias and unit array | 0.112 mW | 0.097 mW | 0.129 mW |
+| VDDD: slices, the drivers' clock buffer and the bench's stdcell buffers | 0.059 mW | 0.048 mW | 0.079 mW |
 | decoder, OpenSTA on its mapped netlist with the same codes | 0.040 mW | 0.040 mW | 0.040 mW |
-| total | 0.170 mW | 0.151 mW | 0.196 mW |
+| total | 0.211 mW | 0.185 mW | 0.249 mW |
 
-The largest over the corners is 0.196 mW at fast, against the specification's 0.3 mW at typical.
+The largest over the corners is 0.249 mW at fast, against the specification's 0.3 mW at typical. VDDD's share tripled over the single-latch drivers on their schematics (0.019 mW at tt): with those drivers, the extracted slices' wiring alone took it to 0.039 mW (`signoff sim signoff/idac.toml power --corner tt` on the slices' branch before the register was merged), and the register's second latch and the drivers' clock buffer, which switch on every clock edge, add the rest.
 
 ## Decoder
 
@@ -220,7 +224,7 @@ The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on th
 | figure | slow | fast | row |
 |---|---|---|---|
 | routing violations | 0 | | flow_routing |
-| worst setup slack, 5 % derate | 16.90 ns | 18.73 ns | flow_setup |
+| worst setup slack, 5 % derate | 16.78 ns | 18.61 ns | flow_setup |
 | worst hold slack, 5 % derate | 0.300 ns | 0.100 ns | flow_hold |
 | recovery slack of the synchronised reset | 37.97 ns | 39.19 ns | flow_recovery |
 | removal slack of the synchronised reset | 0.433 ns | 0.153 ns | flow_removal |
@@ -229,7 +233,7 @@ The selection decoder (rtl/idac_decoder.sv) is synthesisable SystemVerilog on th
 
 All of these are from run A.
 
-The lines to the drivers are constrained to be settled 0.2 ns before the falling CLK edge at the drivers and held past the falling edge before it, with the drivers' clock 0.10 to 0.34 ns behind CLK at the IP's pin, taken from the IP's own netlist (clock delay deck, ss at 1.08 V and 125 C, ff at 1.32 V and -40 C). The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect.
+The lines to the drivers are constrained to be settled 0.25 ns before the falling CLK edge at the drivers and held past the falling edge before it, with the drivers' clock 0.15 to 0.62 ns behind CLK at the IP's pin, taken from the IP's own netlist with the slices extracted (clock delay deck, ss at 1.08 V and 125 C, ff at 1.32 V and -40 C, on commit b37f264). The slow and fast corners use the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C, each with the extracted wiring scaled to the kit's worst and best interconnect.
 
 ## Plots
 
