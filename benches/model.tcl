@@ -13,7 +13,7 @@ set raise 0.08
 
 # OUT is settled to 0.5 LSB this long after the falling edge that starts a step at the worst
 # crossing of the specified ranges (doc/crossings.md), so the row samples it there.
-set settled_ns 22.5
+set settled_ns 23.5
 
 set choice [select_at_test]
 set selected [dict get $choice ranks]

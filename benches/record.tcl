@@ -9,6 +9,7 @@ cd [file normalize [file join [file dirname [info script]] ..]]
 
 proc fail {message} {
     puts stderr "record: $message"
+    file delete -force $::output.part
     exit 1
 }
 
@@ -74,7 +75,9 @@ proc corners {path} {
 }
 
 set corners {tt slow fast}
-set handle [open $output w]
+# The record is written beside its output and takes its place only when it is whole, so a run
+# that stops leaves the last record as it was.
+set handle [open $output.part w]
 
 if {$what eq "margins"} {
     foreach corner $corners {
@@ -236,4 +239,5 @@ if {$what eq "margins"} {
     }
 }
 close $handle
+file rename -force $output.part $output
 puts "record: wrote $output"

@@ -301,7 +301,7 @@ and what this project did with each. Entries marked *open* are on the pending li
      - The model's only independent figure was test match: it was sampled 58 ns after the code,
        where tau, the delay and the latch never show.
      - serious
-     - The model's ramp is sampled 22.5 ns after the falling edge, where OUT is settled at the
+     - The model's ramp is sampled 23.5 ns after the falling edge, where OUT is settled at the
        worst crossing, and its full-scale step is traced against the transistors' step.
      - Project row ``model_step`` at every corner, with the whole step's difference printed;
        model tests of the trace and the sample instant.

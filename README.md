@@ -81,7 +81,7 @@ Records made outside CI, each by its own make target or command:
 
 ## The model
 
-model/idac_model.sv is the whole DAC in real numbers around the decoder's own RTL: 22 branch currents, each branch's output conductance, the load's resistance and a first-order step of time constant tau that starts a fixed delay after the drivers' latches open. The model bench (benches/model.tcl) reads every parameter from block runs in one ngspice session at the corner and seed: the branch currents from the TEST readings at the corner less the none reading, the conductances from the selected order swept at OUT and at OUT raised by 80 mV, tau and the delay from a full-scale step up and back into the row load. In the same session it sweeps the selected order. The model samples its ramp 22.5 ns after the falling edge that starts each step, where OUT is settled at the worst crossing, and traces its own full-scale step every 0.1 ns against the transistors'. The bench prints the largest difference between the model's INL and the transistors' over the 256 codes, the largest difference between the two steps inside the settled window and over the whole step, and the model's SFDR and SNDR for a 1 MHz sine of 1,024 samples. `make model-test` runs the model's known-answer tests, and `make model-records` runs full-length spectra and the INL over 200 seeds (doc/model_records.md).
+model/idac_model.sv is the whole DAC in real numbers around the decoder's own RTL: 22 branch currents, each branch's output conductance, the load's resistance and a first-order step of time constant tau that starts a fixed delay after the drivers' latches open. The model bench (benches/model.tcl) reads every parameter from block runs in one ngspice session at the corner and seed: the branch currents from the TEST readings at the corner less the none reading, the conductances from the selected order swept at OUT and at OUT raised by 80 mV, tau and the delay from a full-scale step up and back into the row load. In the same session it sweeps the selected order. The model samples its ramp 23.5 ns after the falling edge that starts each step, where OUT is settled at the worst crossing, and traces its own full-scale step every 0.1 ns against the transistors'. The bench prints the largest difference between the model's INL and the transistors' over the 256 codes, the largest difference between the two steps inside the settled window and over the whole step, and the model's SFDR and SNDR for a 1 MHz sine of 1,024 samples. `make model-test` runs the model's known-answer tests, and `make model-records` runs full-length spectra and the INL over 200 seeds (doc/model_records.md).
 
 ## Running it
 

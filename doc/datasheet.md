@@ -109,10 +109,10 @@ The decoder registers CODE on the rising CLK edge, and its lines settle during t
 | event, from the rising edge that takes code k | tt | slow | fast | worst crossing |
 |---|---|---|---|---|
 | OUT starts toward code k (falling edge) | 20 ns | 20 ns | 20 ns | 20 ns |
-| OUT within 0.5 LSB of code k, full-scale step | 38.7 ns | 42.4 ns | 35.7 ns | WORSTX |
+| OUT within 0.5 LSB of code k, full-scale step | 38.7 ns | 42.4 ns | 35.7 ns | 43.0 ns |
 | OUT leaves code k (next falling edge) | 60 ns | 60 ns | 60 ns | 60 ns |
 
-The worst case inside the specified ranges is ss at 125 C and 1.08 V with the passives at their high corner (doc/crossings.md), where OUT settles 22.13 ns after the falling edge. OUT therefore holds code k, settled, from 2.2 ns after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 22.5 ns after the falling edge, the start of that window rounded up.
+The worst case inside the specified ranges is ss at 125 C and 1.08 V with the passives at their high corner (doc/crossings.md), where OUT settles 23.01 ns after the falling edge (run E). OUT therefore holds code k, settled, from 3.1 ns after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 23.5 ns after the falling edge, the start of that window rounded up.
 
 The model's OUT follows the transistors' within 0.018, 0.051 and 0.090 LSB at tt, slow and fast inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge they differ by up to 40, 31 and 51 LSB. That difference lies before the settled window, where the model's first-order step leaves out the transistors' switching kick and the shape of their step's start; the bench prints its size, not where it falls.
 

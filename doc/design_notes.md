@@ -101,7 +101,7 @@ The first settling deck stepped at 20 ps for 1.2 us with the clock running. It n
 - The first settling run turned on all 18 units at code 255 and gave 75.5 uA. Code 255 turns on 15 units in any order, so the bench holds units 15 to 17 on the dump side.
 - The linearity bench first failed on every run, because it took ngspice's "gmin stepping failed" warning for an error. It now stops on error lines and aborted analyses, and it checks the state of every switch at every swept code.
 - With the slices extracted, `make demo` stopped at the tester's bins: the none reading was 151.8 nA against a window of 51 nA, and every branch read about 240 nA high. The demo deck used the ramp's trapezoidal rule, under which TEST, held through 10 Ohm and now carrying the slices' coupling capacitance, rang by about 3 uA from one time point to the next, and the mean over each reading's last 20 ns did not cancel it. Damping the rule (xmu = 0.49) moved the bias to -108 nA at none. With Gear the none reading is -3.3 nA and bit 0 reads 245.8 nA, against -0.4 nA and 247.8 nA with the schematic slices, and the demo converts within 0.025 LSB of its own readings. The power bench, also trapezoidal, gave the same VDDD power with Gear (0.0387 against 0.0390 mW at tt).
-- `make crossings` stopped at its first bench once the bias's input stage missed its margin at ss, 125 C and 1.08 V, because signoff sim exits non-zero on a missed row and the record took that for a failed run. The record now goes on when the only failure is a missed row, writes the miss with its margin, and still stops on a run that printed no figure.
+- `make crossings` stopped at its first bench once the bias's input stage missed its margin at ss, 125 C and 1.08 V, because signoff sim exits non-zero on a missed row and the record took that for a failed run. The record now goes on when the only failure is a missed row, writes the miss with its margin, and still stops on a run that printed no figure. That stop had also left doc/crossings.md empty, because the record opened its output before the runs; it now writes beside it and takes its place only when whole.
 - The startup bench stopped at the crossing of ss with low passives, 0.66 us into the supplies' ramp, with ngspice's "timestep too small" at the IREF pin. Up to that point every node rose smoothly: the pin sat at 0.4 mV, held down by the reference, while the start-up device pulled VG up through its capacitor. With steps of at most 2 ns the run completes and full scale comes within -0.74 % (the crossing's deck run by hand), and the three corners give the same figures as with 5 ns steps (`signoff sim signoff/idac.toml startup --corner tt,slow,fast`).
 - The decoder's OpenSTA power first annotated only the top-level ports. The VCD must cover the leaf cells (dumpvars depth 2), and the script stops unless every pin is annotated.
 
@@ -112,6 +112,10 @@ The first whole-DAC ramp, gear steps at a relative tolerance of 1e-4 with a 1 ns
 ## DC sweep lost at one seed
 
 At slow, one of 20 seeds (sample 7) stopped the linearity bench: the selected-order sweep failed to converge at the third thermometer code, with ngspice naming the IREF node. A sweep that fails now runs again from the other end, and the bench fails only when both directions fail. Sample 7 then passed (INL 0.13 LSB, DNL 0.16 LSB). The DC sweeps, and this retry with them, have since given way to clocked transients (see Codes loaded through the falling-edge register).
+
+## Model sampled before the worst crossing had settled
+
+The model sampled its ramp 22.5 ns after the falling edge, the worst crossing's settling of 22.13 ns rounded up. With the bias's input stage, the register and the extracted slices, the worst crossing (ss, 125 C, 1.08 V, wcs passives) settles in 23.01 ns (`make crossings` on commit c93aa07), so the sample fell half a nanosecond before OUT was settled there. The model bench now samples 23.5 ns after the falling edge, and the model_step row's settled window starts there.
 
 ## Model bench's step took 4.5 minutes
 
