@@ -6,6 +6,11 @@
 .include $ROOT/spice/idac_decoder_cosim.sp
 .include $ROOT/build/demo/stimulus.sp
 
+* At production test the tester's reference is set to 4 uA at the pin. The benches' mirror gives
+* 3.885 uA at the pin from a 4 uA master at tt (median of the linearity bench's 20 seeds in the CI
+* run of commit 9c61a33), so the demo's master is 4.118 uA.
+.param iin = 4.118u
+
 * The ramp's solver settings, but with Gear: under the trapezoidal rule the extracted slices'
 * wiring at TEST rang by about 3 uA and biased every TEST reading by 240 nA.
 .option reltol=1e-3 xtrtol=7 method=gear

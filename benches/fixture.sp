@@ -4,10 +4,13 @@
 * clean 4 uA from its own supply. It runs in weak inversion, so its knee sits below the pin's
 * 0.13 V at slow.
 .subckt idac_reference IREF VREF VSS
-IIN VREF GR 4u
+IIN VREF GR {iin}
 XN1 GR GR VSS VSS sg13_lv_nmos w=30u l=20u ng=1
 XN2 IREF GR VSS VSS sg13_lv_nmos w=30u l=20u ng=1
 .ends
+
+* Its master current: 4 uA unless a deck sets iin.
+.param iin = 4u
 
 * The reference's own supply is the corner's VDD unless a crossing sets vref; sign-off writes a
 * corner's parameters again after the deck, so its vref wins over this default.

@@ -71,7 +71,7 @@ Records made outside CI, each by its own make target or command:
 |---|---|---|
 | doc/bias_margins.md | `make margins` | saturation margin of every bias, unit, cascode and switch device at tt, slow and fast |
 | doc/mismatch.md | `make mismatch` | unit, binary, split-branch and reference sigmas over 20 seeds at tt and slow (made on the earlier design) |
-| doc/crossings.md | `make crossings` | each block's shortest bench at the eleven crossings of benches/crossings.toml (slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V with high passives, passives against transistors, VDD and VDDD apart, the reference's own supply at its extremes), no misses |
+| doc/crossings.md | `make crossings` | each block's shortest bench at the eleven crossings of benches/crossings.toml (slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V with high passives, passives against transistors, VDD and VDDD apart, the reference's own supply at its extremes), with one miss: the bias's common-gate device at ss, 125 C and 1.08 V |
 | doc/synthetic_selection.md | `make synthetic` | the selection on 1,000 synthetic parts |
 | doc/tester_procedure.md, INL and DNL limits | `make guard-band` | the guard bands of the tester's INL and DNL bins, from 2,000 synthetic parts with the reading error |
 | doc/model_records.md | `make model-records` | the model's full-length spectra and its INL, DNL and SFDR over 200 seeds at tt (made on the earlier design) |
@@ -89,7 +89,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds everything, simulates the whole DAC at tt with mismatch seed 1 in test mode and writes its TEST readings, runs the tester procedure (doc/tester_procedure.md) on them and prints the bin, the chosen order and its INL and DNL before and after selection, then simulates the same part through reset, the serial load of that order and 12 codes, printing OUT, what the readings predict and the error in LSB at each code, and ends with one line that says whether the part passed and the DAC converted. It prints the elapsed time while ngspice runs. It took 5 min 45 s of wall time on two cores (10 min 46 s of CPU) on commit fd4eb76, where the drivers still held the falling-edge register; the run counts two seeds because signoff sim takes at least two samples, and only seed 1 is read |
+| `make demo` | builds everything, simulates the whole DAC at tt with mismatch seed 1 in test mode and writes its TEST readings, runs the tester procedure (doc/tester_procedure.md) on them and prints the bin, the chosen order and its INL and DNL before and after selection, then simulates the same part through reset, the serial load of that order and 12 codes, printing OUT, what the readings predict and the error in LSB at each code, and ends with one line that says whether the part passed and the DAC converted. It prints the elapsed time while ngspice runs. It took 5 min 30 s of wall time on two cores (10 min 10 s of CPU) on this design, with the part binned pass and the 12 codes within 0.040 LSB of its readings; the run counts two seeds because signoff sim takes at least two samples, and only seed 1 is read. The demo's reference master is set so that the pin carries the tester's 4 uA (benches/demo.sp) |
 | `make ramp` | builds everything and converts the full code ramp with the whole DAC at tt (decoder co-simulated), about 21 CPU minutes |
 | `make test` | builds everything from source, runs the tester and model tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` and then `signoff run signoff/idac_slice.toml` beside it, and prints the array's and the slices' logs after the whole DAC's |
 | `bash .ci/run` | installs what is missing and calls `make test` |

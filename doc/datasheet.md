@@ -95,7 +95,7 @@ Runs:
 - B: `make model-records` on commit 00a4cac, on the first design, which ran the model bench at each corner with nominal devices and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md). It was not made again after the reference, the drivers and the model's sampling instant changed.
 - C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 79f44d8, whose circuits are those of run A (it differs only in documents and in the layout scripts' shared painting procedures, which draw the same cells).
 - D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 79f44d8; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
-- E: `make margins` (doc/bias_margins.md) and `make crossings` (doc/crossings.md) on commit 79f44d8.
+- E: `make margins` (doc/bias_margins.md) on commit 79f44d8 and `make crossings` (doc/crossings.md) on commit c93aa07, whose startup bench limits its steps to 2 ns.
 - G: `signoff sim signoff/idac.toml startup --corner tt --samples 6` on commit cd9057f, with the bias's input stage and the single-latch drivers.
 
 The output resistance comes from conductances of a few pA across 80 mV, which the transient code loading reads to within tens of pA, so the figure carries that error: the DC sweeps of the single-latch design gave 8,190 MOhm at tt.
@@ -184,7 +184,7 @@ IREF is a current drawn out of the pin. The bias's input stage passes it straigh
 
 The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. Less the reference's own change, full scale moves by up to 0.040 % over the supply range (the stack's and the units' own share, at slow), which leaves 0.060 %, 2.4 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.13 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run A), and the IREF route should stay under that.
 
-At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V and the common-gate device 58 mV short of saturation. The loop still holds the pin there, and full scale moves 0.055 % over the supply range (doc/design_notes.md).
+At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V and the common-gate device 58 mV short of saturation. The loop still holds the pin there, and full scale moves 0.062 % over the supply range (doc/crossings.md, run E).
 
 ## DUMP, TEST and OUT
 

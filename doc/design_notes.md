@@ -103,6 +103,7 @@ The first settling deck stepped at 20 ps for 1.2 us with the clock running. It n
 - With the slices extracted, `make demo` stopped at the tester's bins: the none reading was 151.8 nA against a window of 51 nA, and every branch read about 240 nA high. The demo deck used the ramp's trapezoidal rule, under which TEST, held through 10 Ohm and now carrying the slices' coupling capacitance, rang by about 3 uA from one time point to the next, and the mean over each reading's last 20 ns did not cancel it. Damping the rule (xmu = 0.49) moved the bias to -108 nA at none. With Gear the none reading is -3.3 nA and bit 0 reads 245.8 nA, against -0.4 nA and 247.8 nA with the schematic slices, and the demo converts within 0.025 LSB of its own readings. The power bench, also trapezoidal, gave the same VDDD power with Gear (0.0387 against 0.0390 mW at tt).
 - `make crossings` stopped at its first bench once the bias's input stage missed its margin at ss, 125 C and 1.08 V, because signoff sim exits non-zero on a missed row and the record took that for a failed run. The record now goes on when the only failure is a missed row, writes the miss with its margin, and still stops on a run that printed no figure. That stop had also left doc/crossings.md empty, because the record opened its output before the runs; it now writes beside it and takes its place only when whole.
 - The startup bench stopped at the crossing of ss with low passives, 0.66 us into the supplies' ramp, with ngspice's "timestep too small" at the IREF pin. Up to that point every node rose smoothly: the pin sat at 0.4 mV, held down by the reference, while the start-up device pulled VG up through its capacitor. With steps of at most 2 ns the run completes and full scale comes within -0.74 % (the crossing's deck run by hand), and the three corners give the same figures as with 5 ns steps (`signoff sim signoff/idac.toml startup --corner tt,slow,fast`).
+- With the 30/20 um reference mirror, `make demo` binned its part at level: the unit median read 3.855 uA against the window of 3.860 to 4.140 uA, which holds the median against the 4 uA that a tester applies. The benches' mirror gives 3.885 uA at the pin from its 4 uA master at tt (its output sits at the pin's 0.16 V while its diode sits higher), so the demo fed the part 2.9 % less than a tester would. The fixture's master current is now a parameter, 4 uA by default, and the demo sets it to 4.118 uA, so the pin carries the tester's 4 uA.
 - The decoder's OpenSTA power first annotated only the top-level ports. The VCD must cover the leaf cells (dumpvars depth 2), and the script stops unless every pin is annotated.
 
 ## Ramp too slow, then noisy
