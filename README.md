@@ -89,7 +89,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds everything, simulates the whole DAC at tt with mismatch seed 1 in test mode and writes its TEST readings, runs the tester procedure (doc/tester_procedure.md) on them and prints the bin, the chosen order and its INL and DNL before and after selection, then simulates the same part through reset, the serial load of that order and 12 codes, printing OUT, what the readings predict and the error in LSB at each code, and ends with one line that says whether the part passed and the DAC converted. It prints the elapsed time while ngspice runs. It took 5 min 30 s of wall time on two cores (10 min 10 s of CPU) on this design, with the part binned pass and the 12 codes within 0.040 LSB of its readings; the run counts two seeds because signoff sim takes at least two samples, and only seed 1 is read. The demo's reference master is set so that the pin carries the tester's 4 uA (benches/demo.sp) |
+| `make demo` | builds everything, simulates the whole DAC at tt with mismatch seed 1 in test mode and writes its TEST readings, runs the tester procedure (doc/tester_procedure.md) on them and prints the bin, the chosen order and its INL and DNL before and after selection, then simulates the same part through reset, the serial load of that order and 12 codes, printing OUT, what the readings predict and the error in LSB at each code, and ends with one line that says whether the part passed and the DAC converted. It prints the elapsed time while ngspice runs. It took 5 min 30 s of wall time on two cores (10 min 10 s of CPU) on the circuits and benches of commit 9cf324d, with the part binned pass and the 12 codes within 0.040 LSB of its readings; the run counts two seeds because signoff sim takes at least two samples, and only seed 1 is read. The demo's reference master is set so that the pin carries the tester's 4 uA (benches/demo.sp) |
 | `make ramp` | builds everything and converts the full code ramp with the whole DAC at tt (decoder co-simulated), about 21 CPU minutes |
 | `make test` | builds everything from source, runs the tester and model tests, then `signoff run signoff/idac.toml` with `signoff run signoff/idac_array.toml` and then `signoff run signoff/idac_slice.toml` beside it, and prints the array's and the slices' logs after the whole DAC's |
 | `bash .ci/run` | installs what is missing and calls `make test` |
