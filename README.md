@@ -25,7 +25,7 @@ The unit array (idac_array: 22 source devices in point-symmetric halves, their c
 
 ## Results
 
-Every figure below is from the CI run of commit 9c61a33 (`.ci/run` on a fresh clone beside the shared folder, with an empty HOME), except where a record names its own run. The source column says which netlists were simulated: the drawn array and the 22 drawn slices (driver and test-mux channel) run from their extracted layouts (signoff's run folders hold the extracted netlists), the bias, the drivers' clock buffer and the benches' kit buffers from their schematics, with the decoder's RTL co-simulated in the whole-DAC transients; signoff's own table labels these rows "schematic" because the bias is not drawn. *Model* rows come from the real-number model with its parameters from block runs of the same netlists at the same corner and seed. IREF comes from the benches' transistor reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
+Every figure below is from the CI run of commit b84a219 (`.ci/run` on a fresh clone beside the shared folder, with an empty HOME), except where a record names its own run. The source column says which netlists were simulated: the drawn array and the 22 drawn slices (driver and test-mux channel) run from their extracted layouts (signoff's run folders hold the extracted netlists), the bias, the drivers' clock buffer and the benches' kit buffers from their schematics, with the decoder's RTL co-simulated in the whole-DAC transients; signoff's own table labels these rows "schematic" because the bias is not drawn. *Model* rows come from the real-number model with its parameters from block runs of the same netlists at the same corner and seed. IREF comes from the benches' transistor reference, an NMOS mirror of 30/20 um fed a clean 4 uA from its own supply. Rows with seeds give the worst seed at each corner (tt is 1.2 V and 25 C, slow is ss, 1.08 V, -40 C with wcs passives, fast is ff, 1.32 V, 125 C with bcs passives).
 
 | row | specification | tt | slow | fast | seeds | source |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below is from the CI run of commit 9c61a33 (`.ci/run` on a fresh cl
 | start-up, full scale 5 us after the supplies (startup) | within 4 % | -0.28 % | -0.53 % | -0.05 % | | extracted array and slices |
 | power at 25 MS/s (power) | at most 0.3 mW | 0.211 mW | | | | extracted array and slices, decoder from OpenSTA |
 | whole DAC converting a ramp after a serial load, INL (function_tt, function) | at most 0.5 LSB | 0.008 | 0.012 | 0.042 | | extracted array and slices, decoder in d_cosim |
-| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0015 | 0.0036 | 0.0095 | 5 | model |
+| model INL against the transistors' (model_inl) | at most 0.15 LSB | 0.0015 | 0.0031 | 0.0095 | 5 | model |
 | decoder self-checking bench, failures (decoder_bench) | 0 | 0 (23,411 checks) | | | | RTL and model in Icarus |
 | decoder outputs unknown after reset (decoder_reset) | 0 | 0 | | | | RTL in Icarus |
 | decoder routing violations (flow_routing) | 0 | 0 | | | | routed decoder |
@@ -49,7 +49,7 @@ Every figure below is from the CI run of commit 9c61a33 (`.ci/run` on a fresh cl
 | reset removal slack (project row flow_removal) | at least 0 | 0.153 ns (slow 0.433 ns) | | | | routed decoder |
 | smallest saturation margin (project row saturation_margin) | at least 50 mV | 93 mV | 66 mV | 72 mV | | extracted array and slices |
 | OUT time constant into the row load (project row time_constant) | at most 3.5 ns | | 3.36 ns | | | extracted array and slices, model bench |
-| model against the transistors over a full-scale step, settled window (project row model_step) | at most 0.15 LSB | 0.018 | 0.051 | 0.090 | | model, extracted array and slices |
+| model against the transistors over a full-scale step, settled window (project row model_step) | at most 0.15 LSB | 0.013 | 0.039 | 0.090 | | model, extracted array and slices |
 | full-scale change from VDD 1.08 to 1.32 V (project row supply_rejection) | at most 0.1 % | 0.040 % | 0.053 % | 0.045 % | | extracted array and slices |
 | phase margin of the bias's input loop, 1 pF on IREF (project row bias_loop_margin) | at least 60 deg | 85.8 deg | 86.2 deg | 85.1 deg | | bias schematic, extracted array |
 | a line's hold at the slice (project row slice_hold) | at least 10 ns | 20.63 ns | 20.73 ns | 20.57 ns | | extracted slice |
@@ -98,7 +98,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost: the CI run of commit 9c61a33 took 31 min 55 s on 8 cores from a fresh clone with nothing else on the machine (`bash .ci/run` between two `date` stamps, rc 0), 1,184 s of it in the whole DAC's rows and 724 s in its faults, with the array's and then the slices' configurations beside it. That is within the 45 minutes that the project allows CI and 2 minutes over the 30-minute aim. Against the last run before this work (28 min 23 s on commit 91712fc), the DC benches now load every code through the drivers' register with a short transient, which cost 1.2 to 1.6 times their CPU in paired runs at tt and over the corners (doc/design_notes.md), and the extracted slices cost the transients 7 to 14 % more (ramp, model and settling at tt, before and after). Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
+CPU cost: the CI run of commit b84a219 took 31 min 19 s on 8 cores from a fresh clone with nothing else on the machine (`bash .ci/run` between two `date` stamps, rc 0), 1,171 s of it in the whole DAC's rows and 702 s in its faults, with the array's and then the slices' configurations beside it; the run of commit 9c61a33 before it took 31 min 55 s, and its figures differ only in the model rows, whose sampling instant moved from 22.5 to 23.5 ns. Both are within the 45 minutes that the project allows CI and under 2 minutes over the 30-minute aim. Against the last run before this work (28 min 23 s on commit 91712fc), the DC benches now load every code through the drivers' register with a short transient, which cost 1.2 to 1.6 times their CPU in paired runs at tt and over the corners (doc/design_notes.md), and the extracted slices cost the transients 7 to 14 % more (ramp, model and settling at tt, before and after). Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
 
 ## Layout of the repository
 

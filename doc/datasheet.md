@@ -81,8 +81,8 @@ The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fas
 | a line's setup at the slice, 2 ns less the register's setup | 0 min (project row) | 1.88 ns | 1.77 ns | 1.94 ns | extracted slice | A |
 | INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.008 | 0.012 | 0.042 | extracted | A |
 | power at 25 MS/s | 0.3 mW max | 0.211 mW | 0.185 mW | 0.249 mW | extracted and OpenSTA | A, D |
-| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0036 LSB | 0.0095 LSB | model | A |
-| model OUT against the transistors' in the settled window, full-scale step | 0.15 LSB max (project row) | 0.018 LSB | 0.051 LSB | 0.090 LSB | model | A |
+| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0031 LSB | 0.0095 LSB | model | A |
+| model OUT against the transistors' in the settled window, full-scale step | 0.15 LSB max (project row) | 0.013 LSB | 0.039 LSB | 0.090 LSB | model | A |
 | SFDR, 1 MHz full-scale sine at 25 MS/s, 1,024 samples, worst of 5 seeds | 50 dBc min (stretch) | 65.6 dBc | 65.2 dBc | 65.5 dBc | model | A |
 | SFDR, same sine, 16384 samples, nominal devices | | 68.8 dBc | 68.8 dBc | 68.9 dBc | model | B |
 | SNDR, 16384 samples | | 50.0 dB | 50.0 dB | 50.0 dB | model | B |
@@ -91,9 +91,9 @@ The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fas
 
 Runs:
 
-- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 9c61a33, which printed SIGNOFF PASS for the whole DAC, the array and the slices.
+- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit b84a219, which printed SIGNOFF PASS for the whole DAC, the array and the slices.
 - B: `make model-records` on commit 00a4cac, on the first design, which ran the model bench at each corner with nominal devices and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md). It was not made again after the reference, the drivers and the model's sampling instant changed.
-- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 79f44d8, whose circuits are those of run A (it differs only in documents and in the layout scripts' shared painting procedures, which draw the same cells).
+- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 79f44d8, whose circuits and glitch bench are those of run A (the commits between change documents, the layout scripts' shared painting procedures, which draw the same cells, and the model, startup, demo and record benches).
 - D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 79f44d8; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
 - E: `make margins` (doc/bias_margins.md) on commit 79f44d8 and `make crossings` (doc/crossings.md) on commit c93aa07, whose startup bench limits its steps to 2 ns.
 - G: `signoff sim signoff/idac.toml startup --corner tt --samples 6` on commit cd9057f, with the bias's input stage and the single-latch drivers.
@@ -114,7 +114,7 @@ The decoder registers CODE on the rising CLK edge, and its lines settle during t
 
 The worst case inside the specified ranges is ss at 125 C and 1.08 V with the passives at their high corner (doc/crossings.md), where OUT settles 23.01 ns after the falling edge (run E). OUT therefore holds code k, settled, from 3.1 ns after the next rising edge until the next falling edge, everywhere in the specified ranges. A row integrator that samples in that window sees every code settled. The settling row of the specification is measured from the falling edge that starts the step, and the rising-edge figures above add the half clock. The model samples its ramp 23.5 ns after the falling edge, the start of that window rounded up.
 
-The model's OUT follows the transistors' within 0.018, 0.051 and 0.090 LSB at tt, slow and fast inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge they differ by up to 40, 31 and 51 LSB. That difference lies before the settled window, where the model's first-order step leaves out the transistors' switching kick and the shape of their step's start; the bench prints its size, not where it falls.
+The model's OUT follows the transistors' within 0.013, 0.039 and 0.090 LSB at tt, slow and fast inside the settled window over a full-scale step up and back (project row model_step, run A); over the whole step from the falling edge they differ by up to 40, 31 and 51 LSB. That difference lies before the settled window, where the model's first-order step leaves out the transistors' switching kick and the shape of their step's start; the bench prints its size, not where it falls.
 
 The major carry, 127 to 128 and back, leaves this much on OUT beyond the first-order step of the time constant fitted on a 0 to 127 step in the same run (glitch bench, run C):
 
