@@ -98,7 +98,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost: the CI run of commit b84a219 took 31 min 19 s on 8 cores from a fresh clone with nothing else on the machine (`bash .ci/run` between two `date` stamps, rc 0), 1,171 s of it in the whole DAC's rows and 702 s in its faults, with the array's and then the slices' configurations beside it; the run of commit 9c61a33 before it took 31 min 55 s, and its figures differ only in the model rows, whose sampling instant moved from 22.5 to 23.5 ns. Both are within the 45 minutes that the project allows CI and under 2 minutes over the 30-minute aim. Against the last run before this work (28 min 23 s on commit 91712fc), the DC benches now load every code through the drivers' register with a short transient, which cost 1.2 to 1.6 times their CPU in paired runs at tt and over the corners (doc/design_notes.md), and the extracted slices cost the transients 7 to 14 % more (ramp, model and settling at tt, before and after). Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
+CPU cost: the CI run of commit b84a219 took 31 min 19 s on 8 cores from a fresh clone with nothing else on the machine (`bash .ci/run` between two `date` stamps, rc 0), 1,171 s of it in the whole DAC's rows and 702 s in its faults, with the array's and then the slices' configurations beside it; the run of commit 9c61a33 before it took 31 min 55 s, and its figures differ only in the model's rows (model_inl, model_step, sfdr), whose sampling instant moved from 22.5 to 23.5 ns, and in startup at fast by 0.00003 %, whose steps are now at most 2 ns. Both are within the 45 minutes that the project allows CI and under 2 minutes over the 30-minute aim. Against the last run before this work (28 min 23 s on commit 91712fc), the DC benches now load every code through the drivers' register with a short transient, which cost 1.2 to 1.6 times their CPU in paired runs at tt and over the corners (doc/design_notes.md), and the extracted slices cost the transients 7 to 14 % more (ramp, model and settling at tt, before and after). Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
 
 ## Layout of the repository
 
