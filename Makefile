@@ -52,8 +52,9 @@ build/spice/idac_core_probe.sp: spice/idac_core.sp
 	@test "$$(grep -c '^\.subckt idac_core_probe \|^VZ CG VG \|^IZ VSS CG ' $@)" = 3 || \
 	  { echo "Makefile: $@ has no loop probe; the bias line in $< changed" >&2; rm -f $@; exit 1; }
 
-# Records outside CI: bias margins at every corner, mismatch sigmas over 20 seeds, crossings
-.PHONY: margins mismatch crossings demo ramp
+# Records outside CI: bias margins at every corner, mismatch sigmas over 20 seeds, crossings,
+# settling after power-up
+.PHONY: margins mismatch crossings powerup demo ramp
 
 margins: all
 	tclsh benches/record.tcl margins doc/bias_margins.md
@@ -63,6 +64,9 @@ mismatch: all
 
 crossings: all
 	tclsh benches/record.tcl crossings doc/crossings.md
+
+powerup: all
+	tclsh benches/record.tcl powerup doc/powerup.md
 
 # first run: the whole DAC at tt with mismatch seed 1 reads its own branches at TEST, the tester
 # procedure bins and selects that part, and the same seed loads the order and converts 12 codes.

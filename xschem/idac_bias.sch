@@ -40,9 +40,9 @@ T {weak pull-up: X high while nothing runs} 1580 -130 0 0 0.25 0.25 {layer=4}
 T {eight times MN1: pulls X low once the pair
 nears balance, so the start-up stops as the
 pin reaches VSET} 1580 30 0 0 0.25 0.25 {layer=4}
-T {start-up follower: lifts VG while X is high,
-slow enough for the pair to stop it; off with
-its gate below its source, so no leakage into VG} 1580 190 0 0 0.25 0.25 {layer=4}
+T {start-up follower: lifts VG while X is high;
+off with its gate below its source, so it
+leaks nothing into VG} 1580 190 0 0 0.25 0.25 {layer=4}
 T {wire estimate (not a device)} 1600 390 0 0 0.25 0.25 {layer=4}
 T {wire estimate (not a device)} 1600 530 0 0 0.25 0.25 {layer=4}
 T {wire estimate (not a device)} 1600 670 0 0 0.25 0.25 {layer=4}

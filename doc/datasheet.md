@@ -62,41 +62,42 @@ The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs passives) and fas
 |---|---|---|---|---|---|---|
 | resolution | | 8 | | | | |
 | full scale, nominal | 63.75 uA | | | | | |
-| IREF from the benches' reference, median of 20 seeds | 4 uA | 3.89 uA | 3.78 uA | 4.09 uA | extracted | A |
+| IREF from the benches' reference, median of 20 seeds | 4 uA | 3.88 uA | 3.77 uA | 4.08 uA | extracted | A |
 | INL after selection, worst of 20 seeds | 0.5 LSB max | 0.190 | 0.224 | 0.188 | extracted | A |
 | INL after selection, median of 20 seeds | | 0.115 | 0.133 | 0.105 | extracted | A |
 | DNL after selection, worst of 20 seeds | 0.5 LSB max | 0.212 | 0.242 | 0.218 | extracted | A |
-| INL in the reset order, median of 20 seeds | | 0.179 | 0.206 | 0.159 | extracted | A |
+| INL in the reset order, median of 20 seeds | | 0.180 | 0.206 | 0.159 | extracted | A |
 | INL improvement from selection, median | 3 x min at tt (stretch, unmet) | 1.76 | 1.64 | 1.71 | extracted | A |
-| full scale against 16 x IREF, every seed | within 4 % | -0.96 to +0.24 % | -1.30 to +0.07 % | -0.63 to +0.37 % | extracted | A |
-| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row) | 0.040 % | 0.053 % | 0.045 % | extracted | A |
+| full scale against 16 x IREF, every seed | within 4 % | -0.96 to +0.24 % | -1.30 to +0.07 % | -0.63 to +0.38 % | extracted | A |
+| full-scale change, VDD and VDDD from 1.08 to 1.32 V | 0.1 % max (project row) | 0.042 % | 0.055 % | 0.046 % | extracted | A |
 | settling to 0.5 LSB, full-scale step, from the falling CLK edge | 25 ns max | 18.7 ns | 22.4 ns | 15.7 ns | extracted | A |
-| unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0009 | 0.0009 | 0.0058 | extracted | A |
+| unit at TEST against its step in OUT, worst of 5 seeds | 0.05 LSB max | 0.0008 | 0.0008 | 0.0058 | extracted | A |
 | TEST reading with no branch selected, median of 5 seeds | | 0.02 nA | 0.003 nA | 6.8 nA | extracted | A |
-| full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.28 % | -0.53 % | -0.05 % | extracted | A |
-| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 93 mV | 66 mV | 72 mV | extracted | A |
-| phase margin of the bias's input loop, 1 pF on IREF | 60 deg min (project row) | 85.8 deg | 86.2 deg | 85.1 deg | schematic bias, extracted array | A |
-| phase margin of the same loop, 5 pF on IREF | | 72.4 deg | 73.8 deg | 70.3 deg | schematic bias, extracted array | A |
+| full scale 5 us after both supplies ramp from 0 V | within 4 % | -0.28 % | -1.14 % | -0.09 % | extracted | A |
+| smallest saturation margin, bias, unit, cascode and switch devices | 50 mV min | 93 mV | 66 mV | 63 mV | extracted | A |
+| phase margin of the bias's input loop, worst of 0 to 200 pF on IREF | 60 deg min (project row) | 73.1 deg | 75.4 deg | 69.0 deg | extracted | A |
+| code 255's peak-to-peak after a 1 % step of the reference, worst of 0 to 200 pF on IREF | 0.5 LSB max (project row) | 0.120 | 0.097 | 0.134 | extracted | A |
 | a line's hold at the slice, from the rising edge | 10 ns min (project row) | 20.63 ns | 20.73 ns | 20.57 ns | extracted slice | A |
 | a line's setup at the slice, 2 ns less the register's setup | 0 min (project row) | 1.88 ns | 1.77 ns | 1.94 ns | extracted slice | A |
 | INL of the whole DAC converting a ramp after a serial load, nominal devices | 0.5 LSB max | 0.008 | 0.012 | 0.042 | extracted | A |
-| power at 25 MS/s | 0.3 mW max | 0.211 mW | 0.185 mW | 0.249 mW | extracted and OpenSTA | A, D |
-| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0015 LSB | 0.0031 LSB | 0.0095 LSB | model | A |
+| power at 25 MS/s | 0.3 mW max | 0.210 mW | 0.184 mW | 0.247 mW | extracted and OpenSTA | A, D |
+| model INL against the transistors', largest difference over the codes, worst of 5 seeds | 0.15 LSB max | 0.0014 LSB | 0.0031 LSB | 0.0095 LSB | model | A |
 | model OUT against the transistors' in the settled window, full-scale step | 0.15 LSB max (project row) | 0.013 LSB | 0.039 LSB | 0.090 LSB | model | A |
 | SFDR, 1 MHz full-scale sine at 25 MS/s, 1,024 samples, worst of 5 seeds | 50 dBc min (stretch) | 65.6 dBc | 65.2 dBc | 65.5 dBc | model | A |
 | SFDR, same sine, 16384 samples, nominal devices | | 68.8 dBc | 68.8 dBc | 68.9 dBc | model | B |
 | SNDR, 16384 samples | | 50.0 dB | 50.0 dB | 50.0 dB | model | B |
 | OUT time constant into the row load, the larger of rising and falling | 3.5 ns max (project row, at slow) | 2.83 ns | 3.36 ns | 2.37 ns | extracted | A |
-| smallest unit output resistance, from the model's conductances, nominal devices | | 3,700 MOhm | 2,640 MOhm | 2,960 MOhm | extracted | A |
+| smallest unit output resistance, from the model's conductances, nominal devices | | 2,850 MOhm | 2,910 MOhm | 2,470 MOhm | extracted | A |
 
 Runs:
 
-- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit b84a219, which printed SIGNOFF PASS for the whole DAC, the array and the slices.
+- A: CI run (`.ci/run` on a fresh clone, with an empty HOME) of commit 8f9528a, which printed SIGNOFF PASS for the whole DAC, the array and the slices.
 - B: `make model-records` on commit 00a4cac, on the first design, which ran the model bench at each corner with nominal devices and the model on a sine of 16384 samples with each corner's parameters (doc/model_records.md). It was not made again after the reference, the drivers and the model's sampling instant changed.
-- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 79f44d8, whose circuits and glitch bench are those of run A (the commits between change documents, the layout scripts' shared painting procedures, which draw the same cells, and the model, startup, demo and record benches).
-- D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 79f44d8; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
-- E: `make margins` (doc/bias_margins.md) on commit 79f44d8 and `make crossings` (doc/crossings.md) on commit c93aa07, whose startup bench limits its steps to 2 ns.
-- G: `signoff sim signoff/idac.toml startup --corner tt --samples 6` on commit cd9057f, with the bias's input stage and the single-latch drivers.
+- C: `signoff sim signoff/idac.toml glitch --corner tt,slow,fast` on commit 8f9528a.
+- D: `signoff sim signoff/idac.toml power --corner slow,fast` on commit 8f9528a; the decoder's share there is the OpenSTA figure of the typical Liberty, the same at every corner.
+- E: `make margins` (doc/bias_margins.md) and `make crossings` (doc/crossings.md) on commit 8f9528a.
+- G: `signoff sim signoff/idac.toml bias --corner tt --samples 20` on commit 8f9528a; the pin ran from 0.154 to 0.166 V over the 20 seeds.
+- H: `make powerup` (doc/powerup.md), the startup bench's deck run on to 120 us at tt, slow and fast, on the circuits of commit 8f9528a.
 
 The output resistance comes from conductances of a few pA across 80 mV, which the transient code loading reads to within tens of pA, so the figure carries that error: the DC sweeps of the single-latch design gave 8,190 MOhm at tt.
 
@@ -142,7 +143,7 @@ The host's inputs are constrained in the decoder's flow at 20 ns after the risin
 
 ## Power-up and reset
 
-The startup bench ramps VDD and VDDD together from 0 V in 1 us with IREF already flowing, and full scale is then within the specification 5 us later at every corner (row startup); other supply orders were not simulated, so the supplies should come up together and IREF should flow by the time they are up. RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
+The startup bench ramps VDD and VDDD together from 0 V in 1 us with IREF already flowing, and full scale is then within the specification 5 us later at every corner (row startup); other supply orders were not simulated, so the supplies should come up together and IREF should flow by the time they are up. The pin then settles with the input loop's time constant of about 17 us, and with a reference of finite output resistance full scale keeps moving until it has: with the benches' 30/20 um mirror, full scale is 3.4, 1.2 and 0.45 % above its settled value 5 us after the supplies at tt, slow and fast, and comes within 0.5 LSB of that value 64, 51 and 25 us after the supplies start to ramp (run H). A host should wait that long before it converts or calibrates against full scale (Reference input). RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
 
 The rank register is made of flops and loses the order at every power-down and reset. The host keeps each row's 72-bit stream, which the tester wrote at production test, and after every power-up or reset it:
 
@@ -172,25 +173,36 @@ A load that does not hold ranks 0 to 14 exactly once leaves ORDER_OK low and the
 
 ## Reference input
 
-IREF is a current drawn out of the pin. The bias's input stage passes it straight to the reference stack through a common-gate NMOS, so the stack and every unit carry the pin's own current and the stage adds no error of its own to full scale. An amplifier drives the common-gate device so that the pin sits at a set point referenced to VSS. The set point is the difference of two NMOS gate voltages and rises with temperature, which keeps the reference above its knee when hot.
+IREF is a current drawn out of the pin. The bias's input stage passes it straight to the reference stack through a common-gate NMOS, so the stack and every unit carry the pin's own current and the stage adds no error of its own to full scale. An amplifier drives the common-gate device so that the pin sits at a set point referenced to VSS. The set point is the difference of two NMOS gate voltages and rises with temperature, which keeps the reference above its knee when hot. The amplifier is slow on purpose: its loop crosses unity near 9 kHz, below the pole that the pin's capacitance makes with the common-gate device (70 to 120 kHz with 200 pF), so that the cable of a bench instrument or a long route on the accelerator leaves it stable.
 
 | | tt | slow | fast | run |
 |---|---|---|---|---|
 | IREF pin at the corner's VDD | 0.158 V | 0.127 V | 0.211 V | A |
-| pin movement, VDD and VDDD from 1.08 to 1.32 V | 0.20 mV | 0.17 mV | 0.30 mV | A |
-| reference current change over that range, benches' mirror | 0.012 % | 0.013 % | 0.013 % | A |
-| full-scale change over that range (project row supply_rejection) | 0.040 % | 0.053 % | 0.045 % | A |
-| pin voltage sigma from the stage's mismatch, 6 seeds | 2.2 mV | | | G |
+| pin movement, VDD and VDDD from 1.08 to 1.32 V | 0.23 mV | 0.19 mV | 0.34 mV | A |
+| reference current change over that range, benches' mirror | 0.014 % | 0.014 % | 0.015 % | A |
+| full-scale change over that range (project row supply_rejection) | 0.042 % | 0.055 % | 0.046 % | A |
+| capacitance on IREF | 0 to 200 pF | 0 to 200 pF | 0 to 200 pF | A |
+| loop phase margin, worst of 0, 10, 50, 100 and 200 pF on IREF (project row bias_loop_margin) | 73.1 deg | 75.4 deg | 69.0 deg | A |
+| loop phase margin with no capacitance on IREF | 90.5 deg | 90.5 deg | 90.7 deg | A |
+| loop crossover with 200 pF on IREF | 8.9 kHz | 8.9 kHz | 8.7 kHz | A |
+| code 255's peak-to-peak 14 to 18 us after a 1 % step of the reference, worst of 0, 100 and 200 pF (project row iref_ripple) | 0.120 LSB | 0.097 LSB | 0.134 LSB | A |
+| pin 5 us after the supplies ramp from 0 V, above its level | 108 mV | 39 mV | 13 mV | A |
+| full scale within 0.5 LSB of its settled value, benches' mirror, after the supplies start | 64 us | 51 us | 25 us | H |
+| pin voltage sigma from the stage's mismatch, 20 seeds | 3.3 mV | | | G |
 
-The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, the corners' pin voltages with two sigma of the stage's offset. Less the reference's own change, full scale moves by up to 0.040 % over the supply range (the stack's and the units' own share, at slow), which leaves 0.060 %, 2.4 nA, of the project's 0.1 % to the reference. The pin moves 0.30 mV at most, so the reference needs an output resistance of at least 0.13 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.36 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04. The amplifier's loop keeps 70 degrees of phase margin or more with up to 5 pF on the pin (bias_loop bench, run A), and the IREF route should stay under that.
+The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, and up to 0.28 V while the pin settles after power-up: the pin sits from 0.127 V at slow to 0.212 V at ss, 125 C, 1.08 V (the bias bench in runs A and E), the stage's offset moves it by 6.6 mV at two sigma, and after power-up it peaks at 0.273 V at tt (run H). Less the reference's own change, full scale moves by up to 0.041 % over the supply range (the stack's and the units' own share, at slow), which leaves 0.059 %, 2.4 nA, of the project's 0.1 % to the reference. The pin moves 0.34 mV at most, so the reference needs an output resistance of at least 0.15 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.35 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04.
 
-At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V and the common-gate device 58 mV short of saturation. The loop still holds the pin there, and full scale moves 0.062 % over the supply range (doc/crossings.md, run E).
+The pin may carry anything from 0 to 200 pF: the route, a probe and a tester's cable. The loop bench opens the loop on the wire from the amplifier to the common-gate device's gate, through which every loop of the stage passes, and combines a voltage and a current injection there, so no node of the IP is held. Beyond 200 pF the margin falls (about 58 degrees with 300 pF at fast in a hand deck of the bias and the array), and with 1 nF the loop oscillates.
+
+The price of the slow loop is the pin's settling after power-up. The start-up lifts the amplifier's output until the amplifier sees the pin at its set point, but the set point itself comes up only with the reference stack, which the pin's 4 uA must first pull down from VDD, so the pin overshoots, and the loop then removes the excess with a time constant of about 17 us. Full scale follows the pin's current all the while, because the current passes straight through the stage (row startup), but a reference of output resistance R delivers the pin's excess over R more than its set current until the pin has settled. 5 us after the ramp the pin sits 108, 39 and 13 mV high at tt, slow and fast, and full scale with the benches' mirror 3.4, 1.2 and 0.45 % above its settled value; full scale comes within 0.5 LSB of that value 64, 51 and 25 us after the supplies start to ramp, and the pin within 1 mV of its level 83, 68 and 51 us after (run H). A reference of 5 MOhm would add about 0.5 % at tt 5 us after the ramp.
+
+At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V, the common-gate device 58 mV short of saturation and the amplifier's tail 4 mV inside it. The loop still holds the pin there, and full scale moves 0.064 % over the supply range (doc/crossings.md, run E).
 
 ## DUMP, TEST and OUT
 
 DUMP takes every branch that the code does not switch to OUT, 88 uA less OUT's current at nominal currents: 88 uA at code 0, 56.0 uA at code 128 and 24.25 uA at code 255 (the three parked units and the split section's 49 dump branches are always there). In test mode DUMP takes every branch but the selected one. TEST carries the selected branch, at most 4 uA, and the none reading, under 10 nA at 125 C.
 
-A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least 2,640 MOhm at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.1 nA, under 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
+A branch's switch keeps its cascode's drain at the switch's own source voltage, so the branch current depends on the voltage at DUMP, TEST or OUT only through the unit's output resistance, at least 2,470 MOhm at the corners (model bench, run A). A hold anywhere from 0 to 160 mV, the range of OUT, then moves a branch by less than 0.1 nA, under 0.001 LSB. TEST and DUMP must be held at the same level during the readings, because the none reading is subtracted from every branch and the leakage of the dumped branches into TEST depends on their difference; the tester procedure holds both at 80 mV. OUT may range from 0 to 0.25 V; at the slow corner full scale into the row load reaches 173 mV with every device at least 50 mV into saturation (row saturation_margin).
 
 ## Row-to-row matching
 
@@ -200,9 +212,9 @@ Each row has its own DAC and its own reference mirror, so neighbouring rows diff
 |---|---|---|---|---|---|
 | tt | -0.36 % | 0.34 % | -0.96 % | +0.24 % | 3.1 |
 | slow | -0.63 % | 0.40 % | -1.30 % | +0.07 % | 3.5 |
-| fast | -0.13 % | 0.28 % | -0.63 % | +0.37 % | 2.6 |
+| fast | -0.13 % | 0.28 % | -0.63 % | +0.38 % | 2.6 |
 
-The 0.39 % offset of 255/256 is part of the mean. The current passes straight through the bias's input stage, so the stage adds no mismatch to full scale against the pin's current. Its offset moves the pin's voltage instead, with a sigma of 2.2 mV (run G), and a reference of output resistance R turns that into a current change of 2.2 mV over R: 0.13 % sigma for the benches' mirror at about 0.43 MOhm, and 0.01 % for 5 MOhm. The reference that feeds each row adds its own mismatch on top. A system that wants rows to match must feed them from a well-matched reference of high output resistance or trim them. This IP has no trim yet.
+The 0.39 % offset of 255/256 is part of the mean. The current passes straight through the bias's input stage, so the stage adds no mismatch to full scale against the pin's current. Its offset moves the pin's voltage instead, with a sigma of 3.3 mV over 20 seeds at tt (run G), and a reference of output resistance R turns that into a current change of 3.3 mV over R: 0.19 % sigma of full scale for the benches' mirror at about 0.43 MOhm, and 0.017 % for 5 MOhm. The reference that feeds each row adds its own mismatch on top. A system that wants rows to match must feed them from a well-matched reference of high output resistance or trim them. This IP has no trim yet.
 
 ## Power
 
@@ -210,12 +222,12 @@ Power at 25 MS/s with alternating and random codes, by supply (runs A and D):
 
 | supply or block | tt | slow | fast |
 |---|---|---|---|
-| VDD: bias and unit array | 0.112 mW | 0.097 mW | 0.129 mW |
+| VDD: bias and unit array | 0.110 mW | 0.096 mW | 0.128 mW |
 | VDDD: slices, the drivers' clock buffer and the bench's stdcell buffers | 0.059 mW | 0.048 mW | 0.079 mW |
 | decoder, OpenSTA on its mapped netlist with the same codes | 0.040 mW | 0.040 mW | 0.040 mW |
-| total | 0.211 mW | 0.185 mW | 0.249 mW |
+| total | 0.210 mW | 0.184 mW | 0.247 mW |
 
-The largest over the corners is 0.249 mW at fast, against the specification's 0.3 mW at typical. VDDD's share tripled over the single-latch drivers on their schematics (0.019 mW at tt): with those drivers, the extracted slices' wiring alone took it to 0.039 mW (`signoff sim signoff/idac.toml power --corner tt` on the slices' branch before the register was merged), and the register's second latch and the drivers' clock buffer, which switch on every clock edge, add the rest.
+The largest over the corners is 0.247 mW at fast, against the specification's 0.3 mW at typical. VDDD's share tripled over the single-latch drivers on their schematics (0.019 mW at tt): with those drivers, the extracted slices' wiring alone took it to 0.039 mW (`signoff sim signoff/idac.toml power --corner tt` on the slices' branch before the register was merged), and the register's second latch and the drivers' clock buffer, which switch on every clock edge, add the rest.
 
 ## Decoder
 

@@ -40,13 +40,13 @@ We tried, with hand decks of the bias and the array at tt, slow and fast:
 4. A slower amplifier on an NMOS gate capacitor. Its gate leakage at 125 C loads VG and cut the loop gain at fast to 17 dB.
 5. A slower amplifier with a tail of 20 to 40 nA on a MIM capacitor. ngspice's gmin stepping failed at slow, and the PMOS start-up device's leakage moved the pin with VDD by 1.2 mV at fast.
 
-The stage now keeps its loop with a crossover near 9 kHz, below the pin's pole with 200 pF at every corner. The amplifier runs on a 0.12 uA tail (MT 0.5/8 um) with a long pair (MPA and MPB 0.6/24 um) and mirror (MN1 and MN2 0.5/16 um), the lowest current at which the operating point still converged at every corner, and drives a 70 x 70 um MIM capacitor, about 7.4 pF. The loop bench on the whole core gives 73.1, 75.4 and 69.0 degrees with 200 pF at tt, slow and fast, and the iref_step bench 0.120, 0.097 and 0.134 LSB peak to peak (CI run of commit 3d79f97); the crossings record gives both at the eleven crossings (doc/crossings.md). With 500 pF the margin falls to 35 to 50 degrees and with 1 nF the loop is unstable again.
+The stage now keeps its loop with a crossover near 9 kHz, below the pin's pole with 200 pF at every corner. The amplifier runs on a 0.12 uA tail (MT 0.5/8 um) with a long pair (MPA and MPB 0.6/24 um) and mirror (MN1 and MN2 0.5/16 um), the lowest current at which the operating point still converged at every corner, and drives a 70 x 70 um MIM capacitor, about 7.4 pF. The loop bench on the whole core gives 73.1, 75.4 and 69.0 degrees with 200 pF at tt, slow and fast, and the iref_step bench 0.120, 0.097 and 0.134 LSB peak to peak (CI run of commit 8f9528a); at the eleven crossings the worst are 68.8 degrees at ff, 125 C, 1.08 V and 0.146 LSB at ss with low passives (doc/crossings.md). With 500 pF the margin falls to 35 to 50 degrees and with 1 nF the loop is unstable again.
 
-A slow loop needs a start-up that leaves the pin close to its level, because a 100 mV error takes the loop about 80 us to remove. The start-up follower MSU (NMOS, 0.15/8 um) lifts VG while X is high and is turned off by MSA, a copy of the amplifier's mirror, once the pair nears balance; with its gate below its source it leaks nothing into VG. The PMOS start-up device it replaces leaked 1.4 nA into VG at fast, which the slow amplifier could no longer hide. At power-up VBC starts near VDD and comes down only as fast as the pin's 4 uA discharges the cascode gates, and until then VSET's copy and the amplifier's tail are off and VSET floats high, so the start-up runs on and leaves the pin @SU_TT mV high at tt 5 us after the supplies (`signoff sim signoff/idac.toml startup --corner tt,slow,fast`); the loop then removes it with its 18 us time constant. A start-up device MSV that joined VBC to the pin while X was high let the stack start before VG and cut that to 65 mV, but the extra path made the slice bench's operating point fail at slow: with MSV at 0.15/4 um when the master latch's fault was planted, at 0.15/8 um without it (CI runs of commits 4bf1dc4 and 3d79f97). MSV is gone. A MSV to VSS, which pulled more current out of VBC, had also leaked into the stack at fast and moved full scale by 0.12 % over the supply range.
+A slow loop needs a start-up that lifts VG quickly and then leaks nothing into it. The start-up follower MSU (NMOS, 0.15/8 um) lifts VG while X is high and is turned off by MSA, a copy of the amplifier's mirror, once the pair nears balance; with its gate below its source it leaks nothing into VG. The PMOS start-up device it replaces leaked 1.4 nA into VG at fast, which the slow amplifier could no longer hide. At power-up VBC starts near VDD and comes down only as fast as the pin's 4 uA discharges the cascode gates, and until then VSET's copy and the amplifier's tail are off and VSET floats high, so the start-up runs on and leaves the pin 108, 39 and 13 mV high at tt, slow and fast 5 us after the supplies (`signoff sim signoff/idac.toml startup --corner tt,slow,fast`); the loop then removes it with a time constant of about 17 us (doc/powerup.md). A start-up device MSV that joined VBC to the pin while X was high let the stack start before VG and cut that to 65 mV, but the extra path made the slice bench's operating point fail at slow: with MSV at 0.15/4 um when the master latch's fault was planted, at 0.15/8 um without it (CI runs of commits 4bf1dc4 and 3d79f97). MSV is gone. A MSV to VSS, which pulled more current out of VBC, had also leaked into the stack at fast and moved full scale by 0.12 % over the supply range.
 
 ## Common-gate device in triode at ss, 125 C, 1.08 V
 
-At the crossing of slow process, 125 C and 1.08 V, VBC is 0.303 V and VSET 0.212 V, so MCG has 0.09 V across it where the model's saturation voltage is 0.15 V: a margin of -58 mV (`signoff sim benches/crossings.toml bias --corner ss_hot_low`). Every other device keeps at least 62 mV there. The amplifier still holds the pin, and full scale moves 0.055 % over the supply range at that crossing (`signoff sim benches/crossings.toml supply --corner ss_hot_low`). At that point VBC leaves no window: MCG needs about 0.2 V and the reference about 0.14 V to stay out of its weak-inversion knee at 125 C. A set point that falls with temperature at the slow process would move the miss to the reference, and it stays a listed crossing miss.
+At the crossing of slow process, 125 C and 1.08 V, VBC is 0.303 V and VSET 0.212 V, so MCG has 0.09 V across it where the model's saturation voltage is 0.15 V: a margin of -58 mV (`signoff sim benches/crossings.toml bias --corner ss_hot_low`). The slow amplifier's tail MT keeps only 4 mV there, below the 50 mV that the row asks, and every other device at least 62 mV. The amplifier still holds the pin, and full scale moves 0.064 % over the supply range at that crossing (`signoff sim benches/crossings.toml supply --corner ss_hot_low`). At that point VBC leaves no window: MCG needs about 0.2 V and the reference about 0.14 V to stay out of its weak-inversion knee at 125 C. A set point that falls with temperature at the slow process would move the miss to the reference, and it stays a listed crossing miss.
 
 ## Codes loaded through the falling-edge register
 
