@@ -100,7 +100,7 @@ The test command that CI calls is `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. The last line of each configuration's run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CPU cost: the CI run of commit 8f9528a took 56 min 34 s on 8 cores from a fresh clone (`bash .ci/run` between two `date` stamps, rc 0), 2,384 s of it in the whole DAC's rows and 1,000 s in its faults, with the array's and then the slices' configurations beside it. That is over the 45 minutes that the project allows CI. The run of commit b84a219, before this work, took 31 min 19 s (1,171 s in the rows and 702 s in the faults), but the circuits did not get dearer: a linearity run at tt does 9,443 Newton iterations, against 9,813 to 9,863 in the design notes' record of the register's first build, and the test-match bench at three corners with five seeds took 163.6 s on commit 5f165bc and 161.6 s on this design, run one after the other on eight cores of the same machine. The two new benches add about 260 CPU seconds (iref_step 152 s, the loop bench 106 s where the old one took a few seconds). The rows took 2.0 times and the faults 1.4 times as long as in b84a219's run, so we take most of the difference to be the machine's speed that day; b84a219's run was not repeated on it. Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
+CPU cost: the CI run of commit 26b2252, whose circuits and benches are those of 8f9528a, took 30 min 20 s on 8 cores from a fresh clone (`bash .ci/run` between two `date` stamps, rc 0), 1,209 s of it in the whole DAC's rows and 606 s in its faults, with the array's and then the slices' configurations beside it. That is within the 45 minutes that the project allows CI and at the 30-minute aim. The CI run of commit 8f9528a, on the same circuits, took 56 min 34 s (2,384 s in the rows and 1,000 s in the faults) on a slower day of the machine, and the run of commit b84a219, before the bias's input stage was slowed, took 31 min 19 s (1,171 s and 702 s). The two benches that came with the new stage took 87 s (iref_step) and 57 s (the loop bench, whose old form took a few seconds) over the three corners in that run, from their run folders' times. Sign-off starts the three ramps, the power run and the decoder's flow first, so the 60 linearity runs fill the other cores beside them; the stream fault's ramp stops at code 15.
 
 ## Layout of the repository
 

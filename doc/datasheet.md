@@ -143,7 +143,7 @@ The host's inputs are constrained in the decoder's flow at 20 ns after the risin
 
 ## Power-up and reset
 
-The startup bench ramps VDD and VDDD together from 0 V in 1 us with IREF already flowing, and full scale is then within the specification 5 us later at every corner (row startup); other supply orders were not simulated, so the supplies should come up together and IREF should flow by the time they are up. The pin then settles with the input loop's time constant of about 17 us, and with a reference of finite output resistance full scale keeps moving until it has: with the benches' 30/20 um mirror, full scale is 3.4, 1.2 and 0.45 % above its settled value 5 us after the supplies at tt, slow and fast, and comes within 0.5 LSB of that value 64, 51 and 25 us after the supplies start to ramp (run H). A host should wait that long before it converts or calibrates against full scale (Reference input). RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
+The startup bench ramps VDD and VDDD together from 0 V in 1 us with IREF already flowing, and full scale is then within the specification 5 us later at every corner (row startup); other supply orders were not simulated, so the supplies should come up together and IREF should flow by the time they are up. The pin then settles with the input loop's time constant of about 17 us, so with a reference of finite output resistance full scale keeps moving until the pin has settled (Reference input). With the benches' 30/20 um mirror, full scale comes within 0.5 LSB of its settled value 64, 51 and 25 us after the supplies start to ramp at tt, slow and fast (run H), and a host should wait that long before it converts or calibrates against full scale. RST_N is held low while the supplies come up and released once they are inside their range, with CLK running. Reset clears ORDER_OK and puts back the reset order, in which ranks 0 to 14 sit in units 0 to 14, so the output is monotonic but unselected.
 
 The rank register is made of flops and loses the order at every power-down and reset. The host keeps each row's 72-bit stream, which the tester wrote at production test, and after every power-up or reset it:
 
@@ -187,14 +187,13 @@ IREF is a current drawn out of the pin. The bias's input stage passes it straigh
 | loop crossover with 200 pF on IREF | 8.9 kHz | 8.9 kHz | 8.7 kHz | A |
 | code 255's peak-to-peak 14 to 18 us after a 1 % step of the reference, worst of 0, 100 and 200 pF (project row iref_ripple) | 0.120 LSB | 0.097 LSB | 0.134 LSB | A |
 | pin 5 us after the supplies ramp from 0 V, above its level | 108 mV | 39 mV | 13 mV | A |
-| full scale within 0.5 LSB of its settled value, benches' mirror, after the supplies start | 64 us | 51 us | 25 us | H |
 | pin voltage sigma from the stage's mismatch, 20 seeds | 3.3 mV | | | G |
 
-The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, and up to 0.28 V while the pin settles after power-up: the pin sits from 0.127 V at slow to 0.212 V at ss, 125 C, 1.08 V (the bias bench in runs A and E), the stage's offset moves it by 6.6 mV at two sigma, and after power-up it peaks at 0.273 V at tt (run H). Less the reference's own change, full scale moves by up to 0.041 % over the supply range (the stack's and the units' own share, at slow), which leaves 0.059 %, 2.4 nA, of the project's 0.1 % to the reference. The pin moves 0.34 mV at most, so the reference needs an output resistance of at least 0.15 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.35 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04.
+The reference must sink 4 uA with its output anywhere from 0.12 to 0.22 V, and up to 0.28 V while the pin settles after power-up. The pin sits from 0.127 V at slow to 0.212 V at ss, 125 C, 1.08 V (the bias bench in runs A and E), the stage's offset moves it by 6.6 mV at two sigma, and after power-up it peaks at 0.273 V at tt (run H). Less the reference's own change, full scale moves by up to 0.041 % over the supply range (the stack's and the units' own share, at slow), which leaves 0.059 %, 2.4 nA, of the project's 0.1 % to the reference. The pin moves 0.34 mV at most, so the reference needs an output resistance of at least 0.15 MOhm at the pin. We recommend 0.4 MOhm or more, which the benches' 30/20 um mirror gives (0.35 to 0.55 MOhm, the pin's movement over its current's change). The set point also rises by about 3 mV when IREF rises by 5 % (a hand deck of the bias at tt), so a reference of very low output resistance would feed its own change back; at 0.4 MOhm that path has a gain of about 0.04.
 
-The pin may carry anything from 0 to 200 pF: the route, a probe and a tester's cable. The loop bench opens the loop on the wire from the amplifier to the common-gate device's gate, through which every loop of the stage passes, and combines a voltage and a current injection there, so no node of the IP is held. Beyond 200 pF the margin falls (about 58 degrees with 300 pF at fast in a hand deck of the bias and the array), and with 1 nF the loop oscillates.
+The pin may carry anything from 0 to 200 pF, which covers the route, a probe and a tester's cable. The loop bench opens the loop on the wire from the amplifier to the common-gate device's gate, through which every loop of the stage passes, and combines a voltage and a current injection there, so no node of the IP is held. Beyond 200 pF the margin falls (about 58 degrees with 300 pF at fast in a hand deck of the bias and the array), and with 1 nF the loop oscillates.
 
-The price of the slow loop is the pin's settling after power-up. The start-up lifts the amplifier's output until the amplifier sees the pin at its set point, but the set point itself comes up only with the reference stack, which the pin's 4 uA must first pull down from VDD, so the pin overshoots, and the loop then removes the excess with a time constant of about 17 us. Full scale follows the pin's current all the while, because the current passes straight through the stage (row startup), but a reference of output resistance R delivers the pin's excess over R more than its set current until the pin has settled. 5 us after the ramp the pin sits 108, 39 and 13 mV high at tt, slow and fast, and full scale with the benches' mirror 3.4, 1.2 and 0.45 % above its settled value; full scale comes within 0.5 LSB of that value 64, 51 and 25 us after the supplies start to ramp, and the pin within 1 mV of its level 83, 68 and 51 us after (run H). A reference of 5 MOhm would add about 0.5 % at tt 5 us after the ramp.
+The price of the slow loop is the pin's settling after power-up. The start-up lifts the amplifier's output until the amplifier sees the pin at its set point, but the set point itself comes up only with the reference stack, which the pin's 4 uA must first pull down from VDD, so the pin overshoots, and the loop then removes the excess with a time constant of about 17 us. Full scale follows the pin's current all the while, because the current passes straight through the stage (row startup), but a reference of output resistance R delivers the pin's excess over R more than its set current until the pin has settled. 5 us after the ramp, with the pin as high as the table gives, full scale with the benches' mirror is 3.4, 1.2 and 0.45 % above its settled value at tt, slow and fast, and the pin comes within 1 mV of its level 83, 68 and 51 us after the supplies start to ramp (run H). A reference of 5 MOhm would add about 0.5 % at tt 5 us after the ramp.
 
 At ss, 125 C and 1.08 V, a crossing outside CI's corners, the pin sits at 0.212 V, the common-gate device 58 mV short of saturation and the amplifier's tail 4 mV inside it. The loop still holds the pin there, and full scale moves 0.064 % over the supply range (doc/crossings.md, run E).
 
