@@ -197,7 +197,7 @@ if {$what eq "margins"} {
     puts $handle "Misses: $misses."
 } elseif {$what eq "powerup"} {
     # The startup bench's own deck, run on to 120 us: the input loop takes the pin down from its
-    # start-up excess with a time constant of about 18 us, so by 120 us it is within a fraction of
+    # start-up excess with a time constant of about 17 us, so by 120 us it is within a fraction of
     # a millivolt of its level, and the end values stand for the settled ones.
     set handle_deck [open benches/startup.sp]
     set deck [read $handle_deck]
@@ -212,14 +212,12 @@ if {$what eq "margins"} {
 meas tran pin_end find v(iref) at=120u
 meas tran fs_end find i(vom) at=120u
 meas tran pin_peak max v(iref) from=1u to=120u
-meas tran pin_6us find v(iref) at=6u
-meas tran fs_6us find i(vom) at=6u
 let pin_band = pin_end + 1m
 let fs_band = fs_end * (1 + 0.5 / 255)
 meas tran pin_last when v(iref)=$&pin_band cross=last
 meas tran fs_last when i(vom)=$&fs_band cross=last
-let pin_high_6us = (pin_6us - pin_end) * 1000
-let fs_high_6us = (fs_6us / fs_end - 1) * 100
+let pin_high_6us = (v_pin - pin_end) * 1000
+let fs_high_6us = (i_full / fs_end - 1) * 100
 let pin_settled = pin_last * 1e6
 let fs_settled = fs_last * 1e6
 echo "pin_end_v = $&pin_end"
